@@ -1,0 +1,31 @@
+# Baseband VGA: the VC sweep at typical, the tests and the sign-off
+PYTHON ?= python3
+SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
+
+.PHONY: all sweep test unit signoff clean
+
+all: sweep
+
+# Python packages that the measurements, benches and tests import
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# VGA at tt over VC: gain, bandwidth and THD, with the results table and plots
+sweep: build/.deps
+	signoff sim signoff/vga.toml sweep --corner tt
+	$(PYTHON) tools/report.py $(SWEEP) doc/img build/sweep_tt.md
+
+test: unit signoff
+
+unit: build/.deps
+	$(PYTHON) -m pytest -q tests
+
+# SIGNOFF FAIL exits 1; SIGNOFF OPEN (all failures listed in signoff/pending) exits 0
+signoff: build/.deps
+	signoff run signoff/vga.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* settle: 25 mV DC differential input, VC steps from 0.75 to 1.55 V with a 1 ns edge
+.include ../netlist/vga.spice
+.param vdd=1.8
+
+* supply, references and control
+vdd vdd 0 {vdd}
+vcm vcm 0 1.15
+iref vdd iref 20u
+vb1 b1 0 0
+vb0 b0 0 0
+vcs vcs 0 pwl(0 0.75 200n 0.75 201n 1.55)
+rc vcs vc 1k
+
+* input, 25 mV differential, 100 ohm a side
+vinp inps 0 1.1625
+vinm inms 0 1.1375
+rinp inps inp 100
+rinm inms inm 100
+
+* ADC load
+clp outp 0 1p
+clm outm 0 1p
+
+xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
+
+* benches/settle_post.py reads settle.dat from the run folder
+.save v(outp) v(outm)
+.tran 0.2n 600n 0 0.2n
+.control
+run
+wrdata settle.dat v(outp) v(outm)
+.endc
+.end

@@ -1,0 +1,149 @@
+"""ngspice runs of the whole VGA for the command benches (bw, thd)."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.io import read_wrdata  # noqa: E402
+
+VC_LOW, VC_HIGH = 0.75, 1.55
+VCM = 1.15
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def command(main, name):
+    """Run a command bench's main; a failed simulation or measurement exits non-zero, as signoff requires."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def supply():
+    return float(environment("SIGNOFF_VDD"))
+
+
+def upper_levels():
+    """vga_core and vga as written, less their .include lines, since the leaf cells come from $SIGNOFF_NETLIST."""
+    text = ""
+    for name in ("vga_core", "vga"):
+        lines = (ROOT / "netlist" / f"{name}.spice").read_text().splitlines()
+        text += "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+    return text
+
+
+def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False):
+    """The VGA with its bench around it: source and load as in every top-level bench."""
+    vdd = supply()
+    half = amplitude / 2
+    if ac:
+        inputs = f"vinp inps 0 {VCM} ac 0.5\nvinm inms 0 {VCM} ac -0.5\n"
+    else:
+        inputs = f"vinp inps 0 sin({VCM} {half} {frequency})\nvinm inms 0 sin({VCM} {-half} {frequency})\n"
+    return f"""
+.include {environment('SIGNOFF_HEADER')}
+.include {environment('SIGNOFF_NETLIST')}
+{upper_levels()}
+vdd vdd 0 {vdd}
+vcm vcm 0 {VCM}
+iref vdd iref 20u
+vb1 b1 0 {b1 * vdd}
+vb0 b0 0 {b0 * vdd}
+vcs vcs 0 {vc}
+rc vcs vc 1k
+{inputs}rinp inps inp 100
+rinm inms inm 100
+clp outp 0 1p
+clm outm 0 1p
+xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
+"""
+
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|no such vector", re.I | re.M)
+
+
+def run(name, body, control):
+    """Write and run one deck in the run folder; return the log, or raise on any ngspice error."""
+    deck = folder() / f"{name}.sp"
+    log = folder() / f"{name}.log"
+    deck.write_text(f"* {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True, timeout=600)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if ERRORS.search(line)]
+        raise SimulationError(f"ngspice failed in {name}: {'; '.join(lines[:3]) or f'exit code {done.returncode}'}")
+    return done.stdout
+
+
+def gain_curve(step=0.01, b1=0, b0=0):
+    """Gain at 1 MHz in dB over VC from the lowest to the highest pin level."""
+    levels = np.round(np.arange(VC_LOW, VC_HIGH + step / 2, step), 6)
+    control = [f"let levels = vector({len(levels)}) * {step} + {VC_LOW}",
+               "let index = 0", f"while index < {len(levels)}", "  let level = levels[index]",
+               "  alter vcs dc = $&level", "  ac lin 1 1e6 1e6",
+               "  let gain = db(mag(v(outp) - v(outm)) / mag(v(inp) - v(inm)))",
+               '  echo "gain_point $&level $&gain"', "  let index = index + 1", "end"]
+    log = run("gain_curve", testbench(VCM, b1=b1, b0=b0, ac=True), "\n".join(control))
+    points = re.findall(r"^gain_point (\S+) (\S+)$", log, re.M)
+    if len(points) != len(levels):
+        raise SimulationError(f"gain curve has {len(points)} points, expected {len(levels)}")
+    try:
+        gain = np.array([float(value) for _, value in points])
+    except ValueError:
+        raise SimulationError("gain curve holds a garbled value") from None
+    if not np.all(np.isfinite(gain)):
+        raise SimulationError("gain curve holds a value that is not a number")
+    return levels, gain
+
+
+def vc_for_gain(levels, gain, target):
+    """VC that gives the target gain, inside the pin range only; the gain must rise with VC there."""
+    if np.any(np.diff(gain) <= 0):
+        raise SimulationError("the gain does not rise monotonically with VC over the pin range")
+    if not gain[0] <= target <= gain[-1]:
+        raise SimulationError(f"{target} dB lies outside the gain range {gain[0]:.2f} to {gain[-1]:.2f} dB "
+                              f"reached with VC from {VC_LOW} to {VC_HIGH} V")
+    return float(np.interp(target, gain, levels))
+
+
+def margins(vc):
+    """Vds - Vdsat of M3 and M4, the quad and the tails at one VC, input at the common mode."""
+    devices = {"m3": ["xcore.xgm34.xm3", "xcore.xgm34.xm4"],
+               "quad": ["xcore.xquad.xqa1", "xcore.xquad.xqa2", "xcore.xquad.xqb1", "xcore.xquad.xqb2"],
+               "tail": ["xgm12.xmt1", "xcore.xgm34.xmt3", "xcore.xgm56.xmt5"]}
+    control = ["op"]
+    for group, paths in devices.items():
+        terms = [f"(@m.xdut.{path}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{path}.msky130_fd_pr__nfet_01v8[vdsat])"
+                 for path in paths]
+        expression = terms[0]
+        for term in terms[1:]:
+            expression = f"min({expression}, {term})"
+        control.append(f"let {group} = {expression}")
+        control.append(f'echo "{group} = $&{group}"')
+    log = run(f"margins_{vc:.4f}", testbench(vc), "\n".join(control))
+    found = dict(re.findall(r"^(m3|quad|tail) = (\S+)$", log, re.M))
+    if set(found) != set(devices):
+        raise SimulationError(f"margins at VC = {vc:.3f} V not printed")
+    return {group: float(value) for group, value in found.items()}

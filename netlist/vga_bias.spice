@@ -1,0 +1,29 @@
+* vga_bias: cascoded mirror from IREF, and the quad gate reference VQ
+.subckt vga_bias IREF VCM VBN VBP VQ VDD VSS
+* reference branch, wide-swing cascode; 20 uA through 15 kohm holds MN0 at about 0.3 V,
+* the drain level of the tails it is mirrored to
+xrc IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=45
+xmnc VBN IREF C0 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmn0 C0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* PMOS bias, 20 uA into a diode at the loads' 3 uA/sq
+xmn1 C1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=2 ad=1.933 as=3.866 pd=13.91 ps=27.82
+
+* VQ, 150 uA: 100 uA for the vga_ctrl loads and 50 uA down the replica stack
+xmpq VQ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* replica stack: a quad device at its 0 dB density on top of a level shift from M3's source,
+* so VQ follows VCM, Vgs of M3 and Vgs of the quad
+xmqr VQ VQ Y VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrq Y X VSS sky130_fd_pr__res_high_po w=1 l=28.1
+xm3r VDD VCM X VSS sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmtx X VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* wire loads
+cwc C0 VSS 5f
+cwc1 C1 VSS 5f
+cwy Y VSS 5f
+cwx X VSS 5f
+.ends vga_bias

@@ -1,0 +1,170 @@
+import math
+import os
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+INPUTS = {"settle_post": "settle.dat", "startup_post": "startup.dat", "noise_post": "noise.raw"}
+
+
+def post(script, folder=None):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", MKL_NUM_THREADS="1")
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, f"benches/{script}.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def assert_clean_failure(done, script, *words):
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr, done.stderr
+    assert done.stderr.startswith(f"{script}: "), done.stderr
+    for word in words:
+        assert word in done.stderr, done.stderr
+
+
+def write_wrdata(path, time, outp, outm):
+    np.savetxt(path, np.column_stack([time, outp, time, outm]), fmt="% .10e")
+
+
+# Settling after the gain step at 200 ns
+
+def test_settle_known_answer(tmp_path):
+    tau = 10e-9
+    time = np.linspace(0, 600e-9, 1201)
+    elapsed = np.clip(time - 200e-9, 0, None)
+    differential = 0.19 - 0.17 * np.exp(-elapsed / tau)
+
+    # A slow common-mode step must not show in the differential figures
+    common = 1.15 + 0.05 * (1 - np.exp(-elapsed / (4 * tau)))
+    write_wrdata(tmp_path / "settle.dat", time, common + differential / 2, common - differential / 2)
+
+    found = figures(post("settle_post", tmp_path))
+    assert found["t1pct_ns"] == pytest.approx(tau * math.log(100) * 1e9, rel=0.01)
+    assert found["vout_before_mv"] == pytest.approx(20, abs=0.01)
+    assert found["vout_after_mv"] == pytest.approx(190, abs=0.01)
+
+
+# Start-up after the supply ramp ends at 1 us
+
+def startup_record(tau_p, tau_m):
+    time = np.linspace(0, 20e-6, 2001)
+    elapsed = np.clip(time - 1e-6, 0, None)
+    ramp = np.clip(time / 1e-6, 0, 1)
+    outp = np.where(time < 1e-6, 1.2 * ramp, 0.9 + 0.3 * np.exp(-elapsed / tau_p))
+    outm = np.where(time < 1e-6, 0.95 * ramp, 1.15 - 0.2 * np.exp(-elapsed / tau_m))
+    return time, outp, outm
+
+
+@pytest.mark.parametrize("tau_p, tau_m", [(0.5e-6, 0.8e-6), (1.2e-6, 0.3e-6)])
+def test_startup_known_answer(tmp_path, tau_p, tau_m):
+    write_wrdata(tmp_path / "startup.dat", *startup_record(tau_p, tau_m))
+    expected = max(tau_p * math.log(0.3 / 0.01), tau_m * math.log(0.2 / 0.01))
+    found = figures(post("startup_post", tmp_path))
+    assert found["ready_us"] == pytest.approx(expected * 1e6, rel=0.005)
+    assert found["outp_v"] == pytest.approx(0.9, abs=1e-4)
+    assert found["outm_v"] == pytest.approx(1.15, abs=1e-4)
+
+
+def test_startup_already_settled(tmp_path):
+    time, outp, outm = startup_record(1e-9, 1e-9)
+    write_wrdata(tmp_path / "startup.dat", time, outp, outm)
+    assert figures(post("startup_post", tmp_path))["ready_us"] == pytest.approx(0, abs=0.02)
+
+
+def test_startup_still_moving(tmp_path):
+    write_wrdata(tmp_path / "startup.dat", *startup_record(0.5e-6, 10e-6))
+    assert_clean_failure(post("startup_post", tmp_path), "startup_post", "OUTM is still moving")
+
+
+def test_startup_run_too_short(tmp_path):
+    time, outp, outm = startup_record(0.5e-6, 0.8e-6)
+    keep = time < 0.8e-6
+    write_wrdata(tmp_path / "startup.dat", time[keep], outp[keep], outm[keep])
+    assert_clean_failure(post("startup_post", tmp_path), "startup_post", "ramp end")
+
+
+# Noise at 2 MHz, eight groups of known density and a gain of 8
+
+def test_noise_known_answer(tmp_path):
+    shutil.copy(CASES / "noise_raw.txt", tmp_path / "noise.raw")
+    found = figures(post("noise_post", tmp_path))
+    expected = {"gm12": 6.25, "gm34": 2.5, "quad": 1.25, "gm56": 1.25,
+                "cmfb": 2.5, "bias": 1.25, "ctrl": 0.5, "other": 0.625}
+    assert found == pytest.approx({f"vn_{block}_nv": value for block, value in expected.items()}, abs=1e-3)
+
+
+# Missing and garbled inputs
+
+@pytest.mark.parametrize("script", INPUTS)
+def test_no_folder(script):
+    assert_clean_failure(post(script), script, "SIGNOFF_DIR")
+
+
+@pytest.mark.parametrize("script", INPUTS)
+def test_no_file(tmp_path, script):
+    assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
+
+
+@pytest.mark.parametrize("script", ["settle_post", "startup_post"])
+@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "ragged.dat", "nan.dat"])
+def test_garbled_wrdata(tmp_path, script, case):
+    shutil.copy(CASES / case, tmp_path / INPUTS[script])
+    assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
+
+
+@pytest.mark.parametrize("script", ["settle_post", "startup_post"])
+def test_binary_wrdata(tmp_path, script):
+    (tmp_path / INPUTS[script]).write_bytes(struct.pack("<8d", *range(8)) + bytes(range(128, 256)))
+    assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
+
+
+def garble_raw(text, how):
+    lines = text.splitlines()
+    if how == "non-numeric":
+        return text.replace("4.000000000000000e-08", "4.00000000#000000e-08")
+    if how == "nan":
+        return text.replace("4.000000000000000e-08", "nan")
+    if how == "values cut short":
+        return "\n".join(lines[:-3]) + "\n"
+    if how == "variable list cut short":
+        return "\n".join(line for line in lines if "xgm12.xm2." not in line) + "\n"
+    if how == "no header":
+        return "\n".join(lines[lines.index("Variables:"):]) + "\n"
+    if how == "empty":
+        return ""
+    raise ValueError(how)
+
+
+@pytest.mark.parametrize("how", ["non-numeric", "nan", "values cut short", "variable list cut short",
+                                 "no header", "empty"])
+def test_garbled_raw(tmp_path, how):
+    text = (CASES / "noise_raw.txt").read_text()
+    (tmp_path / "noise.raw").write_text(garble_raw(text, how))
+    assert_clean_failure(post("noise_post", tmp_path), "noise_post", "noise.raw")
+
+
+def test_binary_raw(tmp_path):
+    # The same file as ngspice writes it without set filetype=ascii
+    header = ("Title: * noise\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+              "No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+              "\t1\tinoise_spectrum\tvoltage-density\n\t2\tonoise_spectrum\tvoltage-density\nBinary:\n")
+    (tmp_path / "noise.raw").write_bytes(header.encode() + struct.pack("<3d", 2e6, 7.5e-9, 6e-8))
+    assert_clean_failure(post("noise_post", tmp_path), "noise_post", "noise.raw")

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+import vgasim
+from vgasim import SimulationError, environment, gain_curve, vc_for_gain
+
+LEVELS = np.round(np.arange(0.75, 1.555, 0.01), 6)
+
+
+def linear_gain(levels):
+    return 25 * (levels - 0.75) - 2
+
+
+@pytest.mark.parametrize("target, expected", [(1, 0.87), (9, 1.19), (16, 1.47), (-2, 0.75), (18, 1.55)])
+def test_vc_for_gain(target, expected):
+    assert vc_for_gain(LEVELS, linear_gain(LEVELS), target) == pytest.approx(expected, abs=1e-9)
+
+
+def test_vc_for_gain_follows_a_curved_law():
+    gain = 20 * np.log10(np.exp(3 * (LEVELS - 0.75)))
+    expected = 0.75 + np.log(10 ** (9 / 20)) / 3
+    assert vc_for_gain(LEVELS, gain, 9) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("target", [-2.5, 18.5, 40])
+def test_vc_for_gain_out_of_range(target):
+    with pytest.raises(SimulationError, match="outside the gain range"):
+        vc_for_gain(LEVELS, linear_gain(LEVELS), target)
+
+
+def test_vc_for_gain_not_monotonic():
+    gain = linear_gain(LEVELS)
+    gain[40] = gain[38]
+    with pytest.raises(SimulationError, match="monotonic"):
+        vc_for_gain(LEVELS, gain, 9)
+
+
+def test_vc_for_gain_flat_step():
+    gain = linear_gain(LEVELS)
+    gain[41] = gain[40]
+    with pytest.raises(SimulationError, match="monotonic"):
+        vc_for_gain(LEVELS, gain, 1)
+
+
+def test_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert environment("SIGNOFF_VDD") == "1.8"
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_environment_missing(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", value)
+    with pytest.raises(SimulationError, match="SIGNOFF_DIR"):
+        environment("SIGNOFF_DIR")
+
+
+# gain_curve with a canned ngspice log
+
+@pytest.fixture
+def canned(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    decks = []
+
+    def install(log):
+        def run(name, body, control):
+            decks.append(body)
+            return log
+        monkeypatch.setattr(vgasim, "run", run)
+        return decks
+
+    return install
+
+
+def log_text(levels, gain):
+    lines = ["Circuit: * gain_curve", ""]
+    lines += [f"gain_point {level:g} {value}" for level, value in zip(levels, gain)]
+    return "\n".join(lines + ["", "Done"]) + "\n"
+
+
+def test_gain_curve(canned):
+    gain = linear_gain(LEVELS)
+    decks = canned(log_text(LEVELS, gain))
+    levels, result = gain_curve(b1=1, b0=0)
+    assert levels == pytest.approx(LEVELS)
+    assert result == pytest.approx(gain)
+    assert "vb1 b1 0 1.8" in decks[0]
+    assert "vb0 b0 0 0" in decks[0]
+
+
+def test_gain_curve_too_few_points(canned):
+    canned(log_text(LEVELS[:-1], linear_gain(LEVELS[:-1])))
+    with pytest.raises(SimulationError, match="80 points, expected 81"):
+        gain_curve()
+
+
+def test_gain_curve_empty_log(canned):
+    canned("Error: simulation interrupted\n")
+    with pytest.raises(SimulationError, match="0 points"):
+        gain_curve()
+
+
+@pytest.mark.parametrize("bad", ["nan", "-nan", "inf", "-inf"])
+def test_gain_curve_not_a_number(canned, bad):
+    gain = [str(value) for value in linear_gain(LEVELS)]
+    gain[30] = bad
+    canned(log_text(LEVELS, gain))
+    with pytest.raises(SimulationError, match="not a number"):
+        gain_curve()
+
+
+def test_gain_curve_garbled_value(canned):
+    gain = [str(value) for value in linear_gain(LEVELS)]
+    gain[30] = "1.2.3"
+    canned(log_text(LEVELS, gain))
+    with pytest.raises(SimulationError, match="garbled"):
+        gain_curve()
