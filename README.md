@@ -41,7 +41,7 @@ All figures come from one `signoff run signoff/vga.toml` on the schematic netlis
 | Model's gain error against the transistors (tt only) | at most 0.5 dB | not met: the model is not built yet | | model |
 | Output 1 dB compression spread across gain (stretch) | at most 2 dB | not measured: the model is not built yet | | model |
 
-Every row above the model's holds at every corner on the schematic. None has been run on an extracted layout yet, because vga_core is not drawn. The project adds its own rows: the gain must rise monotonically with VC 0.1 V past each end of the pin range, and each bandwidth code must step by its planned share of code 00 (0.69, 0.53 and 0.43 at tt for codes 01, 10 and 11). The open items are listed in signoff/pending.
+Every row above the model's holds at every corner on the schematic. None has been run on an extracted layout yet, because vga_core is not drawn, and the block benches have not yet been run at the crossings of the supply, temperature and process ranges. The project adds its own rows: the gain must rise monotonically with VC 0.1 V past each end of the pin range, and each bandwidth code must step by its planned share of code 00 (0.69, 0.53 and 0.43 at tt for codes 01, 10 and 11). The open items are listed in signoff/pending.
 
 The curves below come from `make` (the sweep bench at tt, schematic). They are generated files; tools/report.py draws them.
 
