@@ -111,11 +111,15 @@ xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
-def run(name, body, control):
-    """Write and run one deck in the run folder; return the log, or raise on any ngspice error."""
+def run(name, body, control=None):
+    """Write and run one deck in the run folder; return the log, or raise on any ngspice error.
+
+    Without control the body must bring its own analyses.
+    """
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
-    deck.write_text(f"* {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+    control = "" if control is None else f".control\n{control}\n.endc\n"
+    deck.write_text(f"* {name}\n{body}\n{control}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True, timeout=600)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):

@@ -33,7 +33,7 @@ vom vcm outm 0
 bsum isum 0 v={(i(vsa)+i(vsb))*1e6}
 bdif idif 0 v={(i(vsa)-i(vsb))*1e6}
 
-.dc vd -0.4 0.4 0.005
+.dc vd -0.8 0.8 0.005
 .meas dc isum0 find v(isum) at=0
 .meas dc itail_ua param='isum0/2'
 .meas dc ip5 find v(idif) at=0.005

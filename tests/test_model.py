@@ -1,0 +1,172 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import fit
+from model.vga import Curve, Model, ModelError, Parameters, dbv, intercept_dbv, steering, thermal_voltage
+
+UT = thermal_voltage(27)
+
+
+def linear(slope, span):
+    x = np.linspace(-span, span, 401)
+    return Curve(x, slope * x)
+
+
+def parameters(**changes):
+    """A VGA of round numbers: G12 1.5 mS, G34 1.3 mS, Gout 0.3 mS, Cout 1.5 pF, a straight converter."""
+    values = dict(temp_c=27.0, g12_s=1.5e-3, g34_s=1.3e-3, i34_a=400e-6, n=1.3, ic=1.0, split_curvature=0.0,
+                  gfix_s=0.3e-3, gquad_s=0.0, cout_f=1.5e-12, noise_hz=2e6,
+                  in12=4e-12, in34=3e-12, inquad=0.0, in56=0.0,
+                  gm12=linear(1.5e-3, 0.8), gm34=linear(1.3e-3, 0.8),
+                  ctrl=Curve(np.array([0.65, 1.15, 1.65]), np.array([1.0, 0.0, -1.0])),
+                  output=Curve(np.linspace(-1e-3, 1e-3, 401), np.linspace(-1e-3, 1e-3, 401) / 0.3e-3))
+    values.update(changes)
+    return Parameters(**values)
+
+
+# gain and bandwidth
+def test_gain_with_aii_zero_is_g12_over_gout():
+    model = Model(parameters())
+    assert model.aii(1.15) == pytest.approx(0, abs=1e-12)
+    assert abs(model.gain(1.15)) == pytest.approx(5.0)
+    assert model.gain_db(1.15) == pytest.approx(20 * math.log10(5))
+
+
+def test_gain_with_aii_one_is_the_difference():
+    model = Model(parameters())
+    assert model.aii(0.65) == pytest.approx(1, abs=1e-6)
+    assert model.aii(1.65) == pytest.approx(-1, abs=1e-6)
+    assert abs(model.gain(0.65)) == pytest.approx(0.2e-3 / 0.3e-3, rel=1e-5)
+    assert abs(model.gain(1.65)) == pytest.approx(2.8e-3 / 0.3e-3, rel=1e-5)
+
+
+def test_bandwidth_is_gout_over_cout():
+    model = Model(parameters())
+    expected = 0.3e-3 / (2 * math.pi * 1.5e-12)
+    assert model.bandwidth(1.15) == pytest.approx(expected)
+    assert abs(model.gain(1.15, expected)) == pytest.approx(5 / math.sqrt(2))
+
+
+def test_quad_conductance_follows_its_split():
+    model = Model(parameters(gquad_s=0.1e-3))
+    assert model.gout(1.15) == pytest.approx(0.4e-3)
+    assert model.gout(1.65) == pytest.approx(0.3e-3, rel=1e-5)
+
+
+# steering law
+def test_steering_is_tanh_in_weak_inversion():
+    vctrl = np.linspace(-0.3, 0.3, 61)
+    assert steering(vctrl, 1.3, 1e-10, UT) == pytest.approx(np.tanh(vctrl / (2 * 1.3 * UT)), abs=1e-5)
+
+
+def test_steering_is_flatter_in_moderate_inversion():
+    vctrl = np.array([0.05, 0.1])
+    assert np.all(steering(vctrl, 1.3, 2.0, UT) < np.tanh(vctrl / (2 * 1.3 * UT)))
+
+
+def test_steering_law_recovers_its_parameters():
+    vctrl = np.linspace(-0.3, 0.3, 121)
+    n, ic, misfit = fit.steering_law(vctrl, steering(vctrl, 1.25, 1.4, UT), UT)
+    assert n == pytest.approx(1.25, rel=1e-3)
+    assert ic == pytest.approx(1.4, rel=1e-2)
+    assert misfit < 1e-5
+
+
+# noise
+def test_noise_adds_blocks_as_powers():
+    model = Model(parameters())
+    assert model.noise(1.15) == pytest.approx(4e-12 / 1.5e-3)
+    assert model.noise(1.65) == pytest.approx(5e-12 / 2.8e-3, rel=1e-5)
+
+
+# compression
+def cubic_model(a1=1e-3, a3=1e-3):
+    """Gm12 alone with i = a1 v - a3 v^3 into a straight 1 kohm output."""
+    x = np.linspace(-0.4, 0.4, 4001)
+    return Model(parameters(g12_s=a1, gm12=Curve(x, a1 * x - a3 * x ** 3), gm34=linear(0.0, 0.8),
+                            gfix_s=1e-3, output=Curve(np.linspace(-1e-3, 1e-3, 11), np.linspace(-1, 1, 11))))
+
+
+def test_cubic_compresses_by_one_db_at_the_textbook_level():
+    model = cubic_model()
+    expected = math.sqrt(0.145 * 1e-3 / 1e-3)
+    found = model.ocp1db(1.15)
+    assert found is not None
+    amplitude = found / model.fundamental(expected, 1.15) * expected
+    assert amplitude == pytest.approx(expected, rel=0.01)
+
+
+def test_cubic_gives_the_textbook_intercept():
+    model = cubic_model()
+    amplitude = 0.01
+    tone, product = model.two_tone(amplitude, 1.15)
+    assert product == pytest.approx(0.75 * 1e-3 * amplitude ** 3 / 1e-3, rel=1e-3)
+    found = intercept_dbv(dbv(amplitude), dbv(tone), dbv(product))
+    assert found == pytest.approx(dbv(math.sqrt(4 / 3)), abs=0.01)
+
+
+def test_linear_model_never_compresses_inside_its_curves():
+    assert Model(parameters()).ocp1db(1.15) is None
+
+
+# fits
+def test_output_conductance_fit():
+    aii = np.array([0.99, 0.8, 0.0, -0.8, -0.99])
+    gfix, gquad, misfit = fit.output_conductance(aii, 0.3e-3 + 0.13e-3 * (1 - aii ** 2))
+    assert (gfix, gquad) == pytest.approx((0.3e-3, 0.13e-3))
+    assert misfit < 1e-12
+
+
+def test_split_curvature_is_relative_to_aii():
+    assert fit.split_curvature(0.95, 0.94, 0.95, 0.1, 0.9) == pytest.approx(1 / 0.9)
+
+
+def test_slope_is_a_central_difference():
+    x = np.linspace(-0.1, 0.1, 41)
+    assert fit.slope(x, 2 * x + x ** 2) == pytest.approx(2)
+
+
+# parameter files
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters().save(path)
+    loaded = Model(Parameters.load(path))
+    assert loaded.gain_db(1.15) == pytest.approx(Model(parameters()).gain_db(1.15))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("g34_s"), "g34_s is missing"),
+    (lambda data: data.update(g12_s="1.5m"), "g12_s is not a number"),
+    (lambda data: data.update(n=float("nan")), "n is not a number"),
+    (lambda data: data.update(cout_f=-1e-12), "cout_f must be positive"),
+    (lambda data: data["ctrl"].update(x=[1.65, 1.15, 0.65]), "ctrl must rise in x"),
+    (lambda data: data["gm12"].update(y=data["gm12"]["y"][:-1]), "gm12 needs x and y of one length"),
+    (lambda data: data.update(g56_s=0.3e-3), "unknown parameters g56_s"),
+])
+def test_missing_or_garbled_parameter_fails(tmp_path, change, message):
+    data = parameters().to_dict()
+    change(data)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match=message):
+        Parameters.load(path)
+
+
+def test_parameter_file_that_is_not_json_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"g12_s": 1.5e-3,')
+    with pytest.raises(ModelError, match="not a readable parameter file"):
+        Parameters.load(path)
+
+
+def test_absent_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="no parameter file"):
+        Parameters.load(tmp_path / "parameters.json")
+
+
+def test_question_outside_the_curves_fails():
+    with pytest.raises(ModelError, match="outside its block curve"):
+        Model(parameters()).aii(1.8)
