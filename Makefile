@@ -2,8 +2,11 @@
 PYTHON ?= python3
 SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
 CROSSINGS = build/crossings
+MONTECARLO = build/montecarlo
+MONTECARLO_CORNERS = tt,ff_hot
+MONTECARLO_SAMPLES = 100
 
-.PHONY: all sweep test unit signoff layout layout-png crossings clean
+.PHONY: all sweep test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
 
@@ -65,6 +68,19 @@ crossings: build/.deps layout
 	signoff validate $(CROSSINGS)/vga_crossings.toml
 	xargs -a $(CROSSINGS)/corners.txt -n 1 -P 3 sh -c '$(CROSSING_SIM)' crossing
 	$(PYTHON) tools/crossings.py record $(CROSSINGS) doc/crossings.md
+
+# Mismatch of the gain range at tt and ff_hot, with its table and histograms in doc/.
+# sim exits 1 on a miss or a failed sample, which the table reports, so its status is kept rather than stopping make.
+montecarlo: build/.deps layout
+	rm -rf $(MONTECARLO)
+	mkdir -p $(MONTECARLO)
+	git describe --always --dirty >$(MONTECARLO)/design.txt
+	date +%s >$(MONTECARLO)/started.txt
+	signoff sim signoff/vga.toml gain --corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 \
+		--out $(MONTECARLO)/runs >$(MONTECARLO)/sim.log 2>&1; echo $$? >$(MONTECARLO)/status.txt
+	date +%s >$(MONTECARLO)/ended.txt
+	$(PYTHON) tools/montecarlo.py $(MONTECARLO) doc/montecarlo.md doc/img/montecarlo.png \
+		--corners $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES)
 
 clean:
 	rm -rf build
