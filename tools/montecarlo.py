@@ -140,7 +140,7 @@ def plot(results, corners, design, command, path):
         axis.set_xlabel(f"{'Lowest' if name == 'low_db' else 'Highest'} gain at 1 MHz (dB)")
         axis.set_ylabel("Samples")
         axis.grid(True, alpha=0.4)
-        axis.legend(fontsize=8)
+        axis.legend(fontsize=8, loc="upper left")
     figure.suptitle(f"{command}, design {design}; solid: specification, dashed: margin row", fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
