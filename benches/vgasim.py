@@ -75,11 +75,13 @@ def upper_levels(schematic_core=False):
     return text + without_includes("vga")
 
 
-def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False, schematic_core=False, noise=False):
+def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False, schematic_core=False, noise=False,
+              second=None):
     """The VGA with its bench around it: source and load as in every top-level bench.
 
     With noise, one source in series with INP carries the input, so that inoise is referred to
     the differential input, and the source resistors are noiseless to leave only the VGA.
+    With second, a tone of the same amplitude at that frequency is added in series with the first.
     """
     vdd = supply()
     half = amplitude / 2
@@ -88,8 +90,12 @@ def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False, schematic_
     elif ac:
         inputs = (f"vinp inps 0 {VCM} ac 0.5\nvinm inms 0 {VCM} ac -0.5\n"
                   "rinp inps inp 100\nrinm inms inm 100\n")
-    else:
+    elif second is None:
         inputs = (f"vinp inps 0 sin({VCM} {half} {frequency})\nvinm inms 0 sin({VCM} {-half} {frequency})\n"
+                  "rinp inps inp 100\nrinm inms inm 100\n")
+    else:
+        inputs = (f"vinp inpa 0 sin({VCM} {half} {frequency})\nvinm inma 0 sin({VCM} {-half} {frequency})\n"
+                  f"vinp2 inps inpa sin(0 {half} {second})\nvinm2 inms inma sin(0 {-half} {second})\n"
                   "rinp inps inp 100\nrinm inms inm 100\n")
     return f"""
 .include {environment('SIGNOFF_HEADER')}

@@ -161,3 +161,22 @@ def test_missing_cells_file(canned, tmp_path):
     canned(log_text(LEVELS, linear_gain(LEVELS)))
     with pytest.raises(SimulationError, match="listed cells are missing"):
         gain_curve()
+
+
+# the input sources
+
+SINGLE = ("vinp inps 0 sin(1.15 0.01 1000000.0)\nvinm inms 0 sin(1.15 -0.01 1000000.0)\n"
+          "rinp inps inp 100\nrinm inms inm 100\n")
+
+
+def test_single_tone(canned):
+    canned("")
+    assert SINGLE in vgasim.testbench(1.1, 0.02)
+
+
+def test_second_tone_in_series(canned):
+    canned("")
+    deck = vgasim.testbench(1.1, 0.02, second=1.1e6)
+    assert ("vinp inpa 0 sin(1.15 0.01 1000000.0)\nvinm inma 0 sin(1.15 -0.01 1000000.0)\n"
+            "vinp2 inps inpa sin(0 0.01 1100000.0)\nvinm2 inms inma sin(0 -0.01 1100000.0)\n"
+            "rinp inps inp 100\nrinm inms inm 100\n") in deck
