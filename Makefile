@@ -1,9 +1,10 @@
 # Baseband VGA: the VC sweep at typical, the tests and the sign-off
 PYTHON ?= python3
 SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
+TWOTONE = build/signoff/vga.sim.twotone/spec/twotone/tt
 CROSSINGS = build/crossings
 
-.PHONY: all sweep test unit signoff layout layout-png crossings clean
+.PHONY: all sweep twotone test unit signoff layout layout-png crossings clean
 
 all: sweep
 
@@ -16,6 +17,11 @@ build/.deps: requirements.txt
 sweep: build/.deps layout
 	signoff sim signoff/vga.toml sweep --corner tt
 	$(PYTHON) tools/report.py $(SWEEP) doc/img build/sweep_tt.md
+
+# Two-tone intermodulation at 9 dB gain and tt, figures copied to build/twotone_tt.txt
+twotone: build/.deps layout
+	signoff sim signoff/vga.toml twotone --corner tt -j 1
+	cp $(TWOTONE)/command.log build/twotone_tt.txt
 
 # vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
 layout: build/extracted/vga_core.merged.spice
