@@ -1,12 +1,13 @@
 # Baseband VGA: the VC sweep at typical, the tests and the sign-off
 PYTHON ?= python3
 SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
+TWOTONE = build/signoff/vga.sim.twotone/spec/twotone/tt
 CROSSINGS = build/crossings
 MONTECARLO = build/montecarlo
 MONTECARLO_CORNERS = tt,ff_hot
 MONTECARLO_SAMPLES = 100
 
-.PHONY: all sweep test unit signoff layout layout-png crossings montecarlo clean
+.PHONY: all sweep twotone test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
 
@@ -19,6 +20,11 @@ build/.deps: requirements.txt
 sweep: build/.deps layout
 	signoff sim signoff/vga.toml sweep --corner tt
 	$(PYTHON) tools/report.py $(SWEEP) doc/img build/sweep_tt.md
+
+# Two-tone intermodulation at 9 dB gain and tt, figures copied to build/twotone_tt.txt
+twotone: build/.deps layout
+	signoff sim signoff/vga.toml twotone --corner tt -j 1
+	cp $(TWOTONE)/command.log build/twotone_tt.txt
 
 # vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
 layout: build/extracted/vga_core.merged.spice
