@@ -7,6 +7,19 @@ from measure.io import scalar, trace
 # Steps below this fraction of full scale count as no step at all
 MINIMUM_STEP = 1e-9
 
+# Default share of the record after the step that the final value is averaged over
+FINAL_SHARE = 0.05
+
+
+def final_value(time, signal, final_window):
+    """Return the time-weighted mean of the signal over the last ``final_window`` seconds."""
+    window_start = time[-1] - final_window
+    keep = time > window_start
+    window_time = np.concatenate(([window_start], time[keep]))
+    window_signal = np.concatenate(([np.interp(window_start, time, signal)], signal[keep]))
+    area = np.sum(np.diff(window_time) * (window_signal[1:] + window_signal[:-1]) / 2)
+    return float(area / final_window)
+
 
 def settling_time(time, signal, start, tolerance=0.01, final_window=None):
     """Return the time from ``start`` until the signal stays within the band.
@@ -27,7 +40,7 @@ def settling_time(time, signal, start, tolerance=0.01, final_window=None):
         raise ValueError(f"tolerance must lie between 0 and 1, got {tolerance!r}")
     end = time[-1]
     if final_window is None:
-        final_window = 0.05 * (end - start)
+        final_window = FINAL_SHARE * (end - start)
     else:
         final_window = scalar(final_window, "final_window")
         if not 0 < final_window <= end - start:
@@ -38,11 +51,7 @@ def settling_time(time, signal, start, tolerance=0.01, final_window=None):
     # Initial and final values
     initial = float(np.interp(start, time, signal))
     window_start = end - final_window
-    keep = time > window_start
-    window_time = np.concatenate(([window_start], time[keep]))
-    window_signal = np.concatenate(([np.interp(window_start, time, signal)], signal[keep]))
-    area = np.sum(np.diff(window_time) * (window_signal[1:] + window_signal[:-1]) / 2)
-    final = float(area / final_window)
+    final = final_value(time, signal, final_window)
 
     step = abs(final - initial)
     full_scale = float(np.max(np.abs(signal)))
