@@ -3,7 +3,7 @@ PYTHON ?= python3
 SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
 CROSSINGS = build/crossings
 
-.PHONY: all sweep test unit signoff layout layout-png crossings clean
+.PHONY: all sweep curves test unit signoff layout layout-png crossings clean
 
 all: sweep
 
@@ -16,6 +16,12 @@ build/.deps: requirements.txt
 sweep: build/.deps layout
 	signoff sim signoff/vga.toml sweep --corner tt
 	$(PYTHON) tools/report.py $(SWEEP) doc/img build/sweep_tt.md
+
+# Datasheet curves at tt from the bw, settle and curves benches, with their table in doc/curves.md.
+# Every bench runs even when one fails; the drawing step reports it and exits 1.
+curves: build/.deps layout
+	$(PYTHON) tools/curves.py run build/curves
+	$(PYTHON) tools/curves.py draw build/curves doc/img doc/curves.md
 
 # vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
 layout: build/extracted/vga_core.merged.spice

@@ -65,6 +65,8 @@ The curves below come from `make` (the sweep bench at tt, with the core extracte
 
 ![Gain against VC](doc/img/gain_vs_vc.png) ![Bandwidth against VC](doc/img/bw_vs_vc.png) ![THD at 400 mVpp against VC](doc/img/thd_vs_vc.png)
 
+The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one.
+
 ## Layout
 
 vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 85.0 by 161.5 um (13,729 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`make test` at commit b9cb7e2).
@@ -98,8 +100,9 @@ Two commands set up and check everything on a fresh machine:
     make          # the VGA at tt over VC: gain, bandwidth and THD, table in build/sweep_tt.md, plots in doc/img
     make test     # the tests, then signoff run on signoff/vga.toml and signoff/core.toml
 
-Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). Two more targets stay outside CI:
+Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). Three more targets stay outside CI:
 
+    make curves      # the datasheet curves at tt (bw, settle and curves benches), table in doc/curves.md
     make crossings   # every block bench and row bench at the twelve crossings, record in doc/crossings.md
     make layout-png  # redraws doc/img/vga_core_layout.png from the GDS
 
@@ -111,10 +114,10 @@ The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROO
 |---|---|
 | netlist/ | One subcircuit a block: vga_gm12, vga_gm34, vga_quad, vga_gm56, vga_cmfb, vga_bias, vga_ctrl, vga_capbank, vga_core and the top level vga |
 | layout/ | The layout script of vga_core, and the configuration that `make layout` extracts it with |
-| benches/ | Testbenches of the whole VGA (ngspice decks, and Python command benches for bw, thd, margins, noise and the sweep), the core's bandwidth deck and its capacitance symmetry bench |
+| benches/ | Testbenches of the whole VGA (ngspice decks, and Python command benches for bw, thd, margins, noise, the sweep and the curves), the core's bandwidth deck and its capacitance symmetry bench |
 | benches/blocks/ | One bench a leaf cell, loaded by its real neighbours |
 | measure/ | THD, bandwidth, settling and net capacitance extractors |
-| tools/ | Plots of the sweep, the layout picture, the finger merge of the extraction and the crossings generator |
+| tools/ | Plots of the sweep, the datasheet curves, the layout picture, the finger merge of the extraction and the crossings generator |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | Tests of the extractors, tools and bench scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review table, design notes, the crossings record and plots |
+| doc/ | Design review table, design notes, the crossings record, the curves table and plots |
