@@ -7,7 +7,7 @@ MONTECARLO = build/montecarlo
 MONTECARLO_CORNERS = tt,ff_hot
 MONTECARLO_SAMPLES = 100
 
-.PHONY: all sweep twotone test unit signoff layout layout-png crossings montecarlo clean
+.PHONY: all sweep twotone curves test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
 
@@ -25,6 +25,12 @@ sweep: build/.deps layout
 twotone: build/.deps layout
 	signoff sim signoff/vga.toml twotone --corner tt -j 1
 	cp $(TWOTONE)/command.log build/twotone_tt.txt
+
+# Datasheet curves at tt from the bw, settle and curves benches, with their table in doc/curves.md.
+# Every bench runs even when one fails; the drawing step reports it and exits 1.
+curves: build/.deps layout
+	$(PYTHON) tools/curves.py run build/curves
+	$(PYTHON) tools/curves.py draw build/curves doc/img doc/curves.md
 
 # vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
 layout: build/extracted/vga_core.merged.spice
