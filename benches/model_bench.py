@@ -12,7 +12,7 @@ from vgasim import (ROOT, VC_HIGH, VC_LOW, SimulationError, command, environment
                     run, testbench, without_includes)
 
 from model import fit
-from model.vga import Curve, Model, ModelError, Parameters, steering, thermal_voltage
+from model.vga import Curve, Family, Model, ModelError, Parameters, steering, thermal_voltage
 
 BLOCKS = ROOT / "benches" / "blocks"
 PARAMETERS = "model_parameters.json"
@@ -20,8 +20,8 @@ PARAMETERS = "model_parameters.json"
 # vectors that each block's DC sweep leaves for the model
 CURVES = {"gm12": "v(idif)", "gm34": "v(idif)", "quad": "v(aii)", "ctrl": "v(vd)"}
 
-# VC of the gm56 bench's admittance runs; its noise run is at the highest
-GOUT_POINTS = {"gout075_ms": 0.75, "gout095_ms": 0.95, "gout_ms": 1.15, "gout135_ms": 1.35, "gout155_ms": 1.55}
+# VC of the gm56 bench's output curves; its noise run is at the highest
+OUTPUT_VC = (0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45, 1.55)
 NOISE_VC = 1.55
 
 # noise groups of the gm56 bench's copy a; the rest of the output node goes with Gm56
@@ -133,22 +133,29 @@ def parameters():
 
     low, nominal, high, small = need(quad, "quad", ["aii_09_low", "aii_09_nom", "aii_09_high", "aii_09_ss"])
     (i34_ua,) = need(gm34, "gm34", ["itail_ua"])
-    conductances = need(gm56, "gm56", list(GOUT_POINTS))
+    (gout_ac_ms,) = need(gm56, "gm56", ["gout155_ms"])
     # copy a is built from schematics, copy c holds the core as drawn
     cout_pf, drawn_pf = need(gm56, "gm56", ["cout_pf", "cout_drawn_pf"])
+
+    # output node across VC; the bench's floating source carries its current into one output and
+    # out of the other, so the difference current is twice the source's
+    rows = [curve(f"gm56_output_{vc:.2f}") for vc in OUTPUT_VC]
+    current = rows[0][0]
+    if any(len(row[0]) != len(current) or np.any(row[0] != current) for row in rows):
+        raise SimulationError("the gm56 bench's output curves are not on one current grid")
+    output = Family(np.array(OUTPUT_VC), 2 * current, np.array([row[1] for row in rows]))
 
     # the quad's part of Gout, with Aii from the law just fitted
     def steer(vc):
         return steering(np.interp(vc, *ctrl_curve), n, ic, ut)
 
-    gfix, gquad, misfit = fit.output_conductance(steer(np.array(list(GOUT_POINTS.values()))),
-                                                 np.array(conductances) * 1e-3)
+    slopes = [fit.slope(row[1], 2 * current) for row in rows]
+    gfix, gquad, misfit = fit.output_conductance(steer(np.array(OUTPUT_VC)), np.array(slopes))
     print(f"gout_misfit_us = {misfit * 1e6:.4f}")
 
-    admittance = abs(conductances[-1] * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
+    admittance = abs(gout_ac_ms * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
     noise = block_noise(admittance, float(steer(NOISE_VC)))
 
-    current, voltage = curve("gm56_output.dat")
     return Parameters(
         temp_c=temp_c,
         g12_s=fit.slope(*gm12_curve),
@@ -164,8 +171,7 @@ def parameters():
         gm12=Curve(*gm12_curve),
         gm34=Curve(*gm34_curve),
         ctrl=Curve(*ctrl_curve),
-        # the bench's floating source carries the current into one output and out of the other
-        output=Curve(2 * current, voltage),
+        output=output,
         **noise)
 
 

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+from scipy.interpolate import CubicSpline
+
+from measure import intermod
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -50,14 +53,38 @@ def steering(vctrl, n, ic, ut):
 
 @dataclass
 class Curve:
+    """A block bench's curve, read between its points by a cubic spline.
+
+    Straight lines between the points would add kinks, whose distortion can exceed the circuit's own.
+    """
     x: np.ndarray
     y: np.ndarray
+
+    def __post_init__(self):
+        self.spline = CubicSpline(self.x, self.y)
 
     def __call__(self, value, name):
         value = np.asarray(value, float)
         if np.any(value < self.x[0] - 1e-12) or np.any(value > self.x[-1] + 1e-12):
             raise ModelError(f"{name} is asked outside its block curve ({self.x[0]:g} to {self.x[-1]:g})")
-        return np.interp(value, self.x, self.y)
+        return self.spline(value)
+
+
+@dataclass
+class Family:
+    """The output node's curves at several VC: differential output against difference current."""
+    vc: np.ndarray
+    x: np.ndarray
+    y: np.ndarray
+
+    def residue(self, points=601):
+        """Each curve's current less its own small-signal part, on a common grid of output voltage."""
+        voltage = np.linspace(self.y.min(axis=1).max(), self.y.max(axis=1).min(), points)
+        residues = []
+        for row in self.y:
+            current = CubicSpline(row, self.x)
+            residues.append(current(voltage) - current(0.0, 1) * voltage)
+        return voltage, np.array(residues)
 
 
 @dataclass
@@ -69,8 +96,8 @@ class Parameters:
     n: float                # quad slope factor and inversion coefficient
     ic: float
     split_curvature: float  # change of the quad's split with its tail current, second order
-    gfix_s: float           # output conductance less the quad's part
-    gquad_s: float          # quad's output conductance at balance
+    gfix_s: float           # small-signal output conductance less the quad's part
+    gquad_s: float          # quad's part at balance
     cout_f: float
     noise_hz: float
     in12: float             # differential current noise densities at noise_hz (A/rtHz)
@@ -80,7 +107,7 @@ class Parameters:
     gm12: Curve             # difference current against differential input
     gm34: Curve
     ctrl: Curve             # VCTRLP - VCTRLM against VC
-    output: Curve           # differential output against difference current, VC at the highest gain
+    output: Family          # the output node's large-signal curves across VC
 
     @classmethod
     def from_dict(cls, data, source="parameters"):
@@ -93,6 +120,8 @@ class Parameters:
             value = data[field.name]
             if field.type is Curve:
                 values[field.name] = _curve(value, f"{source}: {field.name}")
+            elif field.type is Family:
+                values[field.name] = _family(value, f"{source}: {field.name}")
             else:
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ModelError(f"{source}: {field.name} is not a number ({value!r})")
@@ -120,7 +149,11 @@ class Parameters:
         data = {}
         for field in fields(self):
             value = getattr(self, field.name)
-            data[field.name] = {"x": value.x.tolist(), "y": value.y.tolist()} if isinstance(value, Curve) else value
+            if isinstance(value, Curve):
+                value = {"x": value.x.tolist(), "y": value.y.tolist()}
+            elif isinstance(value, Family):
+                value = {"vc": value.vc.tolist(), "x": value.x.tolist(), "y": value.y.tolist()}
+            data[field.name] = value
         return data
 
     def save(self, path):
@@ -144,10 +177,31 @@ def _curve(value, name):
     return Curve(x, y)
 
 
+def _family(value, name):
+    if not isinstance(value, dict) or set(value) != {"vc", "x", "y"}:
+        raise ModelError(f"{name} must hold vc, x and y")
+    try:
+        vc = np.array(value["vc"], float)
+        x = np.array(value["x"], float)
+        y = np.array(value["y"], float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number or a ragged row") from None
+    if vc.ndim != 1 or x.ndim != 1 or len(vc) < 2 or len(x) < 3 or y.shape != (len(vc), len(x)):
+        raise ModelError(f"{name} needs one row of y for each vc, as long as x")
+    if not all(np.all(np.isfinite(array)) for array in (vc, x, y)):
+        raise ModelError(f"{name} holds a value that is not a number")
+    if np.any(np.diff(vc) <= 0) or np.any(np.diff(x) <= 0) or np.any(np.diff(y, axis=1) <= 0):
+        raise ModelError(f"{name} must rise in vc, in x and along each row")
+    if np.any(y[:, 0] >= 0) or np.any(y[:, -1] <= 0):
+        raise ModelError(f"{name} must span zero output")
+    return Family(vc, x, y)
+
+
 class Model:
     def __init__(self, parameters):
         self.p = parameters
         self.ut = thermal_voltage(parameters.temp_c)
+        self.voltage, self.residues = parameters.output.residue()
 
     # small signal
     def vctrl(self, vc):
@@ -184,16 +238,23 @@ class Model:
         return self.p.gm12(vin, "Gm12 input") - self.aii(vc) * bent
 
     def output_voltage(self, vin, vc):
-        """Differential output: the output curve, with the quad's conductance at this VC in place of its own."""
-        curve = self.p.output
-        own = (curve(1e-6, "output") - curve(-1e-6, "output")) / 2e-6
-        current = curve.x + (self.gout(vc) - 1 / own) * curve.y
+        """Differential output from the output node's curves.
+
+        The curves' bends are read between their VC points, and the small-signal conductance is the
+        model's own at this VC, so that small signals keep exactly the gain above.
+        """
+        family = self.p.output
+        vc = float(vc)
+        if not family.vc[0] - 1e-9 <= vc <= family.vc[-1] + 1e-9:
+            raise ModelError(f"the output curves span VC from {family.vc[0]:g} to {family.vc[-1]:g} V, not {vc:g} V")
+        residue = np.array([np.interp(vc, family.vc, column) for column in self.residues.T])
+        current = self.gout(vc) * self.voltage + residue
         if np.any(np.diff(current) <= 0):
             raise ModelError("the output curve does not rise")
         total = self.output_current(vin, vc)
         if np.any(total < current[0]) or np.any(total > current[-1]):
-            raise ModelError("the output current leaves the output curve")
-        return np.interp(total, current, curve.y)
+            raise ModelError("the output current leaves the output curves")
+        return CubicSpline(current, self.voltage)(total)
 
     def fundamental(self, amplitude, vc):
         """Output amplitude at the input frequency for a sine of this input amplitude."""
@@ -228,24 +289,12 @@ class Model:
             previous = amplitude
         return None
 
-    def two_tone(self, amplitude, vc, bins=(10, 11), samples=1024):
-        """Output amplitudes of one tone and of the larger third-order product for two equal input tones.
+    def two_tone(self, amplitude, vc, first=1.0e6, second=1.1e6, period=10e-6, samples=4096):
+        """Levels in dBV of one input tone, one output tone and the larger third-order product.
 
-        The model has no memory, so only the tones' places on a common period matter: bins 10 and 11
-        of it are 1.0 and 1.1 MHz on a 10 us period.
+        The model has no memory, so the tones are placed exactly on a common period of the record.
         """
-        low, high = bins
-        time = np.arange(samples) / samples
-        tones = amplitude * (np.cos(2 * math.pi * low * time) + np.cos(2 * math.pi * high * time))
-        spectrum = 2 * np.abs(np.fft.rfft(self.output_voltage(tones, vc))) / samples
-        return spectrum[low], max(spectrum[2 * low - high], spectrum[2 * high - low])
-
-
-def dbv(amplitude):
-    """Level of a sine of this peak amplitude in dBV (rms)."""
-    return 20 * np.log10(np.asarray(amplitude) / math.sqrt(2))
-
-
-def intercept_dbv(input_dbv, tone_dbv, product_dbv):
-    """Input-referred third-order intercept from one two-tone point."""
-    return input_dbv + (tone_dbv - product_dbv) / 2
+        time = period * np.arange(samples + 1) / samples
+        tones = amplitude * (np.cos(2 * math.pi * first * time) + np.cos(2 * math.pi * second * time))
+        output_dbv, product_dbv = intermod.two_tone(time, self.output_voltage(tones, vc), first, second, period)
+        return intermod.dbv(amplitude), output_dbv, product_dbv

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.vga import Curve, Model, ModelError, Parameters, dbv, intercept_dbv, steering, thermal_voltage
+from measure.intermod import dbv, intercept_dbv
+from model.vga import Curve, Family, Model, ModelError, Parameters, steering, thermal_voltage
 
 UT = thermal_voltage(27)
 
@@ -15,6 +16,11 @@ def linear(slope, span):
     return Curve(x, slope * x)
 
 
+def straight_output(conductance, vc=(0.65, 1.15, 1.65)):
+    current = np.linspace(-1e-3, 1e-3, 401)
+    return Family(np.array(vc), current, np.array([current / conductance] * len(vc)))
+
+
 def parameters(**changes):
     """A VGA of round numbers: G12 1.5 mS, G34 1.3 mS, Gout 0.3 mS, Cout 1.5 pF, a straight converter."""
     values = dict(temp_c=27.0, g12_s=1.5e-3, g34_s=1.3e-3, i34_a=400e-6, n=1.3, ic=1.0, split_curvature=0.0,
@@ -22,7 +28,7 @@ def parameters(**changes):
                   in12=4e-12, in34=3e-12, inquad=0.0, in56=0.0,
                   gm12=linear(1.5e-3, 0.8), gm34=linear(1.3e-3, 0.8),
                   ctrl=Curve(np.array([0.65, 1.15, 1.65]), np.array([1.0, 0.0, -1.0])),
-                  output=Curve(np.linspace(-1e-3, 1e-3, 401), np.linspace(-1e-3, 1e-3, 401) / 0.3e-3))
+                  output=straight_output(0.3e-3))
     values.update(changes)
     return Parameters(**values)
 
@@ -87,7 +93,7 @@ def cubic_model(a1=1e-3, a3=1e-3):
     """Gm12 alone with i = a1 v - a3 v^3 into a straight 1 kohm output."""
     x = np.linspace(-0.4, 0.4, 4001)
     return Model(parameters(g12_s=a1, gm12=Curve(x, a1 * x - a3 * x ** 3), gm34=linear(0.0, 0.8),
-                            gfix_s=1e-3, output=Curve(np.linspace(-1e-3, 1e-3, 11), np.linspace(-1, 1, 11))))
+                            gfix_s=1e-3, output=straight_output(1e-3)))
 
 
 def test_cubic_compresses_by_one_db_at_the_textbook_level():
@@ -102,10 +108,22 @@ def test_cubic_compresses_by_one_db_at_the_textbook_level():
 def test_cubic_gives_the_textbook_intercept():
     model = cubic_model()
     amplitude = 0.01
-    tone, product = model.two_tone(amplitude, 1.15)
-    assert product == pytest.approx(0.75 * 1e-3 * amplitude ** 3 / 1e-3, rel=1e-3)
-    found = intercept_dbv(dbv(amplitude), dbv(tone), dbv(product))
-    assert found == pytest.approx(dbv(math.sqrt(4 / 3)), abs=0.01)
+    input_dbv, tone_dbv, product_dbv = model.two_tone(amplitude, 1.15)
+    assert input_dbv == pytest.approx(dbv(amplitude))
+    assert product_dbv == pytest.approx(dbv(0.75 * 1e-3 * amplitude ** 3 / 1e-3), abs=1e-3)
+    assert intercept_dbv(input_dbv, tone_dbv, product_dbv) == pytest.approx(dbv(math.sqrt(4 / 3)), abs=0.01)
+
+
+def test_output_bend_is_read_between_its_vc_points():
+    """A cubic bend at one VC point and none at the other gives half the bend midway."""
+    current = np.linspace(-1e-3, 1e-3, 2001)
+    bent = current / 1e-3 + 0.1 * (current / 1e-3) ** 3
+    family = Family(np.array([0.65, 1.65]), current, np.array([bent, current / 1e-3]))
+    model = Model(parameters(g12_s=1e-3, gm12=linear(1e-3, 0.8), gm34=linear(0.0, 0.8), gfix_s=1e-3,
+                             output=family))
+    amplitude = 0.2
+    harmonics = model.harmonics(amplitude, 1.15)
+    assert harmonics[2] == pytest.approx(0.05 * amplitude ** 3 / 4, rel=0.02)
 
 
 def test_linear_model_never_compresses_inside_its_curves():
@@ -145,6 +163,8 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda data: data["ctrl"].update(x=[1.65, 1.15, 0.65]), "ctrl must rise in x"),
     (lambda data: data["gm12"].update(y=data["gm12"]["y"][:-1]), "gm12 needs x and y of one length"),
     (lambda data: data.update(g56_s=0.3e-3), "unknown parameters g56_s"),
+    (lambda data: data["output"].update(vc=[1.65, 1.15, 0.65]), "output must rise in vc"),
+    (lambda data: data["output"]["y"].pop(), "output needs one row of y for each vc"),
 ])
 def test_missing_or_garbled_parameter_fails(tmp_path, change, message):
     data = parameters().to_dict()
