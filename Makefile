@@ -1,13 +1,15 @@
 # Baseband VGA: the VC sweep at typical, the tests and the sign-off
 PYTHON ?= python3
 SWEEP = build/signoff/vga.sim.sweep/spec/sweep/tt
-TWOTONE = build/signoff/vga.sim.twotone/spec/twotone/tt
+TWOTONE = build/twotone
+MODEL = build/model
+MODEL_CORNERS = tt,ss_hot,ff_hot
 CROSSINGS = build/crossings
 MONTECARLO = build/montecarlo
 MONTECARLO_CORNERS = tt,ff_hot
 MONTECARLO_SAMPLES = 100
 
-.PHONY: all sweep twotone curves test unit signoff layout layout-png crossings montecarlo clean
+.PHONY: all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
 
@@ -21,10 +23,33 @@ sweep: build/.deps layout
 	signoff sim signoff/vga.toml sweep --corner tt
 	$(PYTHON) tools/report.py $(SWEEP) doc/img build/sweep_tt.md
 
-# Two-tone intermodulation at 9 dB gain and tt, figures copied to build/twotone_tt.txt
+# Two-tone intermodulation at 9 dB gain and tt on the transistors, for make intermod
 twotone: build/.deps layout
-	signoff sim signoff/vga.toml twotone --corner tt -j 1
-	cp $(TWOTONE)/command.log build/twotone_tt.txt
+	rm -rf $(TWOTONE)
+	mkdir -p $(TWOTONE)
+	git describe --always --dirty >$(TWOTONE)/design.txt
+	date +%s >$(TWOTONE)/started.txt
+	signoff sim signoff/vga.toml twotone --corner tt -j 1 --out $(TWOTONE)/runs >$(TWOTONE)/sim.log 2>&1; \
+		echo $$? >$(TWOTONE)/status.txt
+	date +%s >$(TWOTONE)/ended.txt
+
+# The model bench at the corners of the long sweeps; a failed sim is recorded, not stopped on
+model-runs: build/.deps layout
+	rm -rf $(MODEL)
+	mkdir -p $(MODEL)
+	git describe --always --dirty >$(MODEL)/design.txt
+	date +%s >$(MODEL)/started.txt
+	signoff sim signoff/vga.toml model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL)/runs >$(MODEL)/sim.log 2>&1; \
+		echo $$? >$(MODEL)/status.txt
+	date +%s >$(MODEL)/ended.txt
+
+# Gain against VC from the model at three corners, with its slope and deviation from a straight line
+linearity: model-runs
+	$(PYTHON) tools/linearity.py $(MODEL) doc/linearity.md doc/img/linearity.png
+
+# IM3, IIP3 and OIP3 against gain from the model, beside the transistors at 9 dB
+intermod: model-runs twotone
+	$(PYTHON) tools/intermod.py $(MODEL) $(TWOTONE) doc/intermod.md doc/img/intermod.png
 
 # Datasheet curves at tt from the bw, settle and curves benches, with their table in doc/curves.md.
 # Every bench runs even when one fails; the drawing step reports it and exits 1.

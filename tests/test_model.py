@@ -92,7 +92,7 @@ def test_noise_adds_blocks_as_powers():
 def cubic_model(a1=1e-3, a3=1e-3):
     """Gm12 alone with i = a1 v - a3 v^3 into a straight 1 kohm output."""
     x = np.linspace(-0.4, 0.4, 4001)
-    return Model(parameters(g12_s=a1, gm12=Curve(x, a1 * x - a3 * x ** 3), gm34=linear(0.0, 0.8),
+    return Model(parameters(g12_s=a1, g34_s=1e-12, gm12=Curve(x, a1 * x - a3 * x ** 3), gm34=linear(0.0, 0.8),
                             gfix_s=1e-3, output=straight_output(1e-3)))
 
 
