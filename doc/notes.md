@@ -81,3 +81,23 @@ The crossings with the core extracted put bank_code11 at 0.492 to 0.497 at ss wi
 ## Bandwidth spread across gain with the lvt quad
 
 With the quad in nfet_01v8_lvt the bandwidth at mid gain rose further above the ends (34 MHz at VC = 1.15 V against 23.7 MHz at VC = 0.75 and 1.55 V at tt, core extracted, `make`). The ratio over 1, 9 and 16 dB went from 1.16 with the standard quad to 1.25, against at most 1.5. The cause is the same drain-induced conductance of the quad near Aii = 0 as in the first note, which is larger in the lvt device. A longer quad would cut it, at the cost of output capacitance and of VQ headroom at ss, which is the tightest margin left (0.066 V at ss_hot), so the quad stays at L = 0.5 um.
+
+## The model's gain error with a pure tanh quad
+
+The first model took Aii = tanh(VCTRL / 2 n UT) with n fitted to the quad bench's Aii curve (n = 2.0 at tt). It was 0.74 dB off the transistors at VC = 0.89 V, against at most 0.5 dB, and the law itself missed the quad curve by up to 0.022. The quad runs at about 0.4 uA/sq, which is moderate inversion, where the split is flatter near full steering than a tanh with any one n. A pure tanh then sets Aii a little too high near 0 dB, where the gain is G12 - Aii G34 over Gout and an error of 0.01 in Aii moves the gain by about 0.5 dB.
+
+The model now uses the EKV form of the pair, in which each device's current goes as ln^2(1 + e^(x/2)) of its normalised overdrive and the tail fixes the sum. It has two parameters, n and the inversion coefficient IC, and it becomes tanh(VCTRL / 2 n UT) as IC goes to zero. The fit gives n = 1.26 and IC = 1.40 at tt and misses the quad curve by at most 0.0019. The gain error is now 0.08 dB at tt and at most 0.24 dB at the other four corners (`signoff sim signoff/vga.toml model`, commit 49a2f01).
+
+Gout follows Gfix + Gquad (1 - Aii^2). The quad's drains load the outputs through drain-induced barrier lowering only while both sides of each pair conduct, and the fit over nine VC points is within 1.5 uS.
+
+## The model's bandwidth with the schematic's output capacitance
+
+The first Cout came from the gm56 bench, whose output node is built from schematics. It gave 39.6 MHz at 9 dB against 33.9 MHz on the transistors, because the drawn core adds about 0.3 pF of wiring to each output. The gm56 bench now has a third copy of the output node with vga_core as listed, which is the extraction in both configurations, and the model takes Cout from it (2.04 pF a side at tt). The model then gives 27.4, 33.8 and 27.6 MHz at 1, 9 and 16 dB against 27.1, 33.9 and 27.3 MHz.
+
+## The model's distortion at high gain
+
+With the output node's large-signal curve taken at VC = 1.55 V only, the model gave a third of the transistors' THD at 16 dB (0.027% against 0.067% at 400 mVpp) and 9 dB less IM3 at 9 dB. A transient at 100 kHz gave the same 0.067% as at 1 MHz, so the distortion has no memory. The output curve itself changes with VC (its third-order bend is about twice as large at VC = 1.15 V as at 1.55 V). We tried to explain this as the quad's split moved by drain-induced barrier lowering, with the drains acting as a gate difference η vd, but that predicted a quarter of the bend and fitted Gout worse.
+
+The gm56 bench now sweeps the output current at nine VC points from 0.75 to 1.55 V. The model keeps its own small-signal Gout at each VC and reads the curves' bends between the nearest two points. At 400 mVpp it gives 0.137, 0.088 and 0.061% THD at 0, 9 and 16 dB against 0.113, 0.081 and 0.067% from `make curves`, and at 9 dB an IIP3 of -0.02 dBV against +0.29 dBV from the twotone bench.
+
+The block benches' input sweeps also had to widen. At ±0.4 V the model found no 1 dB compression point below 1 dB of gain, so Gm12 and Gm34 are now swept over ±0.8 V, and at ff_cold the output sweep needed ±600 uA of difference current.
