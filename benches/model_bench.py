@@ -20,12 +20,12 @@ PARAMETERS = "model_parameters.json"
 # vectors that each block's DC sweep leaves for the model
 CURVES = {"gm12": "v(idif)", "gm34": "v(idif)", "quad": "v(aii)", "ctrl": "v(vd)"}
 
-# VC of the gm56 bench's output curves; its noise run is at the highest
+# VC of the output bench's curves; its noise run is at the highest
 OUTPUT_VC = (0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45, 1.55)
 NOISE_VC = 1.55
 
-# noise groups of the gm56 bench's copy a; the rest of the output node goes with Gm56
-NOISE_GROUPS = {"in12": "xa.xgm12.", "in34": "xa.xgm34.", "inquad": "xa.xquad."}
+# noise groups of the output bench; the rest of the output node goes with Gm56
+NOISE_GROUPS = {"in12": "xgm12.", "in34": "xgm34.", "inquad": "xquad."}
 
 # tail steps of the quad bench's split readings
 SPLIT_STEP = 0.27
@@ -94,10 +94,10 @@ def curve(name, scale=1.0):
 
 
 def block_noise(admittance, aii_at_noise):
-    """Difference-current densities of each block at the output node, from the gm56 bench's .noise."""
-    data = noise_post.read_raw(folder() / "gm56_noise.raw")
+    """Difference-current densities of each block at the output node, from the output bench's .noise."""
+    data = noise_post.read_raw(folder() / "output_noise.raw")
     if abs(data.get("frequency", 0) - 2e6) > 1:
-        raise SimulationError("the gm56 bench's noise run is not at 2 MHz")
+        raise SimulationError("the output bench's noise run is not at 2 MHz")
     powers = {name: 0.0 for name in NOISE_GROUPS}
     rest = 0.0
     for name, value in noise_post.device_totals(data).items():
@@ -105,10 +105,10 @@ def block_noise(admittance, aii_at_noise):
         group = next((group for group, prefix in NOISE_GROUPS.items() if path.startswith(prefix)), None)
         if group:
             powers[group] += value ** 2
-        elif path.startswith("xa."):
+        else:
             rest += value ** 2
     if not all(powers.values()) or not rest:
-        raise SimulationError("the gm56 bench's noise run has a block with no noise")
+        raise SimulationError("the output bench's noise run has a block with no noise")
     densities = {name: math.sqrt(power) * admittance for name, power in powers.items()}
     densities["in34"] /= abs(aii_at_noise)
     densities["in56"] = math.sqrt(rest) * admittance
@@ -122,6 +122,7 @@ def parameters():
     quad = block("quad")
     block("ctrl")
     gm56 = block("gm56")
+    output = block("output")
     temp_c = float(environment("SIGNOFF_TEMP"))
     ut = thermal_voltage(temp_c)
 
@@ -133,17 +134,16 @@ def parameters():
 
     low, nominal, high, small = need(quad, "quad", ["aii_09_low", "aii_09_nom", "aii_09_high", "aii_09_ss"])
     (i34_ua,) = need(gm34, "gm34", ["itail_ua"])
-    (gout_ac_ms,) = need(gm56, "gm56", ["gout155_ms"])
-    # copy a is built from schematics, copy c holds the core as drawn
-    cout_pf, drawn_pf = need(gm56, "gm56", ["cout_pf", "cout_drawn_pf"])
+    (drawn_pf,) = need(gm56, "gm56", ["cout_drawn_pf"])
+    gout_ms, cout_pf = need(output, "output", ["gout2meg_ms", "cout2meg_pf"])
 
     # output node across VC; the bench's floating source carries its current into one output and
     # out of the other, so the difference current is twice the source's
-    rows = [curve(f"gm56_output_{vc:.2f}") for vc in OUTPUT_VC]
+    rows = [curve(f"output_{vc:.2f}") for vc in OUTPUT_VC]
     current = rows[0][0]
     if any(len(row[0]) != len(current) or np.any(row[0] != current) for row in rows):
-        raise SimulationError("the gm56 bench's output curves are not on one current grid")
-    output = Family(np.array(OUTPUT_VC), 2 * current, np.array([row[1] for row in rows]))
+        raise SimulationError("the output bench's curves are not on one current grid")
+    family = Family(np.array(OUTPUT_VC), 2 * current, np.array([row[1] for row in rows]))
 
     # the quad's part of Gout, with Aii from the law just fitted
     def steer(vc):
@@ -153,7 +153,7 @@ def parameters():
     gfix, gquad, misfit = fit.output_conductance(steer(np.array(OUTPUT_VC)), np.array(slopes))
     print(f"gout_misfit_us = {misfit * 1e6:.4f}")
 
-    admittance = abs(gout_ac_ms * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
+    admittance = abs(gout_ms * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
     noise = block_noise(admittance, float(steer(NOISE_VC)))
 
     return Parameters(
@@ -171,7 +171,7 @@ def parameters():
         gm12=Curve(*gm12_curve),
         gm34=Curve(*gm34_curve),
         ctrl=Curve(*ctrl_curve),
-        output=output,
+        output=family,
         **noise)
 
 

@@ -56,9 +56,7 @@ irc vdd irefc 20u
 xc outpc outmc vc vdd vcm irefc drawn
 icd outmc outpc dc 0 ac 1
 
-* DC levels, then half-circuit output admittance at 1 MHz with a 1 A AC test current, also across VC.
-* Copy a then gives the output's large-signal curve across VC, and each block's noise at 2 MHz and
-* the highest gain, for the model.
+* DC levels, then half-circuit output admittance at 1 MHz with a 1 A AC test current, also across VC
 bocm ocm 0 v={(v(outpa)+v(outma))/2}
 boda oda 0 v={v(outpa)-v(outma)}
 bodb odb 0 v={v(outpb)-v(outmb)}
@@ -91,14 +89,5 @@ alter vc dc=1.55
 ac lin 1 1meg 1meg
 let gout155_ms = real(2/v(oda))*1000
 print gout155_ms
-foreach level 0.75 0.85 0.95 1.05 1.15 1.25 1.35 1.45 1.55
-  alter vc dc=$level
-  dc iad -300u 300u 5u
-  wrdata gm56_output_$level v(oda)
-end
-alter vc dc=1.55
-noise v(outpa,outma) iad lin 1 2meg 2meg 1
-set filetype=ascii
-write gm56_noise.raw all
 .endc
 .end

@@ -1,0 +1,48 @@
+* output: the output node's large-signal curve across VC, and each block's noise there
+.include ../../netlist/vga_gm56.spice
+.include ../../netlist/vga_cmfb.spice
+.include ../../netlist/vga_bias.spice
+.include ../../netlist/vga_gm12.spice
+.include ../../netlist/vga_gm34.spice
+.include ../../netlist/vga_quad.spice
+.include ../../netlist/vga_ctrl.spice
+.include ../../netlist/vga_capbank.spice
+.param vdd=1.8
+
+* every cell on the outputs, inputs at VCM, built from schematics so that the noise keeps device names
+vdd vdd 0 {vdd}
+vcm vcm 0 1.15
+vc vc 0 1.15
+iref vdd iref 20u
+xbias iref vcm vbn vbp vq vdd 0 vga_bias
+xgm56 outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
+xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
+xgm12 vcm vcm outp outm vbn 0 vga_gm12
+xgm34 vcm vcm sa sb vbn 0 vga_gm34
+xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
+xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
+xbank outp outm 0 0 0 vga_capbank
+clp outp 0 1p
+clm outm 0 1p
+
+* difference current into OUTP and out of OUTM
+iout outm outp dc 0 ac 1
+bod od 0 v={v(outp)-v(outm)}
+
+* curves as files named by VC, then the noise at the highest gain
+.control
+foreach level 0.75 0.85 0.95 1.05 1.15 1.25 1.35 1.45 1.55
+  alter vc dc=$level
+  dc iout -300u 300u 10u
+  wrdata output_$level v(od)
+end
+alter vc dc=1.55
+ac lin 1 2meg 2meg
+let gout2meg_ms = real(2/v(od))*1000
+let cout2meg_pf = imag(2/v(od))/(2*pi*2e6)*1e12
+print gout2meg_ms cout2meg_pf
+noise v(outp,outm) iout lin 1 2meg 2meg 1
+set filetype=ascii
+write output_noise.raw all
+.endc
+.end

@@ -101,3 +101,7 @@ With the output node's large-signal curve taken at VC = 1.55 V only, the model g
 The gm56 bench now sweeps the output current at nine VC points from 0.75 to 1.55 V. The model keeps its own small-signal Gout at each VC and reads the curves' bends between the nearest two points. At 400 mVpp it gives 0.137, 0.088 and 0.061% THD at 0, 9 and 16 dB against 0.113, 0.081 and 0.067% from `make curves`, and at 9 dB an IIP3 of -0.02 dBV against +0.29 dBV from the twotone bench.
 
 The block benches' input sweeps also had to widen. At ±0.4 V the model found no 1 dB compression point below 1 dB of gain, so Gm12 and Gm34 are now swept over ±0.8 V, and at ff_cold the output sweep needed ±600 uA of difference current.
+
+## A slow sign-off from the output curves
+
+With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml` took 11 min instead of under 3. The gm56 bench runs at both supply ends of every corner for the row output_cm, and every point of every sweep solved the bench's three copies of the output node, two of which only serve its AC figures, with gmin stepping at most points. The sweeps and the noise run now sit in a bench of their own, benches/blocks/output.sp, with one copy of the node and a 10 uA step, which only the model bench runs. The gm56 bench is back to 4 s and the model bench takes 41 s at tt.
