@@ -9,6 +9,9 @@ MONTECARLO = build/montecarlo
 MONTECARLO_CORNERS = tt,ff_hot
 MONTECARLO_SAMPLES = 100
 
+# The design a record was made from; its own generated files in doc/ don't make it dirty
+DESCRIBE = { git describe --always; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
+
 .PHONY: all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
@@ -27,7 +30,7 @@ sweep: build/.deps layout
 twotone: build/.deps layout
 	rm -rf $(TWOTONE)
 	mkdir -p $(TWOTONE)
-	git describe --always --dirty >$(TWOTONE)/design.txt
+	$(DESCRIBE) >$(TWOTONE)/design.txt
 	date +%s >$(TWOTONE)/started.txt
 	signoff sim signoff/vga.toml twotone --corner tt -j 1 --out $(TWOTONE)/runs >$(TWOTONE)/sim.log 2>&1; \
 		echo $$? >$(TWOTONE)/status.txt
@@ -37,7 +40,7 @@ twotone: build/.deps layout
 model-runs: build/.deps layout
 	rm -rf $(MODEL)
 	mkdir -p $(MODEL)
-	git describe --always --dirty >$(MODEL)/design.txt
+	$(DESCRIBE) >$(MODEL)/design.txt
 	date +%s >$(MODEL)/started.txt
 	signoff sim signoff/vga.toml model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL)/runs >$(MODEL)/sim.log 2>&1; \
 		echo $$? >$(MODEL)/status.txt
@@ -98,7 +101,7 @@ CROSSING_SIM = signoff sim $(CROSSINGS)/vga_crossings.toml $$(cat $(CROSSINGS)/b
 crossings: build/.deps layout
 	rm -rf $(CROSSINGS)
 	mkdir -p $(CROSSINGS)/runs
-	git describe --always --dirty >$(CROSSINGS)/design.txt
+	$(DESCRIBE) >$(CROSSINGS)/design.txt
 	date +%s >$(CROSSINGS)/started.txt
 	$(PYTHON) tools/crossings.py config signoff/vga.toml $(CROSSINGS)
 	signoff validate $(CROSSINGS)/vga_crossings.limits.toml
@@ -111,7 +114,7 @@ crossings: build/.deps layout
 montecarlo: build/.deps layout
 	rm -rf $(MONTECARLO)
 	mkdir -p $(MONTECARLO)
-	git describe --always --dirty >$(MONTECARLO)/design.txt
+	$(DESCRIBE) >$(MONTECARLO)/design.txt
 	date +%s >$(MONTECARLO)/started.txt
 	signoff sim signoff/vga.toml gain --corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 \
 		--out $(MONTECARLO)/runs >$(MONTECARLO)/sim.log 2>&1; echo $$? >$(MONTECARLO)/status.txt
