@@ -30,6 +30,8 @@ NOISE_GROUPS = {"in12": "xgm12.", "in34": "xgm34.", "inquad": "xquad."}
 # tail steps of the quad bench's split readings
 SPLIT_STEP = 0.27
 
+THD_LEVEL_VPP = 0.4
+
 # gains at which the output 1 dB compression point is compared, the specification's range
 OCP_GAINS_DB = np.arange(1, 17)
 
@@ -219,6 +221,11 @@ def main():
         print(f"bw{target}_mhz = {float(model.bandwidth(vc_for(model, target))) / 1e6:.3f}")
     print(f"noise_nv = {float(model.noise(VC_HIGH)) * 1e9:.3f}")
     print(f"noise_transistor_nv = {transistor_noise():.3f}")
+
+    # THD at the specification's swing, beside the thd bench's gains
+    for target in (0, 9, 16):
+        harmonics = model.harmonics(THD_LEVEL_VPP / 2 / 10 ** (target / 20), vc_for(model, target))
+        print(f"thd{target}_pct = {100 * np.sqrt(np.sum(harmonics[1:] ** 2)) / harmonics[0]:.4f}")
 
     # output 1 dB compression across the specification's gain range
     points = {target: model.ocp1db(vc_for(model, target)) for target in OCP_GAINS_DB}
