@@ -4,7 +4,7 @@ This is a variable-gain amplifier for the low-IF receiver of a wearable health-p
 
     Av = (G12 - Aii * G34) / G56        f-3dB = G56 / (2 pi Cout)
 
-and the bandwidth does not depend on the gain. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and the steering core is drawn.
+and the bandwidth does not depend on the gain. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and the steering core is drawn. A Python model, fitted to the block benches, predicts gain, noise and compression at any VC. The [datasheet](doc/datasheet.md) gives the pins, the characteristics, the curves and how to set the VGA up.
 
 ```
             VDD ──┬──────────────┬──────────────┐
@@ -18,7 +18,7 @@ and the bandwidth does not depend on the gain. Every block is a hand-written SPI
 
 ## Results
 
-The figures below come from one `make test` at commit b9cb7e2, which ran `signoff run signoff/vga.toml` (2 min 46 s) and `signoff run signoff/core.toml` (14 s). vga_core (Gm34, the quad, Gm56 and its loads) is drawn and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). The other blocks are not drawn yet and run as schematics, so signoff labels the rows "met on the schematic". The noise row and the saturation margins are taken with the core built from its schematics, because the specification takes noise from .noise on the schematic and the margins need device probes (a capacitance-only extraction leaves the operating point unchanged). The typical corner is tt, 1.8 V, 27 C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C, with the passives' corners), and mismatch is 10 fixed-seed samples at tt.
+The figures below come from one `make test` at commit d11dc43, which ran `signoff run signoff/vga.toml` (3 min 57 s) and `signoff run signoff/core.toml` (12 s). Both ended SIGNOFF PASS. vga_core (Gm34, the quad, Gm56 and its loads) is drawn and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). The other blocks are not drawn yet and run as schematics, so signoff labels the rows "met on the schematic". The noise row and the saturation margins are taken with the core built from its schematics, because the specification takes noise from .noise on the schematic and the margins need device probes (a capacitance-only extraction leaves the operating point unchanged). The typical corner is tt, 1.8 V, 27 C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C, with the passives' corners), and mismatch is 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Core | Bench |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ The figures below come from one `make test` at commit b9cb7e2, which ran `signof
 | Start-up after the supply ramp | at most 5 us | 1.31 us | 1.39 us (ss_hot) | extracted | startup |
 | Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 1095 mVpp | 688 mVpp (ss_hot) | extracted | thd |
 | Bandwidth at VC = VCM, code 00 (drawn core's row) | at least 20 MHz | 33.9 MHz | 30.0 MHz (ss_hot) | extracted | core |
-| Model's gain error against the transistors (tt only) | at most 0.5 dB | not met: the model is not built yet | | | model |
-| Output 1 dB compression spread across gain (stretch) | at most 2 dB | not measured: the model is not built yet | | | model |
+| Model's gain error against the transistors, VC from 0.75 to 1.55 V (tt only) | at most 0.5 dB | 0.079 dB | | model and extracted | model |
+| Output 1 dB compression spread across 1 to 16 dB (stretch) | at most 2 dB | 0.91 dB | 2.45 dB (ff_cold), missed | model | model |
 
 The project adds rows of its own, all met in the same run:
 
@@ -59,17 +59,21 @@ The project adds rows of its own, all met in the same run:
 | Extracted capacitance of OUTP against OUTM, over 5% of their mean or 2 fF | at most 1 | 0.023 (233.9 and 233.6 fF) | | symmetry |
 | Extracted capacitance of SA against SB, the same | at most 1 | 0.006 (109.1 and 109.2 fF) | | symmetry |
 
-The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit f4eaf1d), and every row held at every crossing. doc/crossings.md records every figure. Four planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. The open items are listed in signoff/pending.
+The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit f4eaf1d), and every row held at every crossing. doc/crossings.md records every figure. Five planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty.
 
 The curves below come from `make` (the sweep bench at tt, with the core extracted). They are generated files, drawn by tools/report.py.
 
 ![Gain against VC](doc/img/gain_vs_vc.png) ![Bandwidth against VC](doc/img/bw_vs_vc.png) ![THD at 400 mVpp against VC](doc/img/thd_vs_vc.png)
 
-The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one.
+The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, a slope of 53 dB/V over 1 to 16 dB at tt), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IIP3 of -0.02 dBV from the model and +0.29 dBV from the transistors), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.49 dB at tt, every sample in range).
+
+## The model
+
+model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, noise adds each block's current density at the output as powers, and compression comes from the large-signal curves of Gm12, Gm34 and the output node. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, and compares the model's gain with the whole VGA's over the pin range. At tt it gives n = 1.26, an inversion coefficient of 1.40, bandwidths of 27.4, 33.8 and 27.6 MHz at 1, 9 and 16 dB (27.1, 33.9 and 27.3 MHz on the transistors) and 14.64 nV/rtHz of noise at the highest gain (14.63 nV/rtHz).
 
 ## Layout
 
-vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 85.0 by 161.5 um (13,729 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`make test` at commit b9cb7e2).
+vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 85.0 by 161.5 um (13,729 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`make test` at commit d11dc43).
 
 ![vga_core layout](doc/img/vga_core_layout.png)
 
@@ -100,9 +104,12 @@ Two commands set up and check everything on a fresh machine:
     make          # the VGA at tt over VC: gain, bandwidth and THD, table in build/sweep_tt.md, plots in doc/img
     make test     # the tests, then signoff run on signoff/vga.toml and signoff/core.toml
 
-Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). Three more targets stay outside CI:
+Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). These targets stay outside CI, and each records its run, failures included:
 
     make curves      # the datasheet curves at tt (bw, settle and curves benches), table in doc/curves.md
+    make linearity   # gain against VC from the model at tt, ss_hot and ff_hot, record in doc/linearity.md
+    make intermod    # two-tone IM3 against gain from the model and at 9 dB on the transistors, doc/intermod.md
+    make montecarlo  # the gain bench over 100 mismatch samples at tt and ff_hot, record in doc/montecarlo.md
     make crossings   # every block bench and row bench at the twelve crossings, record in doc/crossings.md
     make layout-png  # redraws doc/img/vga_core_layout.png from the GDS
 
@@ -114,10 +121,11 @@ The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROO
 |---|---|
 | netlist/ | One subcircuit a block: vga_gm12, vga_gm34, vga_quad, vga_gm56, vga_cmfb, vga_bias, vga_ctrl, vga_capbank, vga_core and the top level vga |
 | layout/ | The layout script of vga_core, and the configuration that `make layout` extracts it with |
-| benches/ | Testbenches of the whole VGA (ngspice decks, and Python command benches for bw, thd, margins, noise, the sweep and the curves), the core's bandwidth deck and its capacitance symmetry bench |
-| benches/blocks/ | One bench a leaf cell, loaded by its real neighbours |
-| measure/ | THD, bandwidth, settling and net capacitance extractors |
-| tools/ | Plots of the sweep, the datasheet curves, the layout picture, the finger merge of the extraction and the crossings generator |
+| benches/ | Testbenches of the whole VGA (ngspice decks, and Python command benches for bw, thd, margins, noise, the model, two tones, the sweep and the curves), the core's bandwidth deck and its capacitance symmetry bench |
+| benches/blocks/ | One bench a leaf cell, loaded by its real neighbours, and the output node's bench for the model |
+| model/ | The behavioural model and the fits that take its parameters from the block benches |
+| measure/ | THD, two-tone, bandwidth, settling and net capacitance extractors |
+| tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction and the crossings generator |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | Tests of the extractors, tools and bench scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review table, design notes, the crossings record, the curves table and plots |
+| doc/ | Datasheet, design review table, design notes, the records of the long sweeps and the crossings, and plots |

@@ -92,13 +92,13 @@ Gout follows Gfix + Gquad (1 - Aii^2). The quad's drains load the outputs throug
 
 ## The model's bandwidth with the schematic's output capacitance
 
-The first Cout came from the gm56 bench, whose output node is built from schematics. It gave 39.6 MHz at 9 dB against 33.9 MHz on the transistors, because the drawn core adds about 0.3 pF of wiring to each output. The gm56 bench now has a third copy of the output node with vga_core as listed, which is the extraction in both configurations, and the model takes Cout from it (2.04 pF a side at tt). The model then gives 27.4, 33.8 and 27.6 MHz at 1, 9 and 16 dB against 27.1, 33.9 and 27.3 MHz.
+The first Cout came from the gm56 bench, whose output node is built from schematics. It gave 39.6 MHz at 9 dB against 33.9 MHz on the transistors, because the drawn core adds about 0.3 pF of wiring to each output. The gm56 bench now has a third copy of the output node with vga_core as listed, which is the extraction in both configurations, and the model takes Cout from it (2.04 pF a side at tt). The model then gives 27.4, 33.8 and 27.6 MHz at 1, 9 and 16 dB against 27.1, 33.9 and 27.3 MHz (`make test` at d11dc43).
 
 ## The model's distortion at high gain
 
 With the output node's large-signal curve taken at VC = 1.55 V only, the model gave a third of the transistors' THD at 16 dB (0.027% against 0.067% at 400 mVpp) and 9 dB less IM3 at 9 dB. A transient at 100 kHz gave the same 0.067% as at 1 MHz, so the distortion has no memory. The output curve itself changes with VC (its third-order bend is about twice as large at VC = 1.15 V as at 1.55 V). We tried to explain this as the quad's split moved by drain-induced barrier lowering, with the drains acting as a gate difference η vd, but that predicted a quarter of the bend and fitted Gout worse.
 
-The gm56 bench now sweeps the output current at nine VC points from 0.75 to 1.55 V. The model keeps its own small-signal Gout at each VC and reads the curves' bends between the nearest two points. At 400 mVpp it gives 0.137, 0.088 and 0.061% THD at 0, 9 and 16 dB against 0.113, 0.081 and 0.067% from `make curves`, and at 9 dB an IIP3 of -0.02 dBV against +0.29 dBV from the twotone bench.
+The gm56 bench now sweeps the output current at nine VC points from 0.75 to 1.55 V. The model keeps its own small-signal Gout at each VC and reads the curves' bends between the nearest two points. At 400 mVpp it gives 0.137, 0.088 and 0.061% THD at 0, 9 and 16 dB (`signoff sim signoff/vga.toml model --corner tt` at 378eb75) against 0.113, 0.081 and 0.067% from `make curves`, and at 9 dB an IIP3 of -0.02 dBV against +0.29 dBV from the twotone bench (`make intermod` at 81d4c4b).
 
 The block benches' input sweeps also had to widen. At ±0.4 V the model found no 1 dB compression point below 1 dB of gain, so Gm12 and Gm34 are now swept over ±0.8 V, and at ff_cold the output sweep needed ±600 uA of difference current.
 
