@@ -9,7 +9,7 @@ from model.vga import ModelError, steering
 def slope(x, y, step=0.005):
     """Slope at x = 0 by a central difference, as the block benches take G12 and G34."""
     x = np.asarray(x, float)
-    if not x[0] <= -step and x[-1] >= step:
+    if not (x[0] <= -step and x[-1] >= step):
         raise ModelError("the curve does not span zero")
     return float((np.interp(step, x, y) - np.interp(-step, x, y)) / (2 * step))
 

@@ -147,6 +147,12 @@ def test_slope_is_a_central_difference():
     assert fit.slope(x, 2 * x + x ** 2) == pytest.approx(2)
 
 
+@pytest.mark.parametrize("x", [np.linspace(0.0, 0.1, 21), np.linspace(-0.1, 0.0, 21)])
+def test_slope_needs_a_curve_across_zero(x):
+    with pytest.raises(ModelError, match="does not span zero"):
+        fit.slope(x, 2 * x)
+
+
 # parameter files
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "parameters.json"
