@@ -122,7 +122,7 @@ def test_nothing_parsed_fails_clearly(tmp_path):
 def test_missing_start_time_fails_clearly(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(RUN, folder, ignore=shutil.ignore_patterns("started.txt"))
-    assert_clean_failure(generate(folder, tmp_path), "started.txt: no such file")
+    assert_clean_failure(generate(folder, tmp_path), "started.txt is missing")
 
 
 # Figure

@@ -20,6 +20,8 @@ def run_record(folder):
     """Design, seconds, sim status and sim log of a run folder written by the Makefile."""
     folder = Path(folder)
     design = read_text(folder / "design.txt", "the design commit")
+    if not design:
+        raise RecordError(f"{folder / 'design.txt'} does not name the design's commit")
     try:
         seconds = int(read_text(folder / "ended.txt", "the end time")) - int(read_text(folder / "started.txt", "the start time"))
         status = int(read_text(folder / "status.txt", "the sim's exit status"))
