@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import CubicSpline, interp1d
 
 from measure import intermod
 
@@ -201,7 +201,8 @@ class Model:
     def __init__(self, parameters):
         self.p = parameters
         self.ut = thermal_voltage(parameters.temp_c)
-        self.voltage, self.residues = parameters.output.residue()
+        self.voltage, residues = parameters.output.residue()
+        self.residue = interp1d(parameters.output.vc, residues, axis=0)
 
     # small signal
     def vctrl(self, vc):
@@ -247,8 +248,7 @@ class Model:
         vc = float(vc)
         if not family.vc[0] - 1e-9 <= vc <= family.vc[-1] + 1e-9:
             raise ModelError(f"the output curves span VC from {family.vc[0]:g} to {family.vc[-1]:g} V, not {vc:g} V")
-        residue = np.array([np.interp(vc, family.vc, column) for column in self.residues.T])
-        current = self.gout(vc) * self.voltage + residue
+        current = self.gout(vc) * self.voltage + self.residue(min(max(vc, family.vc[0]), family.vc[-1]))
         if np.any(np.diff(current) <= 0):
             raise ModelError("the output curve does not rise")
         total = self.output_current(vin, vc)
