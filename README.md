@@ -59,7 +59,7 @@ The project adds rows of its own, all met in the same run:
 | Extracted capacitance of OUTP against OUTM, over 5% of their mean or 2 fF | at most 1 | 0.023 (233.9 and 233.6 fF) | | symmetry |
 | Extracted capacitance of SA against SB, the same | at most 1 | 0.006 (109.1 and 109.2 fF) | | symmetry |
 
-The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit f4eaf1d), and every row held at every crossing. doc/crossings.md records every figure. Five planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty.
+The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit f4eaf1d), and every row held at every crossing. doc/crossings.md records every figure. Five planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings (last run by `make crossings` at f4eaf1d, before the model existed) and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
 
 The curves below come from `make` (the sweep bench at tt, with the core extracted). They are generated files, drawn by tools/report.py.
 
