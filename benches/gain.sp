@@ -8,6 +8,7 @@ vcm vcm 0 1.15
 iref vdd iref 20u
 vb1 b1 0 0
 vb0 b0 0 0
+vpd pd 0 0
 vcs vcs 0 1.15
 rc vcs vc 1k
 
@@ -21,7 +22,7 @@ rinm inms inm 100
 clp outp 0 1p
 clm outm 0 1p
 
-xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
+xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 vga
 
 .control
 * VC from 0.65 to 1.65 V; the specified range is 0.75 to 1.55 V (points 2 to 18)

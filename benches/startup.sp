@@ -8,6 +8,7 @@ vcm vcm 0 pwl(0 0 1u 1.15)
 iref vdd iref pwl(0 0 1u 20u)
 vb1 b1 0 0
 vb0 b0 0 0
+vpd pd 0 0
 vcs vcs 0 pwl(0 0 1u 1.15)
 rc vcs vc 1k
 
@@ -19,7 +20,7 @@ rinm vcm inm 100
 clp outp 0 1p
 clm outm 0 1p
 
-xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
+xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 vga
 
 * benches/startup_post.py reads startup.dat from the run folder
 .save v(outp) v(outm)

@@ -106,11 +106,12 @@ vcm vcm 0 {VCM}
 iref vdd iref 20u
 vb1 b1 0 {b1 * vdd}
 vb0 b0 0 {b0 * vdd}
+vpd pd 0 0
 vcs vcs 0 {vc}
 rc vcs vc 1k
 {inputs}clp outp 0 1p
 clm outm 0 1p
-xdut inp inm outp outm vc vcm iref b1 b0 vdd 0 vga
+xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 vga
 """
 
 

@@ -6,13 +6,13 @@
 .include vga_ctrl.spice
 .include vga_capbank.spice
 
-.subckt vga INP INM OUTP OUTM VC VCM IREF B1 B0 VDD VSS
+.subckt vga INP INM OUTP OUTM VC VCM IREF B1 B0 PD VDD VSS
 xgm12 INP INM OUTP OUTM VBN VSS vga_gm12
 xcore INP INM VCTRLP VCTRLM OUTP OUTM VSENSE VCMFB VBN VBP VDD VSS vga_core
 xcmfb VSENSE VCM VCMFB VBN VBP VDD VSS vga_cmfb
-xbias IREF VCM VBN VBP VQ VDD VSS vga_bias
+xbias IREF VCM PD PDB VBN VBP VQ VDD VSS vga_bias
 xctrl VC VCM VCTRLP VCTRLM VQ VBN VSS vga_ctrl
-xbank OUTP OUTM B0 B1 VSS vga_capbank
+xbank OUTP OUTM B0 B1 PD VSS vga_capbank
 
 * wire loads
 cwbn VBN VSS 20f

@@ -1,5 +1,5 @@
 * vga_bias: cascoded mirror from IREF, and the quad gate reference VQ
-.subckt vga_bias IREF VCM VBN VBP VQ VDD VSS
+.subckt vga_bias IREF VCM PD PDB VBN VBP VQ VDD VSS
 * reference branch, wide-swing cascode; 20 uA through 15 kohm holds MN0 at about 0.3 V,
 * the drain level of the tails it is mirrored to
 xrc IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=45
@@ -25,7 +25,19 @@ xrq Y X VSS sky130_fd_pr__res_high_po w=1.41 l=38.77
 xm3r VDD VCM X VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 xmtx X VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
+* power-down inverter, the only gate in the IP
+xmpi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmni PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* power-down switches: IREF shunted to VSS at a few mV and VBN held there, so every tail is off;
+* VBP and VBQ pulled to VDD, so the loads and the VQ source are off
+xsref IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbq VBQ PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
+cwpd PDB VSS 5f
 cwc C0 VSS 5f
 cwc1 C1 VSS 5f
 cwc2 C2 VSS 5f

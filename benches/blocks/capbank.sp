@@ -12,19 +12,19 @@ vsm sm 0 dc 1.15 ac 1 180
 
 r00p sp p00 1k
 r00m sm m00 1k
-x00 p00 m00 lo lo 0 vga_capbank
+x00 p00 m00 lo lo lo 0 vga_capbank
 
 r01p sp p01 1k
 r01m sm m01 1k
-x01 p01 m01 hi lo 0 vga_capbank
+x01 p01 m01 hi lo lo 0 vga_capbank
 
 r10p sp p10 1k
 r10m sm m10 1k
-x10 p10 m10 lo hi 0 vga_capbank
+x10 p10 m10 lo hi lo 0 vga_capbank
 
 r11p sp p11 1k
 r11m sm m11 1k
-x11 p11 m11 hi hi 0 vga_capbank
+x11 p11 m11 hi hi lo 0 vga_capbank
 
 * C = Im(Y) / omega, with Y = (vs - v) / (R v) at the OUTP pin
 .control

@@ -12,7 +12,7 @@
 vdd vdd 0 {vdd}
 vcm vcm 0 1.15
 iref vdd iref 20u
-xbias iref vcm vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 
 * VSENSE swept around the replica level, read inside the cell
 xdut vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb

@@ -12,7 +12,7 @@
 
 * the cell, its loop and bias, and the other cells on the outputs (NP, NM) with inputs at VCM
 .subckt stage outp outm np nm vc vdd vcm iref
-xbias iref vcm vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 xdut outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
 xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
 clp outp 0 1p
@@ -21,7 +21,7 @@ xgm12 vcm vcm np nm vbn 0 vga_gm12
 xgm34 vcm vcm sa sb vbn 0 vga_gm34
 xquad sa sb ctrlp ctrlm np nm 0 vga_quad
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
-xbank outp outm 0 0 0 vga_capbank
+xbank outp outm 0 0 0 0 vga_capbank
 .ends
 
 vdd vdd 0 {vdd}
@@ -42,14 +42,14 @@ ibd outmb outpb dc 0 ac 1
 
 * copy c: the same node with the core as drawn where it is extracted, for the output capacitance
 .subckt drawn outp outm vc vdd vcm iref
-xbias iref vcm vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 xcore vcm vcm ctrlp ctrlm outp outm vsense vcmfb vbn vbp vdd 0 vga_core
 xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
 clp outp 0 1p
 clm outm 0 1p
 xgm12 vcm vcm outp outm vbn 0 vga_gm12
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
-xbank outp outm 0 0 0 vga_capbank
+xbank outp outm 0 0 0 0 vga_capbank
 .ends
 
 irc vdd irefc 20u

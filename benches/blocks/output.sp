@@ -14,14 +14,14 @@ vdd vdd 0 {vdd}
 vcm vcm 0 1.15
 vc vc 0 1.15
 iref vdd iref 20u
-xbias iref vcm vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 xgm56 outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
 xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
 xgm12 vcm vcm outp outm vbn 0 vga_gm12
 xgm34 vcm vcm sa sb vbn 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
-xbank outp outm 0 0 0 vga_capbank
+xbank outp outm 0 0 0 0 vga_capbank
 clp outp 0 1p
 clm outm 0 1p
 
