@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-INPUTS = {"settle_post": "settle.dat", "startup_post": "startup.dat", "noise_post": "noise.raw"}
+INPUTS = {"settle_post": "settle.dat", "startup_post": "startup.dat", "noise_post": "noise.raw", "pd_post": "pd.dat"}
 
 
 def post(script, folder=None):
@@ -60,6 +60,31 @@ def test_settle_known_answer(tmp_path):
     assert found["t1pct_ns"] == pytest.approx(tau * math.log(100) * 1e9, rel=0.01)
     assert found["vout_before_mv"] == pytest.approx(20, abs=0.01)
     assert found["vout_after_mv"] == pytest.approx(190, abs=0.01)
+
+
+# Wake-up after PD falls at 5 us, 25 mV in
+
+def wake_record(final, tau, delay=0.0):
+    time = np.linspace(0, 12e-6, 6001)
+    elapsed = np.clip(time - 5e-6 - delay, 0, None)
+    awake = np.where(time < 1e-6, final, 0.0)
+    differential = np.where(time < 5e-6, awake, final * (1 - np.exp(-elapsed / tau)))
+    return time, 1.15 + differential / 2, 1.15 - differential / 2
+
+
+@pytest.mark.parametrize("final, tau, delay", [(0.076, 0.2e-6, 0.0), (-0.05, 0.1e-6, 0.6e-6)])
+def test_wake_known_answer(tmp_path, final, tau, delay):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(final, tau, delay))
+    found = figures(post("pd_post", tmp_path))
+    assert found["wake_us"] == pytest.approx((delay + tau * math.log(100)) * 1e6, rel=0.01)
+    assert found["vod_on_mv"] == pytest.approx(final * 1e3, rel=1e-3)
+    assert found["wake_gain"] == pytest.approx(final / 0.025, rel=1e-3)
+
+
+def test_wake_never_settles(tmp_path):
+    time, outp, outm = wake_record(0.076, 4e-6)
+    write_wrdata(tmp_path / "pd.dat", time, outp, outm)
+    assert_clean_failure(post("pd_post", tmp_path), "pd_post", "does not settle")
 
 
 # Start-up after the supply ramp ends at 1 us
@@ -123,14 +148,14 @@ def test_no_file(tmp_path, script):
     assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
 
 
-@pytest.mark.parametrize("script", ["settle_post", "startup_post"])
+@pytest.mark.parametrize("script", ["settle_post", "startup_post", "pd_post"])
 @pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "ragged.dat", "nan.dat"])
 def test_garbled_wrdata(tmp_path, script, case):
     shutil.copy(CASES / case, tmp_path / INPUTS[script])
     assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
 
 
-@pytest.mark.parametrize("script", ["settle_post", "startup_post"])
+@pytest.mark.parametrize("script", ["settle_post", "startup_post", "pd_post"])
 def test_binary_wrdata(tmp_path, script):
     (tmp_path / INPUTS[script]).write_bytes(struct.pack("<8d", *range(8)) + bytes(range(128, 256)))
     assert_clean_failure(post(script, tmp_path), script, INPUTS[script])
