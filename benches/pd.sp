@@ -32,13 +32,14 @@ xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 vga
 bidd idd 0 v={-i(vdd)*1e6}
 biref irefs 0 v={-i(vref)*1e6}
 bvod vod 0 v={(v(outp)-v(outm))*1e3}
-.save v(outp) v(outm) v(idd) v(irefs) v(vod)
+.save v(outp) v(outm) v(idd) v(irefs) v(vod) v(iref)
 .tran 2n 12u 0 2n
 .meas tran idd_pd_ua avg v(idd) from=4u to=5u
 .meas tran iref_pd_ua avg v(irefs) from=4u to=5u
 .meas tran outp_pd_v avg v(outp) from=4u to=5u
 .meas tran outm_pd_v avg v(outm) from=4u to=5u
 .meas tran vod_pd_mv avg v(vod) from=4u to=5u
+.meas tran iref_pin_pd_v avg v(iref) from=4u to=5u
 .meas tran idd_on_ua avg v(idd) from=0.5u to=1u
 
 * benches/pd_post.py reads pd.dat from the run folder for the wake-up time

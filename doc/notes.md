@@ -105,3 +105,9 @@ The block benches' input sweeps also had to widen. At ±0.4 V the model found no
 ## A slow sign-off from the output curves
 
 With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml` took 11 min instead of under 3. The gm56 bench runs at both supply ends of every corner for the row output_cm, and every point of every sweep solved the bench's three copies of the output node, two of which only serve its AC figures, with gmin stepping at most points. The sweeps and the noise run now sit in a bench of their own, benches/blocks/output.sp, with one copy of the node and a 10 uA step, which only the model bench runs. The gm56 bench is back to 4 s and the model bench takes 41 s at tt.
+
+## Power-down through the common-mode loop
+
+The first power-down circuit followed the plan and pulled VCMFB to VDD as well as VBP and VBQ. It drew 54 uA from VDD in power-down at tt (`signoff sim signoff/vga.toml pd --corner tt` before commit ce3ef70). With VCMFB at VDD the error amplifier's pfet pair conducts backwards: VCMFB feeds TAIL through M8 (gate at VREF, near VSS in power-down), M7 passes it on to the mirror diode, and the mirror's output transistor sinks 38 uA from VCMFB. The pull-up on VCMFB is gone. With every tail off, no current reaches the mirror, VCMFB rests one pfet threshold below VDD on its diode, and the CM loads carry three times the diode's leakage. The supply current in power-down is now 0.06 uA at tt and 0.83 uA at ff_hot, and the switches that remain are the IREF shunt, the VBN pull-down, the VBP and VBQ pull-ups and the two output pull-downs (pd bench at ce3ef70, all five corners).
+
+Each output pull-down is a minimum nfet_01v8 (0.42 by 0.15 um). It adds 0.5 fF to each output in the capbank bench (30.0 to 30.5 fF at code 00, tt).
