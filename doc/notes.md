@@ -111,3 +111,5 @@ With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml
 The first power-down circuit followed the plan and pulled VCMFB to VDD as well as VBP and VBQ. It drew 54 uA from VDD in power-down at tt (`signoff sim signoff/vga.toml pd --corner tt` before commit ce3ef70). With VCMFB at VDD the error amplifier's pfet pair conducts backwards: VCMFB feeds TAIL through M8 (gate at VREF, near VSS in power-down), M7 passes it on to the mirror diode, and the mirror's output transistor sinks 38 uA from VCMFB. The pull-up on VCMFB is gone. With every tail off, no current reaches the mirror, VCMFB rests one pfet threshold below VDD on its diode, and the CM loads carry three times the diode's leakage. The supply current in power-down is now 0.06 uA at tt and 0.83 uA at ff_hot, and the switches that remain are the IREF shunt, the VBN pull-down, the VBP and VBQ pull-ups and the two output pull-downs (pd bench at ce3ef70, all five corners).
 
 Each output pull-down is a minimum nfet_01v8 (0.42 by 0.15 um). It adds 0.5 fF to each output in the capbank bench (30.0 to 30.5 fF at code 00, tt).
+
+The pull-up on VBP stays. Without it VBP rests on its own diode, the loads run at about 20 uA into the output pull-downs, and the supply current in power-down is 19 to 25 uA (tt, ss_hot, ff_hot). With it the wake-up is paced by two charges in turn: IREF brings the tail gates on VBN to 0.6 V in about 0.6 us, and then 20 uA through the PMOS bias diode pulls VBP down from VDD across about 20 pF of load gates in about 0.8 us. The wake-up is 1.48 us at tt and 1.65 us at ss_hot. Over 10 mismatch samples at tt it spreads from 1.46 to 1.80 us, because the output offset changes the final level and so the 1% band.
