@@ -114,7 +114,7 @@ def test_generated_configuration(tmp_path):
     assert {row["name"] for row in limits["spec"] if row.get("stretch")} >= {"function_tt", "noise", "power", "bw_ratio", "model_gain"}
 
     benches = (tmp_path / "benches.txt").read_text().split()
-    assert benches == ["function", "gain", "bw", "thd", "margins", "noise", "settle", "power", "cmloop", "startup",
+    assert benches == ["function", "gain", "bw", "thd", "margins", "noise", "settle", "power", "cmloop", "startup", "pd",
                        "model", "gm12", "gm34", "quad", "gm56", "cmfb", "bias", "ctrl", "capbank"]
     assert (tmp_path / "corners.txt").read_text().split() == list(EXPECTED)
 
