@@ -105,3 +105,70 @@ The block benches' input sweeps also had to widen. At ±0.4 V the model found no
 ## A slow sign-off from the output curves
 
 With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml` took 11 min instead of under 3. The gm56 bench runs at both supply ends of every corner for the row output_cm, and every point of every sweep solved the bench's three copies of the output node, two of which only serve its AC figures, with gmin stepping at most points. The sweeps and the noise run now sit in a bench of their own, benches/blocks/output.sp, with one copy of the node and a 10 uA step, which only the model bench runs. The gm56 bench is back to 4 s and the model bench takes 41 s at tt.
+
+## Supply and common-mode rejection, and offset
+
+The rejection bench (benches/rejection.py) finds VC for 0 dB from the gain curve at 1 MHz, as the thd bench does, and also runs at the top of the pin range (VC = 1.55 V). At each setting it takes the offset from the operating point with both inputs at VCM, then three AC runs at 1 MHz: a differential input, a common-mode input and a 1 V ripple on VDD. Supply rejection (PSRR) and CMRR are input-referred, as the differential gain over the gain from the disturbance to the differential output. Supply to output common mode is a plain gain. The input-referred offset divides by the gain at 1 MHz, which is within 0.01 dB of the DC gain.
+
+Without mismatch the differential figures come only from the extraction's small asymmetry and from rounding. They are 116 to 136 dB, and the offset is about 1e-8 mV, so the bench lists them in as_printed and a disturbance that never reaches the output prints as inf. The supply to output common mode does not depend on mismatch. Figures are from `signoff sim signoff/vga.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` at commit 6e01f78, with vga_core extracted:
+
+| Corner | VC for 0 dB | Highest gain | Supply to output CM |
+|---|---|---|---|
+| tt | 0.986 V | 18.11 dB | -17.7 dB |
+| ss_cold | 1.011 V | 18.03 dB | -13.8 dB |
+| ss_hot | 0.976 V | 17.59 dB | -14.9 dB |
+| ff_cold | 0.995 V | 18.31 dB | -18.6 dB |
+| ff_hot | 0.955 V | 17.66 dB | -15.1 dB |
+
+The supply to output common mode is the same at 0 dB and at the highest gain to within 0.01 dB.
+
+Over mismatch, the rows psrr_zero_mc, psrr_high_mc, cmrr_zero_mc and cmrr_high_mc hold PSRR and CMRR at 35 dB or more over the 10 fixed-seed samples at tt. `signoff sim signoff/vga.toml rejection --corner tt --samples 10 -j 2` at 6e01f78 gives these:
+
+| Figure | 10 samples at tt |
+|---|---|
+| PSRR at 0 dB | 46.6 to 65.8 dB |
+| PSRR at the highest gain | 64.4 to 80.2 dB |
+| CMRR at 0 dB | 40.8 to 63.2 dB |
+| CMRR at the highest gain | 57.7 to 84.7 dB |
+| Output offset at the highest gain | 2.4 to 20.2 mV, mean 7.9 mV, sigma 6.4 mV |
+| Input-referred offset | sigma 0.79 mV |
+
+Thirty samples were run once at every corner, outside CI (`signoff sim signoff/vga.toml rejection --corner tt --samples 30 -j 2`, then the same with `--corner ss_cold,ss_hot,ff_cold,ff_hot`, at 6e01f78). The lowest value over the 30 samples is given for each rejection, and the sigma about the mean for the offsets.
+
+| Corner | PSRR at 0 dB | PSRR at highest gain | CMRR at 0 dB | CMRR at highest gain | Output offset sigma | Input offset sigma |
+|---|---|---|---|---|---|---|
+| tt | 44.2 dB | 61.5 dB | 40.2 dB | 56.9 dB | 10.6 mV | 1.32 mV |
+| ss_cold | 37.1 dB | 54.4 dB | 39.2 dB | 55.5 dB | 11.8 mV | 1.48 mV |
+| ss_hot | 42.7 dB | 54.8 dB | 39.1 dB | 55.1 dB | 10.2 mV | 1.35 mV |
+| ff_cold | 45.7 dB | 63.2 dB | 41.8 dB | 58.8 dB | 10.5 mV | 1.28 mV |
+| ff_hot | 46.4 dB | 59.3 dB | 42.9 dB | 59.3 dB | 9.1 mV | 1.20 mV |
+
+Sample 15 is the worst at every corner. These agree with the review of the third release (PSRR 37 to 46 dB and CMRR 39 to 43 dB at 0 dB gain, output offset sigma 10.6 mV), if its ranges are read as the worst sample at each corner. Note that the 10 samples at tt miss the worst sample, so the offset sigma over 10 is low (6.4 against 10.6 mV over 30). Rejection at the highest gain is 10 to 18 dB better than at 0 dB, because the mismatch that converts supply and input common mode into a differential signal sits mostly in the output stage, so its input-referred share falls with the gain.
+
+## What sets the supply to output common mode
+
+The output common-mode loop has 27.3 dB of gain at 1 kHz, a dominant pole near 0.43 MHz at the outputs, 19.6 dB of gain at 1 MHz and its crossover near 67 MHz at code 00. We took these from an AC run of the cmloop circuit, broken at VSENSE as the cmloop bench breaks it, on the extracted core at tt. With the loop open (VSENSE held), a supply ripple moves the output common mode by 1.34 V/V at 1 MHz. Divided by the return difference at 1 MHz, that gives the -17.7 dB that the rejection bench measures.
+
+With the outputs held, we split the current that a supply ripple pushes into each output at 1 MHz into four parts. They come from the operating point and the AC node voltages with the core built from its schematics at tt.
+
+| Path | Current per volt of ripple | Share |
+|---|---|---|
+| CM-controlled loads, driven by VCMFB moving 0.10 V/V against VDD (gm 0.42 mS) | 42 uA/V | 45% |
+| Fixed loads, driven by VBP lagging VDD by 0.004 V/V at 1 MHz (gm 6.2 mS) | 24 uA/V | 26% |
+| Fixed loads' drain conductance | 22 uA/V | 23% |
+| CM-controlled loads' drain conductance | 6 uA/V | 6% |
+
+The largest path is inside the error amplifier. The VCMFB diode follows VDD, while the pair's tail follows VSENSE, so the whole ripple lies across the output branch (xm8, gds 7.2 uS at L = 0.25 um, and xm10, gds 3.3 uS). That branch turns the ripple into current, which the diode (gm 0.15 mS) turns into about 0.07 V/V of gate drive on the CM-controlled loads. The tail and the pair's body add the rest. The loop cannot correct this part well, because it enters at the error amplifier's own output. The VBP path is the fixed loads' gate capacitance to the outputs, which the diode in vga_bias cannot fully drive at 1 MHz. The path is ten times smaller at 1 kHz.
+
+We tried the two obvious ways of getting 10 dB more, each on a copy of the netlists with the core built from its schematics at tt (`signoff sim` on a copied configuration with `cmloop rejection power --corner tt --schematic`, at 6e01f78). The copies were not committed. On the same basis the present design gives -19.2 dB, 70.6 degrees of phase margin at code 00 and 4.10 mW.
+
+| Change | Loop gain at 1 MHz | Supply to output CM | Phase margin, code 00 | Power |
+|---|---|---|---|---|
+| None | 22.2 dB | -19.2 dB | 70.6 deg | 4.10 mW |
+| CM-controlled loads and the whole error amplifier three times larger, fixed loads smaller by the same current | 31.0 dB | -23.1 dB | 31.4 deg | 4.30 mW |
+| Error amplifier pair at L = 0.5 um (W doubled) | 23.2 dB | -21.3 dB | 61.3 deg | 4.10 mW |
+| Error amplifier mirror at L = 4 um (W four times) | 22.0 dB | -19.4 dB | 54.7 deg | 4.10 mW |
+
+A larger loop gain buys less than its own size, because the larger CM-controlled loads also amplify the VCMFB ripple, and it moves the crossover from 75 to 175 MHz, which leaves 31 degrees against the 55 that the specification asks. To keep 55 degrees the VCMFB pole and the loop's higher poles would have to move up by about the same factor of 2.3, which the outputs' 1 pF load and the quad's drains do not allow. A longer pair gives 2.1 dB, but, as the note on the loop at ff, 1.71 V, -20 C records, it needs 0.3 V more gate drive, which takes the error amplifier's tail out of saturation at 1.71 V. A longer mirror gives nothing and costs phase margin, because its gate node gets slower.
+
+Removing the VCMFB path completely would give at most 5 dB (the other 55% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and about 0.3 V more at VCMFB (0.42 V at ss_cold and 1.71 V), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
