@@ -143,7 +143,7 @@ Thirty samples were run once at every corner, outside CI (`signoff sim signoff/v
 | ff_cold | 45.7 dB | 63.2 dB | 41.8 dB | 58.8 dB | 10.5 mV | 1.28 mV |
 | ff_hot | 46.4 dB | 59.3 dB | 42.9 dB | 59.3 dB | 9.1 mV | 1.20 mV |
 
-Sample 15 is the worst at every corner. These agree with the review of the third release (PSRR 37 to 46 dB and CMRR 39 to 43 dB at 0 dB gain, output offset sigma 10.6 mV), if its ranges are read as the worst sample at each corner. Note that the 10 samples at tt miss the worst sample, so the offset sigma over 10 is low (6.4 against 10.6 mV over 30). Rejection at the highest gain is 10 to 18 dB better than at 0 dB, because the mismatch that converts supply and input common mode into a differential signal sits mostly in the output stage, so its input-referred share falls with the gain.
+Sample 15 is the worst at every corner. These agree with the review of the third release (PSRR 37 to 46 dB and CMRR 39 to 43 dB at 0 dB gain, output offset sigma 10.6 mV), if its ranges are read as the worst sample at each corner. Note that the 10 samples at tt miss the worst sample, so the offset sigma over 10 is low (6.4 against 10.6 mV over 30). Rejection at the highest gain is 12 to 18 dB better than at 0 dB, because the mismatch that converts supply and input common mode into a differential signal sits mostly in the output stage, so its input-referred share falls with the gain.
 
 ## What sets the supply to output common mode
 
@@ -158,9 +158,9 @@ With the outputs held, we split the current that a supply ripple pushes into eac
 | Fixed loads' drain conductance | 22 uA/V | 23% |
 | CM-controlled loads' drain conductance | 6 uA/V | 6% |
 
-The largest path is inside the error amplifier. The VCMFB diode follows VDD, while the pair's tail follows VSENSE, so the whole ripple lies across the output branch (xm8, gds 7.2 uS at L = 0.25 um, and xm10, gds 3.3 uS). That branch turns the ripple into current, which the diode (gm 0.15 mS) turns into about 0.07 V/V of gate drive on the CM-controlled loads. The tail and the pair's body add the rest. The loop cannot correct this part well, because it enters at the error amplifier's own output. The VBP path is the fixed loads' gate capacitance to the outputs, which the diode in vga_bias cannot fully drive at 1 MHz. The path is ten times smaller at 1 kHz.
+The largest path is inside the error amplifier. The VCMFB diode follows VDD, while the pair's tail follows VSENSE, so the whole ripple lies across the output branch (xm8, gds 7.2 uS at L = 0.25 um, and xm10, gds 3.3 uS). That branch turns the ripple into current, which the diode (gm 0.15 mS) turns into about 0.07 V/V of gate drive on the CM-controlled loads. The rest of the 0.10 V/V comes from elsewhere in the amplifier (its tail, the pair's body and the reference replica, whose drain is on VDD), which we did not split further. The loop cannot correct this part well, because it enters at the error amplifier's own output. The VBP path is the fixed loads' gate capacitance to the outputs, which the diode in vga_bias cannot fully drive at 1 MHz. The path is about ten times smaller at 1 kHz.
 
-We tried the two obvious ways of getting 10 dB more, each on a copy of the netlists with the core built from its schematics at tt (`signoff sim` on a copied configuration with `cmloop rejection power --corner tt --schematic`, at 6e01f78). The copies were not committed. On the same basis the present design gives -19.2 dB, 70.6 degrees of phase margin at code 00 and 4.10 mW.
+We tried the two obvious ways of getting 10 dB more, each on a copy of the netlists with the core built from its schematics at tt (`signoff sim` on a copied configuration with `cmloop rejection power --corner tt --schematic`, at 6e01f78, and the loop gain from the broken-loop AC run above). The copies were not committed. On the same basis the present design gives -19.2 dB, 70.6 degrees of phase margin at code 00 and 4.10 mW.
 
 | Change | Loop gain at 1 MHz | Supply to output CM | Phase margin, code 00 | Power |
 |---|---|---|---|---|
@@ -169,6 +169,6 @@ We tried the two obvious ways of getting 10 dB more, each on a copy of the netli
 | Error amplifier pair at L = 0.5 um (W doubled) | 23.2 dB | -21.3 dB | 61.3 deg | 4.10 mW |
 | Error amplifier mirror at L = 4 um (W four times) | 22.0 dB | -19.4 dB | 54.7 deg | 4.10 mW |
 
-A larger loop gain buys less than its own size, because the larger CM-controlled loads also amplify the VCMFB ripple, and it moves the crossover from 75 to 175 MHz, which leaves 31 degrees against the 55 that the specification asks. To keep 55 degrees the VCMFB pole and the loop's higher poles would have to move up by about the same factor of 2.3, which the outputs' 1 pF load and the quad's drains do not allow. A longer pair gives 2.1 dB, but, as the note on the loop at ff, 1.71 V, -20 C records, it needs 0.3 V more gate drive, which takes the error amplifier's tail out of saturation at 1.71 V. A longer mirror gives nothing and costs phase margin, because its gate node gets slower.
+A larger loop gain buys less than its own size, because the larger CM-controlled loads also amplify the VCMFB ripple, and it moves the crossover from 75 to 175 MHz, which leaves 31 degrees against the 55 that the specification asks. Keeping 55 degrees would take the VCMFB pole and the loop's other poles about 2.3 times higher, which we did not try. A longer pair gives 2.1 dB, but, as the note on the loop at ff, 1.71 V, -20 C records, it needs 0.3 V more gate drive, which takes the error amplifier's tail out of saturation at 1.71 V. A longer mirror gives nothing and costs phase margin, because its gate node gets slower.
 
-Removing the VCMFB path completely would give at most 5 dB (the other 55% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and about 0.3 V more at VCMFB (0.42 V at ss_cold and 1.71 V), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
+Removing the VCMFB path completely would give at most 5 dB (the other 55% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and headroom at VCMFB (which falls to 0.42 V at 1.71 V and -20 C), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2.0 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
