@@ -147,9 +147,17 @@ Sample 15 is the worst at every corner. These agree with the review of the third
 
 ## What sets the supply to output common mode
 
-The output common-mode loop has 27.3 dB of gain at 1 kHz, a dominant pole near 0.43 MHz at the outputs, 19.6 dB of gain at 1 MHz and its crossover near 67 MHz at code 00. We took these from an AC run of the cmloop circuit, broken at VSENSE as the cmloop bench breaks it, on the extracted core at tt. With the loop open (VSENSE held), a supply ripple moves the output common mode by 1.34 V/V at 1 MHz. Divided by the return difference at 1 MHz, that gives the -17.7 dB that the rejection bench measures.
+The output common-mode loop has 27.3 dB of gain at 1 kHz, a dominant pole near 0.43 MHz at the outputs, 19.6 dB of gain at 1 MHz and its crossover near 67 MHz at code 00, on the extracted core at tt. The cmsupply bench breaks the loop at VSENSE as the cmloop bench does, and then, with VSENSE held, applies a ripple to VDD. The open loop moves the output common mode by 1.34 V/V at 1 MHz. Divided by the return difference at 1 MHz, that gives the -17.7 dB that the rejection bench measures. Figures are from `signoff sim signoff/vga.toml cmsupply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 6e01f78 with the bench added (VCMFB and VBP ripple are taken against VDD, with the loop open):
 
-With the outputs held, we split the current that a supply ripple pushes into each output at 1 MHz into four parts. They come from the operating point and the AC node voltages with the core built from its schematics at tt.
+| Corner | Loop gain at 1 kHz | Loop gain at 1 MHz | Crossover | Open loop at 1 MHz | VCMFB ripple | VBP ripple | Closed loop (rejection bench) |
+|---|---|---|---|---|---|---|---|
+| tt | 27.3 dB | 19.6 dB | 67 MHz | 1.34 V/V | 0.100 V/V | 0.004 V/V | -17.7 dB |
+| ss_cold | 27.0 dB | 20.0 dB | 72 MHz | 2.16 V/V | 0.122 V/V | 0.013 V/V | -13.8 dB |
+| ss_hot | 23.9 dB | 17.2 dB | 56 MHz | 1.43 V/V | 0.106 V/V | 0.008 V/V | -14.9 dB |
+| ff_cold | 29.0 dB | 21.0 dB | 77 MHz | 1.40 V/V | 0.103 V/V | 0.003 V/V | -18.6 dB |
+| ff_hot | 23.7 dB | 16.9 dB | 58 MHz | 1.36 V/V | 0.111 V/V | 0.004 V/V | -15.1 dB |
+
+With the outputs held, we split the current that a supply ripple pushes into each output at 1 MHz into four parts. The gate ripple comes from the cmsupply bench with the core built from its schematics (`--schematic`, tt), and each device's gm and gds from its operating point, read with probe lines added to that run and not committed.
 
 | Path | Current per volt of ripple | Share |
 |---|---|---|
