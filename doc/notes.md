@@ -147,7 +147,7 @@ Sample 15 is the worst at every corner. These agree with the review of the third
 
 ## What sets the supply to output common mode
 
-The output common-mode loop has 27.3 dB of gain at 1 kHz, a dominant pole near 0.43 MHz at the outputs, 19.6 dB of gain at 1 MHz and its crossover near 67 MHz at code 00, on the extracted core at tt. The cmsupply bench breaks the loop at VSENSE as the cmloop bench does, and then, with VSENSE held, applies a ripple to VDD. The open loop moves the output common mode by 1.34 V/V at 1 MHz. Divided by the return difference at 1 MHz, that gives the -17.7 dB that the rejection bench measures. Figures are from `signoff sim signoff/vga.toml cmsupply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 6e01f78 with the bench added (VCMFB and VBP ripple are taken against VDD, with the loop open):
+The output common-mode loop has 27.3 dB of gain at 1 kHz, a dominant pole near 0.43 MHz at the outputs, 19.6 dB of gain at 1 MHz and its crossover near 67 MHz at code 00, on the extracted core at tt. The cmsupply bench breaks the loop at VSENSE as the cmloop bench does, and then, with VSENSE held, applies a ripple to VDD. The open loop moves the output common mode by 1.34 V/V at 1 MHz. Divided by the return difference at 1 MHz, that gives the -17.7 dB that the rejection bench measures. Figures are from `signoff sim signoff/vga.toml cmsupply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 8af0789 (VCMFB and VBP ripple are taken against VDD, with the loop open):
 
 | Corner | Loop gain at 1 kHz | Loop gain at 1 MHz | Crossover | Open loop at 1 MHz | VCMFB ripple | VBP ripple | Closed loop (rejection bench) |
 |---|---|---|---|---|---|---|---|
@@ -161,10 +161,10 @@ With the outputs held, we split the current that a supply ripple pushes into eac
 
 | Path | Current per volt of ripple | Share |
 |---|---|---|
-| CM-controlled loads, driven by VCMFB moving 0.10 V/V against VDD (gm 0.42 mS) | 42 uA/V | 45% |
-| Fixed loads, driven by VBP lagging VDD by 0.004 V/V at 1 MHz (gm 6.2 mS) | 24 uA/V | 26% |
-| Fixed loads' drain conductance | 22 uA/V | 23% |
-| CM-controlled loads' drain conductance | 6 uA/V | 6% |
+| CM-controlled loads, driven by VCMFB moving 0.10 V/V against VDD (gm 0.42 mS) | 42 uA/V | 46% |
+| Fixed loads, driven by VBP lagging VDD by 0.0034 V/V at 1 MHz (gm 6.2 mS) | 21 uA/V | 23% |
+| Fixed loads' drain conductance | 22 uA/V | 24% |
+| CM-controlled loads' drain conductance | 6 uA/V | 7% |
 
 The largest path is inside the error amplifier. The VCMFB diode follows VDD, while the pair's tail follows VSENSE, so the whole ripple lies across the output branch (xm8, gds 7.2 uS at L = 0.25 um, and xm10, gds 3.3 uS). That branch turns the ripple into current, which the diode (gm 0.15 mS) turns into about 0.07 V/V of gate drive on the CM-controlled loads. The rest of the 0.10 V/V comes from elsewhere in the amplifier (its tail, the pair's body and the reference replica, whose drain is on VDD), which we did not split further. The loop cannot correct this part well, because it enters at the error amplifier's own output. The VBP path is the fixed loads' gate capacitance to the outputs, which the diode in vga_bias cannot fully drive at 1 MHz. The path is about ten times smaller at 1 kHz.
 
@@ -179,4 +179,4 @@ We tried the two obvious ways of getting 10 dB more, each on a copy of the netli
 
 A larger loop gain buys less than its own size, because the larger CM-controlled loads also amplify the VCMFB ripple, and it moves the crossover from 75 to 175 MHz, which leaves 31 degrees against the 55 that the specification asks. Keeping 55 degrees would take the VCMFB pole and the loop's other poles about 2.3 times higher, which we did not try. A longer pair gives 2.1 dB, but, as the note on the loop at ff, 1.71 V, -20 C records, it needs 0.3 V more gate drive, which takes the error amplifier's tail out of saturation at 1.71 V. A longer mirror gives nothing and costs phase margin, because its gate node gets slower.
 
-Removing the VCMFB path completely would give at most 5 dB (the other 55% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and headroom at VCMFB (which falls to 0.42 V at 1.71 V and -20 C), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2.0 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
+Removing the VCMFB path completely would give at most 5 dB (the other 54% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and headroom at VCMFB (which falls to 0.42 V at 1.71 V and -20 C), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2.0 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
