@@ -105,6 +105,7 @@ def main():
         for name in ("gain_db", "psrr_db", "supply_cm_db", "cmrr_db"):
             stem = name.removesuffix("_db")
             print(f"{stem}_{setting}_db = {values[name]:.4g}")
+        print(f"cm_rejection_{setting}_db = {-values['supply_cm_db']:.4g}")
 
     # the input-referred offset divides by the gain at 1 MHz, within 0.01 dB of the DC gain
     high, zero = figures(measured["high"]), figures(measured["zero"])
