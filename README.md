@@ -2,9 +2,9 @@
 
 This is a variable-gain amplifier for the low-IF receiver of a wearable health-patch radio. It sits between the channel filter and the ADC, drives 1 pF on each output, and keeps a -3 dB bandwidth above 20 MHz that barely moves with gain. It is the three-transconductor VGA with a current-steering quad from "Novel voltage-controlled amplifiers for multistandard integrated radio receivers" (Section III): Gm12 feeds the outputs directly, Gm34 feeds them through a cross-coupled quad that passes a fraction Aii between -1 and +1 of its current, and Gm56 with its gates on the outputs is the load. All three keep a constant bias, so
 
-    Av = (G12 - Aii * G34) / G56        f-3dB = G56 / (2 pi Cout)
+    Av = (G12 - Aii * G34) / Gout        f-3dB = Gout / (2 pi Cout)
 
-and the bandwidth does not depend on the gain. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and the steering core is drawn. A Python model, fitted to the block benches, predicts gain, noise and compression at any VC. The [datasheet](doc/datasheet.md) gives the pins, the characteristics, the curves and how to set the VGA up.
+where Gout is G56 plus the output conductance of the loads and of the quad. The quad's share, Gquad (1 - Aii^2), is largest when it splits its current evenly, so the bandwidth peaks at mid gain (33.9 MHz at 9 dB against 27.1 and 27.3 MHz at 1 and 16 dB at tt) and stays within the specification's ratio of 1.5. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and the steering core is drawn. A pin PD powers the VGA down between receive slots. A Python model, fitted to the block benches, predicts gain, bandwidth at each code, noise and compression against VC. The [datasheet](doc/datasheet.md) gives the pins, the characteristics, the curves and how to set the VGA up.
 
 ```
             VDD ──┬──────────────┬──────────────┐
