@@ -7,35 +7,70 @@ from pathlib import Path
 import numpy as np
 
 import noise_post
-from noise import CONTROL as NOISE_CONTROL
+import p1db
+from bw import response
+from curves import listed_cells, without_core
 from vgasim import (ROOT, VC_HIGH, VC_LOW, SimulationError, command, environment, folder, gain_curve, listed,
-                    run, testbench, without_includes)
+                    read_wrdata, run, testbench, vc_for_gain, without_includes)
 
+from measure.bandwidth import bandwidth
 from model import fit
-from model.vga import Curve, Family, Model, ModelError, Parameters, steering, thermal_voltage
+from model.vga import CODES, Curve, Drive, Family, Model, ModelError, Parameters, steering, thermal_voltage
 
 BLOCKS = ROOT / "benches" / "blocks"
+CONDITIONS = BLOCKS / "conditions.spice"
 PARAMETERS = "model_parameters.json"
 
 # vectors that each block's DC sweep leaves for the model
 CURVES = {"gm12": "v(idif)", "gm34": "v(idif)", "quad": "v(aii)", "ctrl": "v(vd)"}
 
-# VC of the output bench's curves; its noise run is at the highest
-OUTPUT_VC = (0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45, 1.55)
-NOISE_VC = 1.55
-
 # noise groups of the output bench; the rest of the output node goes with Gm56
 NOISE_GROUPS = {"in12": "xgm12.", "in34": "xgm34.", "inquad": "xquad."}
 
-# tail steps of the quad bench's split readings
-SPLIT_STEP = 0.27
-
 THD_LEVEL_VPP = 0.4
+
+# gains at which the model and the transistors are compared, and the code whose bandwidth is checked
+COMPARED_DB = (1, 9, 16)
+NOISE_COMPARED_DB = (1, 9)
+NARROW_CODE = "11"
+NARROW_GAIN_DB = 9
 
 # gains at which the output 1 dB compression point is compared, the specification's range
 OCP_GAINS_DB = np.arange(1, 17)
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+PARAM = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
+SHARED = ("vc_first", "vc_step", "vc_count", "noise_vc", "noise_vc_quad")
+
+
+def shared_conditions(path=CONDITIONS):
+    """The .param values that the model's block decks and this bench both read."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise SimulationError(f"{path}: the shared bench conditions cannot be read") from None
+    values = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        if not line.lower().startswith(".param "):
+            raise SimulationError(f"{path}: not a .param line: {line!r}")
+        for name, value in PARAM.findall(line[7:]):
+            try:
+                values[name.lower()] = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}: {name} is not a number ({value!r})") from None
+    missing = [name for name in SHARED if name not in values]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+    count = values["vc_count"]
+    if count != int(count) or count < 2 or values["vc_step"] <= 0:
+        raise SimulationError(f"{path}: the VC points need a whole count of at least 2 and a positive step")
+    return values
+
+
+def vc_points(conditions):
+    return np.round(conditions["vc_first"] + conditions["vc_step"] * np.arange(int(conditions["vc_count"])), 6)
 
 
 def block(name):
@@ -49,7 +84,9 @@ def block(name):
     for line in lines[1:]:
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".include":
+        if keyword == ".include" and Path(words[1]).name == CONDITIONS.name:
+            body.append(CONDITIONS.read_text())
+        elif keyword == ".include":
             cell = Path(words[1]).stem
             if not listed(cell):
                 body.append(without_includes(cell))
@@ -95,36 +132,82 @@ def curve(name, scale=1.0):
     return data[:, 0], data[:, 1] * scale
 
 
-def block_noise(admittance, aii_at_noise):
-    """Difference-current densities of each block at the output node, from the output bench's .noise."""
-    data = noise_post.read_raw(folder() / "output_noise.raw")
+def table(path):
+    """A nested DC sweep's input, output level and current, as the input axis, output axis and table.
+
+    The input is the inner sweep, so it must repeat exactly for each output level.
+    """
+    try:
+        sweep, level, _, current = read_wrdata(path, [0, 1, 2, 3])
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    levels = np.unique(np.round(level, 9))
+    if len(levels) < 4 or len(sweep) % len(levels):
+        raise SimulationError(f"{path.name} is not a whole table of input against output level")
+    inputs = sweep[:len(sweep) // len(levels)]
+    shape = (len(levels), len(inputs))
+    if np.any(np.abs(sweep.reshape(shape) - inputs) > 1e-9) or \
+            np.any(np.abs(level.reshape(shape) - levels[:, np.newaxis]) > 1e-6):
+        raise SimulationError(f"{path.name} is not a whole table of input against output level")
+    return inputs, levels, current.reshape(shape).T
+
+
+def drives(count):
+    """Gm12's table and Gm34's through the quad at each VC point, on one grid."""
+    x, y, gm12 = table(folder() / "transfer_gm12")
+    quads = []
+    for index in range(count):
+        qx, qy, quad = table(folder() / f"transfer_quad_{index}")
+        if qx.shape != x.shape or qy.shape != y.shape or np.any(qx != x) or np.any(qy != y):
+            raise SimulationError("the transfer bench's tables are not on one grid")
+        quads.append(quad)
+    return Drive(x, y, gm12), np.array(quads)
+
+
+def noise_powers(name):
+    """Output noise power of each group of the output bench's .noise, and of the rest."""
+    data = noise_post.read_raw(folder() / name)
     if abs(data.get("frequency", 0) - 2e6) > 1:
-        raise SimulationError("the output bench's noise run is not at 2 MHz")
-    powers = {name: 0.0 for name in NOISE_GROUPS}
-    rest = 0.0
-    for name, value in noise_post.device_totals(data).items():
-        path = re.sub(r"^onoise[._]([a-z]\.)?", "", name)
-        group = next((group for group, prefix in NOISE_GROUPS.items() if path.startswith(prefix)), None)
-        if group:
-            powers[group] += value ** 2
-        else:
-            rest += value ** 2
-    if not all(powers.values()) or not rest:
-        raise SimulationError("the output bench's noise run has a block with no noise")
-    densities = {name: math.sqrt(power) * admittance for name, power in powers.items()}
-    densities["in34"] /= abs(aii_at_noise)
-    densities["in56"] = math.sqrt(rest) * admittance
-    return densities
+        raise SimulationError(f"the output bench's noise run {name} is not at 2 MHz")
+    powers = {group: 0.0 for group in NOISE_GROUPS}
+    powers["rest"] = 0.0
+    for device, value in noise_post.device_totals(data).items():
+        path = re.sub(r"^onoise[._]([a-z]\.)?", "", device)
+        group = next((group for group, prefix in NOISE_GROUPS.items() if path.startswith(prefix)), "rest")
+        powers[group] += value ** 2
+    if not all(powers.values()):
+        raise SimulationError(f"the output bench's noise run {name} has a block with no noise")
+    return powers
+
+
+def block_noise(admittance, aii, admittance_quad, aii_quad):
+    """Difference-current densities of each block at the output node.
+
+    Gm34's noise is taken at the highest gain, where the quad passes nearly all of it, and the quad's
+    partition noise at VCM, where it is largest; it is stored as its value at Aii = 0.
+    """
+    high = noise_powers("output_noise.raw")
+    middle = noise_powers("output_noise_quad.raw")
+    if abs(aii_quad) >= 0.9:
+        raise SimulationError(f"the quad's noise run is at Aii = {aii_quad:.3f}, not near balance")
+    return {"in12": math.sqrt(high["in12"]) * admittance,
+            "in34": math.sqrt(high["in34"]) * admittance / abs(aii),
+            "inquad": math.sqrt(middle["inquad"] / (1 - aii_quad ** 2)) * admittance_quad,
+            "in56": math.sqrt(high["rest"]) * admittance}
 
 
 def parameters():
     """Every parameter of the model from the block benches at this corner."""
-    gm12 = block("gm12")
-    gm34 = block("gm34")
-    quad = block("quad")
+    conditions = shared_conditions()
+    points = vc_points(conditions)
+    block("gm12")
+    block("gm34")
+    block("quad")
     block("ctrl")
     gm56 = block("gm56")
     output = block("output")
+    block("transfer")
+    bank = block("capbank")
     temp_c = float(environment("SIGNOFF_TEMP"))
     ut = thermal_voltage(temp_c)
 
@@ -134,46 +217,50 @@ def parameters():
     n, ic, misfit = fit.steering_law(*curve("quad_curve.dat"), ut)
     print(f"steering_misfit = {misfit:.5f}")
 
-    low, nominal, high, small = need(quad, "quad", ["aii_09_low", "aii_09_nom", "aii_09_high", "aii_09_ss"])
-    (i34_ua,) = need(gm34, "gm34", ["itail_ua"])
     (drawn_pf,) = need(gm56, "gm56", ["cout_drawn_pf"])
-    gout_ms, cout_pf = need(output, "output", ["gout2meg_ms", "cout2meg_pf"])
+    gout_ms, cout_pf, gout_quad_ms, cout_quad_pf = need(
+        output, "output", ["gout2meg_ms", "cout2meg_pf", "gout2meg_quad_ms", "cout2meg_quad_pf"])
+    bank_pf = need(bank, "capbank", [f"c{code}_pf" for code in CODES])
 
     # output node across VC; the bench's floating source carries its current into one output and
     # out of the other, so the difference current is twice the source's
-    rows = [curve(f"output_{vc:.2f}") for vc in OUTPUT_VC]
+    rows = [curve(f"output_{index}") for index in range(len(points))]
     current = rows[0][0]
     if any(len(row[0]) != len(current) or np.any(row[0] != current) for row in rows):
         raise SimulationError("the output bench's curves are not on one current grid")
-    family = Family(np.array(OUTPUT_VC), 2 * current, np.array([row[1] for row in rows]))
+    family = Family(points, 2 * current, np.array([row[1] for row in rows]))
 
     # the quad's part of Gout, with Aii from the law just fitted
     def steer(vc):
         return steering(np.interp(vc, *ctrl_curve), n, ic, ut)
 
     slopes = [fit.slope(row[1], 2 * current) for row in rows]
-    gfix, gquad, misfit = fit.output_conductance(steer(np.array(OUTPUT_VC)), np.array(slopes))
+    gfix, gquad, misfit = fit.output_conductance(steer(points), np.array(slopes))
     print(f"gout_misfit_us = {misfit * 1e6:.4f}")
 
     admittance = abs(gout_ms * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
-    noise = block_noise(admittance, float(steer(NOISE_VC)))
+    admittance_quad = abs(gout_quad_ms * 1e-3 + 2j * math.pi * 2e6 * cout_quad_pf * 1e-12)
+    noise = block_noise(admittance, float(steer(conditions["noise_vc"])),
+                        admittance_quad, float(steer(conditions["noise_vc_quad"])))
 
+    drive12, quads = drives(len(points))
     return Parameters(
         temp_c=temp_c,
         g12_s=fit.slope(*gm12_curve),
         g34_s=fit.slope(*gm34_curve),
-        i34_a=i34_ua * 1e-6,
         n=n,
         ic=ic,
-        split_curvature=fit.split_curvature(low, nominal, high, SPLIT_STEP, small),
         gfix_s=gfix,
         gquad_s=gquad,
         cout_f=drawn_pf * 1e-12,
+        **{f"bank{code}_f": value * 1e-12 for code, value in zip(CODES, bank_pf)},
         noise_hz=2e6,
         gm12=Curve(*gm12_curve),
         gm34=Curve(*gm34_curve),
         ctrl=Curve(*ctrl_curve),
         output=family,
+        drive12=drive12,
+        steer34=Drive(drive12.x, drive12.y, quads, points),
         **noise)
 
 
@@ -185,13 +272,40 @@ def vc_for(model, target_db):
     return float(np.interp(target_db, gain, levels))
 
 
-def transistor_noise():
-    """Input-referred noise at 2 MHz and the highest gain on the whole VGA, core as listed."""
-    log = run("noise", testbench(VC_HIGH, noise=True), NOISE_CONTROL)
-    found = re.search(r"^vn_nv = (\S+)$", log, re.M)
-    if not found:
-        raise SimulationError("the noise run printed no vn_nv")
-    return float(found.group(1))
+def transistor_noise(levels):
+    """Input-referred noise at 2 MHz on the whole VGA at each VC, with the core from its schematics.
+
+    The specification takes noise from .noise on the schematic, so the extracted core is dropped
+    from the listed cells for this run.
+    """
+    cells = folder() / "cells_schematic_core.spice"
+    cells.write_text(without_core(Path(environment("SIGNOFF_NETLIST")).read_text()))
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vcs dc={level:.6f}", "noise v(outp,outm) vin lin 1 2meg 2meg",
+                    f"setplot noise{index + 1}", "let vn = inoise_spectrum * 1e9", f'echo "vn_point {index} $&vn"']
+    with listed_cells(cells):
+        log = run("noise_vc", testbench(levels[0], noise=True, schematic_core=True), "\n".join(control))
+    found = dict(re.findall(r"^vn_point (\d+) (\S+)$", log, re.M))
+    if sorted(found) != [str(index) for index in range(len(levels))]:
+        raise SimulationError(f"the noise runs printed {len(found)} of {len(levels)} densities")
+    try:
+        return [float(found[str(index)]) for index in range(len(levels))]
+    except ValueError:
+        raise SimulationError("the noise runs printed a garbled density") from None
+
+
+def transistor_bandwidth(vc, code="00"):
+    frequency, magnitude = response(vc, int(code[0]), int(code[1]))
+    return bandwidth(frequency, magnitude)
+
+
+def percent(model, transistor):
+    return 100 * (model / transistor - 1)
+
+
+def decibels(model, transistor):
+    return 20 * math.log10(model / transistor)
 
 
 def main():
@@ -216,11 +330,52 @@ def main():
     print(f"n = {values.n:.4f}")
     print(f"ic = {values.ic:.4f}")
     print(f"gout_vcm_ms = {float(model.gout(1.15)) * 1e3:.4f}")
-    print(f"cout_pf = {values.cout_f * 1e12:.4f}")
-    for target in (1, 9, 16):
-        print(f"bw{target}_mhz = {float(model.bandwidth(vc_for(model, target))) / 1e6:.3f}")
+    for code in CODES:
+        print(f"cout{code}_pf = {model.cout(code) * 1e12:.4f}")
+
+    # differences from the transistors at 1, 9 and 16 dB, each at its own VC for the gain
+    settings = {target: (vc_for_gain(levels, transistor, target), vc_for(model, target)) for target in COMPARED_DB}
+    noise = transistor_noise([vc for vc, _ in settings.values()] + [VC_HIGH])
+    differences = {"p1db": {}, "noise": {}}
+    for (target, (vc, model_vc)), density in zip(settings.items(), noise):
+        print(f"vc{target} = {vc:.4f}")
+        print(f"model_vc{target} = {model_vc:.4f}")
+        print(f"gain{target}_diff_db = {float(model.gain_db(vc, 1e6)) - target:.4f}")
+
+        found = transistor_bandwidth(vc) / 1e6
+        ours = float(model.bandwidth(model_vc)) / 1e6
+        print(f"bw{target}_mhz = {ours:.3f}")
+        print(f"bw{target}_transistor_mhz = {found:.3f}")
+        print(f"bw{target}_diff_pct = {percent(ours, found):.3f}")
+
+        ours = float(model.noise(model_vc)) * 1e9
+        differences["noise"][target] = decibels(ours, density)
+        print(f"noise{target}_nv = {ours:.3f}")
+        print(f"noise{target}_transistor_nv = {density:.3f}")
+        print(f"noise{target}_diff_db = {differences['noise'][target]:.3f}")
+
+        found = p1db.p1db(vc, target) * 1e3
+        ours = model.ocp1db(model_vc)
+        if ours is None:
+            raise ModelError(f"the model finds no 1 dB compression inside its block tables at {target} dB")
+        ours *= 2e3
+        differences["p1db"][target] = decibels(ours, found)
+        print(f"p1db{target}_mvpp = {ours:.1f}")
+        print(f"p1db{target}_transistor_mvpp = {found:.1f}")
+        print(f"p1db{target}_diff_db = {differences['p1db'][target]:.3f}")
+
     print(f"noise_nv = {float(model.noise(VC_HIGH)) * 1e9:.3f}")
-    print(f"noise_transistor_nv = {transistor_noise():.3f}")
+    print(f"noise_transistor_nv = {noise[-1]:.3f}")
+    print(f"p1db_error_db = {max(abs(value) for value in differences['p1db'].values()):.3f}")
+    print(f"noise_error_db = {max(abs(differences['noise'][target]) for target in NOISE_COMPARED_DB):.3f}")
+
+    # the narrowest code at 9 dB
+    vc, model_vc = settings[NARROW_GAIN_DB]
+    found = transistor_bandwidth(vc, NARROW_CODE) / 1e6
+    ours = float(model.bandwidth(model_vc, NARROW_CODE)) / 1e6
+    print(f"bw_code{NARROW_CODE}_mhz = {ours:.3f}")
+    print(f"bw_code{NARROW_CODE}_transistor_mhz = {found:.3f}")
+    print(f"bw_code{NARROW_CODE}_error_pct = {abs(percent(ours, found)):.3f}")
 
     # THD at the specification's swing, beside the thd bench's gains
     for target in (0, 9, 16):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
-from scipy.interpolate import CubicSpline, interp1d
+from scipy.interpolate import CubicSpline, RectBivariateSpline, interp1d
 
 from measure import intermod
 
@@ -16,6 +16,10 @@ CHARGE = 1.602176634e-19
 
 # points per period for the large-signal runs
 SAMPLES = 256
+
+# steps and tolerance of the output level's search
+LEVEL_STEPS = 60
+TOLERANCE_V = 1e-10
 
 
 class ModelError(ValueError):
@@ -88,26 +92,64 @@ class Family:
 
 
 @dataclass
+class Drive:
+    """A cell's difference current into held outputs against the differential input (x) and output (y).
+
+    z has one row for each input and, with vc, one such table for each VC point. The output level
+    enters the cells through their drains, which is what compresses the VGA near full swing.
+    """
+    x: np.ndarray
+    y: np.ndarray
+    z: np.ndarray
+    vc: np.ndarray = None
+
+    def __post_init__(self):
+        tables = self.z if self.vc is not None else self.z[np.newaxis]
+        self.splines = [RectBivariateSpline(self.x, self.y, table) for table in tables]
+        self.slopes = [float(spline(0.0, 0.0, dx=1)[0, 0]) for spline in self.splines]
+
+    def residue(self, index, vin, vout):
+        """Current less its value at zero input and less its small-signal part."""
+        spline = self.splines[index]
+        return spline.ev(vin, vout) - spline.ev(np.zeros_like(vin), vout) - self.slopes[index] * vin
+
+    def residue_slope(self, index, vin, vout):
+        """Change of the residue with the output level."""
+        spline = self.splines[index]
+        return spline.ev(vin, vout, dy=1) - spline.ev(np.zeros_like(vin), vout, dy=1)
+
+    def check(self, vin, vout, name):
+        if np.any(np.abs(vin) > min(-self.x[0], self.x[-1]) + 1e-12):
+            raise ModelError(f"{name} is driven outside its block table ({self.x[0]:g} to {self.x[-1]:g} V)")
+        if np.any(vout < self.y[0] - 1e-12) or np.any(vout > self.y[-1] + 1e-12):
+            raise ModelError(f"{name} sees an output outside its block table ({self.y[0]:g} to {self.y[-1]:g} V)")
+
+
+@dataclass
 class Parameters:
     temp_c: float
     g12_s: float            # half-circuit transconductances
     g34_s: float
-    i34_a: float            # Gm34 tail current a side
     n: float                # quad slope factor and inversion coefficient
     ic: float
-    split_curvature: float  # change of the quad's split with its tail current, second order
     gfix_s: float           # small-signal output conductance less the quad's part
     gquad_s: float          # quad's part at balance
-    cout_f: float
+    cout_f: float           # output node a side at code 00
+    bank00_f: float         # the bank a side at each code (B1 B0)
+    bank01_f: float
+    bank10_f: float
+    bank11_f: float
     noise_hz: float
     in12: float             # differential current noise densities at noise_hz (A/rtHz)
     in34: float
-    inquad: float
+    inquad: float           # the quad's partition noise at Aii = 0
     in56: float
     gm12: Curve             # difference current against differential input
     gm34: Curve
     ctrl: Curve             # VCTRLP - VCTRLM against VC
     output: Family          # the output node's large-signal curves across VC
+    drive12: Drive          # Gm12 into held outputs
+    steer34: Drive          # Gm34 through the quad into held outputs, at each VC point
 
     @classmethod
     def from_dict(cls, data, source="parameters"):
@@ -122,6 +164,8 @@ class Parameters:
                 values[field.name] = _curve(value, f"{source}: {field.name}")
             elif field.type is Family:
                 values[field.name] = _family(value, f"{source}: {field.name}")
+            elif field.type is Drive:
+                values[field.name] = _drive(value, f"{source}: {field.name}")
             else:
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ModelError(f"{source}: {field.name} is not a number ({value!r})")
@@ -129,7 +173,8 @@ class Parameters:
         extra = set(data) - {field.name for field in fields(cls)}
         if extra:
             raise ModelError(f"{source}: unknown parameters {', '.join(sorted(extra))}")
-        for name in ("g12_s", "g34_s", "i34_a", "n", "ic", "gfix_s", "cout_f", "noise_hz"):
+        for name in ("g12_s", "g34_s", "n", "ic", "gfix_s", "cout_f", "noise_hz",
+                     "bank00_f", "bank01_f", "bank10_f", "bank11_f"):
             if values[name] <= 0:
                 raise ModelError(f"{source}: {name} must be positive, not {values[name]:g}")
         return cls(**values)
@@ -153,6 +198,9 @@ class Parameters:
                 value = {"x": value.x.tolist(), "y": value.y.tolist()}
             elif isinstance(value, Family):
                 value = {"vc": value.vc.tolist(), "x": value.x.tolist(), "y": value.y.tolist()}
+            elif isinstance(value, Drive):
+                value = {"x": value.x.tolist(), "y": value.y.tolist(), "z": value.z.tolist()} | (
+                    {} if value.vc is None else {"vc": value.vc.tolist()})
             data[field.name] = value
         return data
 
@@ -197,12 +245,43 @@ def _family(value, name):
     return Family(vc, x, y)
 
 
+def _drive(value, name):
+    if not isinstance(value, dict) or not {"x", "y", "z"} <= set(value) <= {"vc", "x", "y", "z"}:
+        raise ModelError(f"{name} must hold x, y and z, and may hold vc")
+    try:
+        x = np.array(value["x"], float)
+        y = np.array(value["y"], float)
+        z = np.array(value["z"], float)
+        vc = np.array(value["vc"], float) if "vc" in value else None
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number or a ragged row") from None
+    shape = (len(x), len(y)) if vc is None else (len(vc), len(x), len(y))
+    if x.ndim != 1 or y.ndim != 1 or len(x) < 4 or len(y) < 4 or z.shape != shape:
+        raise ModelError(f"{name} needs a z of {' by '.join(map(str, shape))}, at least 4 by 4 points")
+    if vc is not None and (vc.ndim != 1 or len(vc) < 2 or np.any(np.diff(vc) <= 0)):
+        raise ModelError(f"{name} must rise in vc")
+    if not all(np.all(np.isfinite(array)) for array in (x, y, z) + (() if vc is None else (vc,))):
+        raise ModelError(f"{name} holds a value that is not a number")
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(y) <= 0):
+        raise ModelError(f"{name} must rise in x and in y")
+    if not (x[0] < 0 < x[-1] and y[0] < 0 < y[-1]):
+        raise ModelError(f"{name} must span zero input and zero output")
+    return Drive(x, y, z, vc)
+
+
+CODES = ("00", "01", "10", "11")
+
+
 class Model:
     def __init__(self, parameters):
         self.p = parameters
         self.ut = thermal_voltage(parameters.temp_c)
         self.voltage, residues = parameters.output.residue()
         self.residue = interp1d(parameters.output.vc, residues, axis=0)
+        self.table_aii = self.aii(parameters.steer34.vc)
+        if np.any(np.diff(self.table_aii) >= 0):
+            raise ModelError("Aii does not fall across the quad table's VC points")
+        self.steer_points = {}
 
     # small signal
     def vctrl(self, vc):
@@ -214,47 +293,102 @@ class Model:
     def gout(self, vc):
         return self.p.gfix_s + self.p.gquad_s * (1 - self.aii(vc) ** 2)
 
-    def gain(self, vc, frequency=0.0):
+    def cout(self, code="00"):
+        """Output node a side; the bank's step from code 00 is added to the node taken at code 00."""
+        if code not in CODES:
+            raise ModelError(f"no bandwidth code {code!r}, the codes are {', '.join(CODES)}")
+        return self.p.cout_f + getattr(self.p, f"bank{code}_f") - self.p.bank00_f
+
+    def gain(self, vc, frequency=0.0, code="00"):
         """Av = (G12 - Aii G34) / (Gout + j w Cout), complex."""
         numerator = self.p.g12_s - self.aii(vc) * self.p.g34_s
-        return numerator / (self.gout(vc) + 2j * math.pi * frequency * self.p.cout_f)
+        return numerator / (self.gout(vc) + 2j * math.pi * frequency * self.cout(code))
 
-    def gain_db(self, vc, frequency=0.0):
-        return 20 * np.log10(np.abs(self.gain(vc, frequency)))
+    def gain_db(self, vc, frequency=0.0, code="00"):
+        return 20 * np.log10(np.abs(self.gain(vc, frequency, code)))
 
-    def bandwidth(self, vc):
-        return self.gout(vc) / (2 * math.pi * self.p.cout_f)
+    def bandwidth(self, vc, code="00"):
+        return self.gout(vc) / (2 * math.pi * self.cout(code))
 
     def noise(self, vc):
-        """Input-referred density at noise_hz: each block's current noise over the net transconductance."""
+        """Input-referred density at noise_hz: each block's current noise over the net transconductance.
+
+        The quad's partition noise goes as (1 - Aii^2), the product of its two sides' shares.
+        """
         aii = self.aii(vc)
-        current = np.sqrt(self.p.in12 ** 2 + (aii * self.p.in34) ** 2 + self.p.inquad ** 2 + self.p.in56 ** 2)
+        current = np.sqrt(self.p.in12 ** 2 + (aii * self.p.in34) ** 2 + (1 - aii ** 2) * self.p.inquad ** 2
+                          + self.p.in56 ** 2)
         return current / np.abs(self.p.g12_s - aii * self.p.g34_s)
 
     # large signal
-    def output_current(self, vin, vc):
-        """Difference current into the outputs; the quad passes Aii of Gm34's current, bent by its split."""
-        i34 = self.p.gm34(vin, "Gm34 input")
-        bent = i34 + self.p.split_curvature * i34 ** 3 / (4 * self.p.i34_a ** 2)
-        return self.p.gm12(vin, "Gm12 input") - self.aii(vc) * bent
+    def drive_current(self, vin, vout, vc):
+        """Difference current of Gm12 and of Gm34 through the quad, less its value at zero input.
+
+        The small-signal part is the model's own, so that small signals keep exactly the gain above.
+        The bend of the quad's table is read between its two nearest VC points, weighted by Aii.
+        """
+        aii, upper, share = self.steer_point(vc)
+        steer = self.p.steer34
+        bend = (1 - share) * steer.residue(upper - 1, vin, vout) + share * steer.residue(upper, vin, vout)
+        return (self.p.g12_s - aii * self.p.g34_s) * vin + self.p.drive12.residue(0, vin, vout) + bend
+
+    def drive_slope(self, vin, vout, vc):
+        """Change of drive_current with the output level."""
+        _, upper, share = self.steer_point(vc)
+        steer = self.p.steer34
+        return (self.p.drive12.residue_slope(0, vin, vout) + (1 - share) * steer.residue_slope(upper - 1, vin, vout)
+                + share * steer.residue_slope(upper, vin, vout))
+
+    def steer_point(self, vc):
+        """Aii at this VC, the quad table's VC point above it and the share of that point."""
+        vc = float(vc)
+        if vc not in self.steer_points:
+            aii = float(self.aii(vc))
+            points = self.table_aii
+            upper = int(np.clip(np.searchsorted(-points, -aii), 1, len(points) - 1))
+            share = (aii - points[upper - 1]) / (points[upper] - points[upper - 1])
+            if not -1e-9 <= share <= 1 + 1e-9:
+                raise ModelError(f"Aii of {aii:.4f} lies outside the quad's table")
+            self.steer_points[vc] = (aii, upper, share)
+        return self.steer_points[vc]
 
     def output_voltage(self, vin, vc):
-        """Differential output from the output node's curves.
+        """Differential output where the output node takes exactly the current that the cells drive.
 
-        The curves' bends are read between their VC points, and the small-signal conductance is the
-        model's own at this VC, so that small signals keep exactly the gain above.
+        The node's bends are read between their VC points, and its small-signal conductance is the
+        model's own at this VC.
         """
         family = self.p.output
         vc = float(vc)
         if not family.vc[0] - 1e-9 <= vc <= family.vc[-1] + 1e-9:
             raise ModelError(f"the output curves span VC from {family.vc[0]:g} to {family.vc[-1]:g} V, not {vc:g} V")
-        current = self.gout(vc) * self.voltage + self.residue(min(max(vc, family.vc[0]), family.vc[-1]))
-        if np.any(np.diff(current) <= 0):
+        vin = np.asarray(vin, float)
+        self.p.drive12.check(vin, 0.0, "Gm12")
+        self.p.steer34.check(vin, 0.0, "Gm34")
+        current = CubicSpline(self.voltage, self.gout(vc) * self.voltage
+                              + self.residue(min(max(vc, family.vc[0]), family.vc[-1])))
+        if np.any(current(self.voltage, 1) <= 0):
             raise ModelError("the output curve does not rise")
-        total = self.output_current(vin, vc)
-        if np.any(total < current[0]) or np.any(total > current[-1]):
+
+        # the node's current rises with its level faster than the cells' drive falls, so one level fits;
+        # Newton steps, with a bisection wherever a step leaves the bracket
+        below = np.full(vin.shape, max(self.voltage[0], self.p.drive12.y[0], self.p.steer34.y[0]))
+        above = np.full(vin.shape, min(self.voltage[-1], self.p.drive12.y[-1], self.p.steer34.y[-1]))
+        if np.any(current(below) > self.drive_current(vin, below, vc)) or \
+                np.any(current(above) < self.drive_current(vin, above, vc)):
             raise ModelError("the output current leaves the output curves")
-        return CubicSpline(current, self.voltage)(total)
+        level = np.clip(vin * abs(self.gain(vc)), below, above)
+        for _ in range(LEVEL_STEPS):
+            error = current(level) - self.drive_current(vin, level, vc)
+            above = np.where(error > 0, level, above)
+            below = np.where(error > 0, below, level)
+            step = error / (current(level, 1) - self.drive_slope(vin, level, vc))
+            guess = level - step
+            inside = (guess >= below) & (guess <= above)
+            level = np.where(inside, guess, (below + above) / 2)
+            if np.all(np.abs(step) < TOLERANCE_V):
+                return level
+        raise ModelError(f"the output level did not settle in {LEVEL_STEPS} steps")
 
     def fundamental(self, amplitude, vc):
         """Output amplitude at the input frequency for a sine of this input amplitude."""
@@ -268,7 +402,7 @@ class Model:
         return spectrum[1:count + 1]
 
     def largest_input(self):
-        return min(self.p.gm12.x[-1], -self.p.gm12.x[0], self.p.gm34.x[-1], -self.p.gm34.x[0])
+        return min(self.p.drive12.x[-1], -self.p.drive12.x[0], self.p.steer34.x[-1], -self.p.steer34.x[0])
 
     def compression_db(self, amplitude, vc):
         linear = abs(self.gain(vc))
@@ -276,7 +410,7 @@ class Model:
 
     def ocp1db(self, vc):
         """Output amplitude (differential, peak) where the gain has fallen by 1 dB, or None within the curves."""
-        amplitudes = np.geomspace(1e-3, self.largest_input(), 200)
+        amplitudes = np.geomspace(1e-3, self.largest_input(), 60)
         previous = None
         for amplitude in amplitudes:
             try:

@@ -6,9 +6,12 @@ import pytest
 
 from model import fit
 from measure.intermod import dbv, intercept_dbv
-from model.vga import Curve, Family, Model, ModelError, Parameters, steering, thermal_voltage
+from model.vga import Curve, Drive, Family, Model, ModelError, Parameters, steering, thermal_voltage
 
 UT = thermal_voltage(27)
+DRIVE_IN = np.linspace(-0.8, 0.8, 161)
+DRIVE_OUT = np.linspace(-2.0, 2.0, 41)
+STEER_VC = np.array([0.65, 1.15, 1.65])
 
 
 def linear(slope, span):
@@ -21,14 +24,35 @@ def straight_output(conductance, vc=(0.65, 1.15, 1.65)):
     return Family(np.array(vc), current, np.array([current / conductance] * len(vc)))
 
 
+def drive(law):
+    """A cell's table from law(input, output level)."""
+    return Drive(DRIVE_IN, DRIVE_OUT, law(DRIVE_IN[:, np.newaxis], DRIVE_OUT[np.newaxis, :]))
+
+
+def steer(*laws):
+    """Gm34 through the quad, one law for each of the VC points 0.65, 1.15 and 1.65 V."""
+    tables = [law(DRIVE_IN[:, np.newaxis], DRIVE_OUT[np.newaxis, :]) + 0 * DRIVE_OUT for law in laws]
+    return Drive(DRIVE_IN, DRIVE_OUT, np.array(tables), STEER_VC)
+
+
+def straight(vin, vout):
+    return 0 * vin + 0 * vout
+
+
 def parameters(**changes):
-    """A VGA of round numbers: G12 1.5 mS, G34 1.3 mS, Gout 0.3 mS, Cout 1.5 pF, a straight converter."""
-    values = dict(temp_c=27.0, g12_s=1.5e-3, g34_s=1.3e-3, i34_a=400e-6, n=1.3, ic=1.0, split_curvature=0.0,
-                  gfix_s=0.3e-3, gquad_s=0.0, cout_f=1.5e-12, noise_hz=2e6,
+    """A VGA of round numbers: G12 1.5 mS, G34 1.3 mS, Gout 0.3 mS, Cout 1.5 pF, a straight converter.
+
+    The bank adds 1, 2 and 3 pF a side at codes 01, 10 and 11 to 0.5 pF at code 00.
+    """
+    values = dict(temp_c=27.0, g12_s=1.5e-3, g34_s=1.3e-3, n=1.3, ic=1.0,
+                  gfix_s=0.3e-3, gquad_s=0.0, cout_f=1.5e-12,
+                  bank00_f=0.5e-12, bank01_f=1.5e-12, bank10_f=2.5e-12, bank11_f=3.5e-12, noise_hz=2e6,
                   in12=4e-12, in34=3e-12, inquad=0.0, in56=0.0,
                   gm12=linear(1.5e-3, 0.8), gm34=linear(1.3e-3, 0.8),
                   ctrl=Curve(np.array([0.65, 1.15, 1.65]), np.array([1.0, 0.0, -1.0])),
-                  output=straight_output(0.3e-3))
+                  output=straight_output(0.3e-3),
+                  drive12=drive(lambda vin, vout: 1.5e-3 * vin + 0 * vout),
+                  steer34=steer(straight, straight, straight))
     values.update(changes)
     return Parameters(**values)
 
@@ -88,17 +112,72 @@ def test_noise_adds_blocks_as_powers():
     assert model.noise(1.65) == pytest.approx(5e-12 / 2.8e-3, rel=1e-5)
 
 
+def test_quad_noise_follows_its_split():
+    model = Model(parameters(in12=0.0, in34=0.0, inquad=6e-12))
+    assert model.noise(1.15) == pytest.approx(6e-12 / 1.5e-3)
+    vc = 1.15 - 0.5 * math.atanh(0.6) * 2 * 1.3 * UT
+    model = Model(parameters(in12=0.0, in34=0.0, inquad=6e-12, ic=1e-9))
+    aii = float(model.aii(vc))
+    assert aii == pytest.approx(0.6, abs=1e-4)
+    assert model.noise(vc) == pytest.approx(math.sqrt(1 - aii ** 2) * 6e-12 / (1.5e-3 - aii * 1.3e-3), rel=1e-9)
+    assert model.noise(vc) == pytest.approx(0.8 * 6e-12 / (1.5e-3 - 0.6 * 1.3e-3), rel=1e-3)
+    assert model.noise(0.65) == pytest.approx(0, abs=1e-12)
+
+
+# bandwidth codes
+@pytest.mark.parametrize("code, cout", [("00", 1.5e-12), ("01", 2.5e-12), ("10", 3.5e-12), ("11", 4.5e-12)])
+def test_each_code_adds_its_bank_step(code, cout):
+    model = Model(parameters())
+    assert model.cout(code) == pytest.approx(cout)
+    assert model.bandwidth(1.15, code) == pytest.approx(0.3e-3 / (2 * math.pi * cout))
+    assert abs(model.gain(1.15, 0.3e-3 / (2 * math.pi * cout), code)) == pytest.approx(5 / math.sqrt(2))
+
+
+def test_unknown_code_fails():
+    with pytest.raises(ModelError, match="no bandwidth code"):
+        Model(parameters()).cout("12")
+
+
 # compression
 def cubic_model(a1=1e-3, a3=1e-3):
     """Gm12 alone with i = a1 v - a3 v^3 into a straight 1 kohm output."""
-    x = np.linspace(-0.4, 0.4, 4001)
-    return Model(parameters(g12_s=a1, g34_s=1e-12, gm12=Curve(x, a1 * x - a3 * x ** 3), gm34=linear(0.0, 0.8),
+    return Model(parameters(g12_s=a1, g34_s=1e-12, drive12=drive(lambda vin, vout: a1 * vin - a3 * vin ** 3 + 0 * vout),
                             gfix_s=1e-3, output=straight_output(1e-3)))
+
+
+def one_db_input(a1, a3):
+    return math.sqrt((1 - 10 ** (-1 / 20)) * a1 / (0.75 * a3))
+
+
+def test_output_level_pulls_on_the_drive():
+    """A drive that falls with the output level, i = g vin (1 - b vo), gives vo = g vin / (Gout + g b vin)."""
+    g, b = 1e-3, 0.5
+    model = Model(parameters(g12_s=g, g34_s=1e-12, drive12=drive(lambda vin, vout: g * vin * (1 - b * vout)),
+                             gfix_s=1e-3, output=straight_output(1e-3)))
+    vin = np.array([-0.6, -0.2, 0.0, 0.3, 0.6])
+    assert model.output_voltage(vin, 1.15) == pytest.approx(g * vin / (1e-3 + g * b * vin), abs=1e-9)
+
+
+@pytest.mark.parametrize("vc, share", [(1.15, 1.0), (0.65, 0.0), (None, 0.5)])
+def test_quad_bend_is_taken_at_the_gains_own_vc(vc, share):
+    """A cubic bend in the quad's table at VCM only: full there, none at full steering, half at Aii = 0.5."""
+    a1, a3 = 1e-3, 1e-3
+    model = Model(parameters(g12_s=a1, g34_s=1e-12, ic=1e-9, drive12=drive(lambda vin, vout: a1 * vin + 0 * vout),
+                             steer34=steer(straight, lambda vin, vout: -a3 * vin ** 3, straight),
+                             gfix_s=1e-3, output=straight_output(1e-3)))
+    if vc is None:
+        vc = 1.15 - 0.5 * math.atanh(0.5) * 2 * 1.3 * UT
+        full = float(model.aii(0.65))
+        share = (full - float(model.aii(vc))) / full
+        assert share == pytest.approx(0.5, abs=1e-4)
+    amplitude = 0.3
+    expected = a1 * amplitude - 0.75 * share * a3 * amplitude ** 3
+    assert model.fundamental(amplitude, vc) == pytest.approx(expected / 1e-3, rel=1e-6)
 
 
 def test_cubic_compresses_by_one_db_at_the_textbook_level():
     model = cubic_model()
-    expected = math.sqrt(0.145 * 1e-3 / 1e-3)
+    expected = one_db_input(1e-3, 1e-3)
     found = model.ocp1db(1.15)
     assert found is not None
     amplitude = found / model.fundamental(expected, 1.15) * expected
@@ -119,8 +198,8 @@ def test_output_bend_is_read_between_its_vc_points():
     current = np.linspace(-1e-3, 1e-3, 2001)
     bent = current / 1e-3 + 0.1 * (current / 1e-3) ** 3
     family = Family(np.array([0.65, 1.65]), current, np.array([bent, current / 1e-3]))
-    model = Model(parameters(g12_s=1e-3, gm12=linear(1e-3, 0.8), gm34=linear(0.0, 0.8), gfix_s=1e-3,
-                             output=family))
+    model = Model(parameters(g12_s=1e-3, g34_s=1e-12, drive12=drive(lambda vin, vout: 1e-3 * vin + 0 * vout),
+                             gfix_s=1e-3, output=family))
     amplitude = 0.2
     harmonics = model.harmonics(amplitude, 1.15)
     assert harmonics[2] == pytest.approx(0.05 * amplitude ** 3 / 4, rel=0.02)
@@ -136,10 +215,6 @@ def test_output_conductance_fit():
     gfix, gquad, misfit = fit.output_conductance(aii, 0.3e-3 + 0.13e-3 * (1 - aii ** 2))
     assert (gfix, gquad) == pytest.approx((0.3e-3, 0.13e-3))
     assert misfit < 1e-12
-
-
-def test_split_curvature_is_relative_to_aii():
-    assert fit.split_curvature(0.95, 0.94, 0.95, 0.1, 0.9) == pytest.approx(1 / 0.9)
 
 
 def test_slope_is_a_central_difference():
@@ -171,6 +246,12 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda data: data.update(g56_s=0.3e-3), "unknown parameters g56_s"),
     (lambda data: data["output"].update(vc=[1.65, 1.15, 0.65]), "output must rise in vc"),
     (lambda data: data["output"]["y"].pop(), "output needs one row of y for each vc"),
+    (lambda data: data.update(bank11_f=0.0), "bank11_f must be positive"),
+    (lambda data: data["drive12"]["z"].pop(), "drive12 needs a z of 161 by 41"),
+    (lambda data: data["steer34"].pop("vc"), "steer34 needs a z of 161 by 41"),
+    (lambda data: data["steer34"].update(vc=[1.65, 1.15, 0.65]), "steer34 must rise in vc"),
+    (lambda data: data["drive12"]["z"][3].__setitem__(2, "x"), "drive12 holds a value that is not a number"),
+    (lambda data: data["drive12"].update(y=list(np.linspace(0.1, 2, 41))), "drive12 must span zero"),
 ])
 def test_missing_or_garbled_parameter_fails(tmp_path, change, message):
     data = parameters().to_dict()

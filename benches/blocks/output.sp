@@ -7,6 +7,7 @@
 .include ../../netlist/vga_quad.spice
 .include ../../netlist/vga_ctrl.spice
 .include ../../netlist/vga_capbank.spice
+.include conditions.spice
 .param vdd=1.8
 
 * every cell on the outputs, inputs at VCM, built from schematics so that the noise keeps device names
@@ -29,20 +30,35 @@ clm outm 0 1p
 iout outm outp dc 0 ac 1
 bod od 0 v={v(outp)-v(outm)}
 
-* curves as files named by VC, then the noise at the highest gain
+* curves as files numbered by VC point, then the noise at the highest gain and at VCM
+.csparam vc_first={vc_first}
+.csparam vc_step={vc_step}
+.csparam vc_count={vc_count}
+.csparam noise_vc={noise_vc}
+.csparam noise_vc_quad={noise_vc_quad}
 .control
-foreach level 0.75 0.85 0.95 1.05 1.15 1.25 1.35 1.45 1.55
-  alter vc dc=$level
+let index = 0
+while index < vc_count
+  let level = vc_first + index * vc_step
+  alter vc dc=$&level
   dc iout -300u 300u 10u
-  wrdata output_$level v(od)
+  wrdata output_$&index v(od)
+  let index = index + 1
 end
-alter vc dc=1.55
+set filetype=ascii
+alter vc dc=$&noise_vc
 ac lin 1 2meg 2meg
 let gout2meg_ms = real(2/v(od))*1000
 let cout2meg_pf = imag(2/v(od))/(2*pi*2e6)*1e12
 print gout2meg_ms cout2meg_pf
 noise v(outp,outm) iout lin 1 2meg 2meg 1
-set filetype=ascii
 write output_noise.raw all
+alter vc dc=$&noise_vc_quad
+ac lin 1 2meg 2meg
+let gout2meg_quad_ms = real(2/v(od))*1000
+let cout2meg_quad_pf = imag(2/v(od))/(2*pi*2e6)*1e12
+print gout2meg_quad_ms cout2meg_quad_pf
+noise v(outp,outm) iout lin 1 2meg 2meg 1
+write output_noise_quad.raw all
 .endc
 .end

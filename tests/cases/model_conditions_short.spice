@@ -1,0 +1,2 @@
+* shared conditions without the noise points
+.param vc_first=0.75 vc_step=0.1 vc_count=9
