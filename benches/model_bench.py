@@ -40,7 +40,7 @@ OCP_GAINS_DB = np.arange(1, 17)
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 PARAM = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
-SHARED = ("vc_first", "vc_step", "vc_count", "noise_vc", "noise_vc_quad")
+SHARED = ("vc_first", "vc_step", "vc_count", "steer_first", "steer_step", "steer_count", "noise_vc", "noise_vc_quad")
 
 
 def shared_conditions(path=CONDITIONS):
@@ -63,14 +63,17 @@ def shared_conditions(path=CONDITIONS):
     missing = [name for name in SHARED if name not in values]
     if missing:
         raise SimulationError(f"{path}: no {', '.join(missing)}")
-    count = values["vc_count"]
-    if count != int(count) or count < 2 or values["vc_step"] <= 0:
-        raise SimulationError(f"{path}: the VC points need a whole count of at least 2 and a positive step")
+    for name in ("vc", "steer"):
+        count = values[f"{name}_count"]
+        if count != int(count) or count < 2 or values[f"{name}_step"] <= 0:
+            raise SimulationError(f"{path}: the {name} points need a whole count of at least 2 and a positive step")
     return values
 
 
-def vc_points(conditions):
-    return np.round(conditions["vc_first"] + conditions["vc_step"] * np.arange(int(conditions["vc_count"])), 6)
+def vc_points(conditions, name="vc"):
+    """VC points of the output curves, or with name="steer" of the quad's tables."""
+    first, step, count = (conditions[f"{name}_{key}"] for key in ("first", "step", "count"))
+    return np.round(first + step * np.arange(int(count)), 6)
 
 
 def block(name):
@@ -243,7 +246,8 @@ def parameters():
     noise = block_noise(admittance, float(steer(conditions["noise_vc"])),
                         admittance_quad, float(steer(conditions["noise_vc_quad"])))
 
-    drive12, quads = drives(len(points))
+    steer_points = vc_points(conditions, "steer")
+    drive12, quads = drives(len(steer_points))
     return Parameters(
         temp_c=temp_c,
         g12_s=fit.slope(*gm12_curve),
@@ -260,7 +264,7 @@ def parameters():
         ctrl=Curve(*ctrl_curve),
         output=family,
         drive12=drive12,
-        steer34=Drive(drive12.x, drive12.y, quads, points),
+        steer34=Drive(drive12.x, drive12.y, quads, steer_points),
         **noise)
 
 

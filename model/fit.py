@@ -45,13 +45,3 @@ def output_conductance(aii, gout):
     (fixed, quad), *_ = np.linalg.lstsq(matrix, gout, rcond=None)
     return float(fixed), float(quad), float(np.max(np.abs(matrix @ [fixed, quad] - gout)))
 
-
-def split_curvature(low, nominal, high, step, small_signal):
-    """Second-order change of the quad's split with its tail current, relative to the small-signal Aii.
-
-    The split is read at tail currents of (1 - step), 1 and (1 + step) times nominal. Its first-order
-    change is part of the small-signal Aii already, and only the curvature bends a large signal.
-    """
-    if step <= 0 or small_signal == 0:
-        raise ModelError("the split needs a positive step and a nonzero Aii")
-    return ((low + high) / 2 - nominal) / step ** 2 / small_signal

@@ -12,6 +12,7 @@ CASES = model_bench.ROOT / "tests" / "cases"
 def test_shared_conditions_give_the_vc_points():
     conditions = model_bench.shared_conditions()
     assert model_bench.vc_points(conditions) == pytest.approx(np.arange(0.75, 1.551, 0.1))
+    assert model_bench.vc_points(conditions, "steer") == pytest.approx([0.75, 0.95, 1.15, 1.35, 1.55])
     assert conditions["noise_vc_quad"] == pytest.approx(1.15)
     assert conditions["noise_vc"] == pytest.approx(1.55)
 

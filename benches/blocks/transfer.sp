@@ -40,42 +40,26 @@ vop12 dp op12 0
 vom12 dm om12 0
 
 * the quad at each VC point
-vc0 vc0 0 {vc_first+0*vc_step}
+vc0 vc0 0 {steer_first+0*steer_step}
 xs0 inp inm op0 om0 vc0 vdd vcm steer
 vop0 dp op0 0
 vom0 dm om0 0
-vc1 vc1 0 {vc_first+1*vc_step}
+vc1 vc1 0 {steer_first+1*steer_step}
 xs1 inp inm op1 om1 vc1 vdd vcm steer
 vop1 dp op1 0
 vom1 dm om1 0
-vc2 vc2 0 {vc_first+2*vc_step}
+vc2 vc2 0 {steer_first+2*steer_step}
 xs2 inp inm op2 om2 vc2 vdd vcm steer
 vop2 dp op2 0
 vom2 dm om2 0
-vc3 vc3 0 {vc_first+3*vc_step}
+vc3 vc3 0 {steer_first+3*steer_step}
 xs3 inp inm op3 om3 vc3 vdd vcm steer
 vop3 dp op3 0
 vom3 dm om3 0
-vc4 vc4 0 {vc_first+4*vc_step}
+vc4 vc4 0 {steer_first+4*steer_step}
 xs4 inp inm op4 om4 vc4 vdd vcm steer
 vop4 dp op4 0
 vom4 dm om4 0
-vc5 vc5 0 {vc_first+5*vc_step}
-xs5 inp inm op5 om5 vc5 vdd vcm steer
-vop5 dp op5 0
-vom5 dm om5 0
-vc6 vc6 0 {vc_first+6*vc_step}
-xs6 inp inm op6 om6 vc6 vdd vcm steer
-vop6 dp op6 0
-vom6 dm om6 0
-vc7 vc7 0 {vc_first+7*vc_step}
-xs7 inp inm op7 om7 vc7 vdd vcm steer
-vop7 dp op7 0
-vom7 dm om7 0
-vc8 vc8 0 {vc_first+8*vc_step}
-xs8 inp inm op8 om8 vc8 vdd vcm steer
-vop8 dp op8 0
-vom8 dm om8 0
 
 * difference current into OUTP and out of OUTM against the input, with VO the outer sweep
 .control
@@ -86,9 +70,5 @@ wrdata transfer_quad_1 v(od) i(vom1)-i(vop1)
 wrdata transfer_quad_2 v(od) i(vom2)-i(vop2)
 wrdata transfer_quad_3 v(od) i(vom3)-i(vop3)
 wrdata transfer_quad_4 v(od) i(vom4)-i(vop4)
-wrdata transfer_quad_5 v(od) i(vom5)-i(vop5)
-wrdata transfer_quad_6 v(od) i(vom6)-i(vop6)
-wrdata transfer_quad_7 v(od) i(vom7)-i(vop7)
-wrdata transfer_quad_8 v(od) i(vom8)-i(vop8)
 .endc
 .end
