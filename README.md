@@ -69,7 +69,7 @@ The frequency response at 1, 9 and 16 dB, the settling after the gain step, the 
 
 ## The model
 
-model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, noise adds each block's current density at the output as powers, and compression comes from the large-signal curves of Gm12, Gm34 and the output node. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, and compares the model's gain with the whole VGA's over the pin range. At tt it gives n = 1.26, an inversion coefficient of 1.40, bandwidths of 27.4, 33.8 and 27.6 MHz at 1, 9 and 16 dB (27.1, 33.9 and 27.3 MHz on the transistors) and 14.64 nV/rtHz of noise at the highest gain (14.63 nV/rtHz).
+model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers, with the quad's partition noise taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. At tt these are within 0.05 dB, 1.2%, 0.1 dB, 0.26 dB and 0.13% (`signoff sim signoff/vga.toml model --corner tt` at commit 56ba81d).
 
 ## Layout
 

@@ -105,3 +105,47 @@ The block benches' input sweeps also had to widen. At ±0.4 V the model found no
 ## A slow sign-off from the output curves
 
 With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml` took 11 min instead of under 3. The gm56 bench runs at both supply ends of every corner for the row output_cm, and every point of every sweep solved the bench's three copies of the output node, two of which only serve its AC figures, with gmin stepping at most points. The sweeps and the noise run now sit in a bench of their own, benches/blocks/output.sp, with one copy of the node and a 10 uA step, which only the model bench runs. The gm56 bench is back to 4 s and the model bench takes 41 s at tt.
+
+## Compression on the transistors
+
+The p1db bench measures the output 1 dB compression point of the whole VGA at 1, 9 and 16 dB, with the core extracted. It finds VC for each gain from the gain curve, as the thd bench does, and then runs one transient whose 1 MHz input steps up a staircase of levels. The first step gives the small-signal gain at 100 mVpp out, and the next 24 steps run from 0.6 Vpp in 0.5 dB steps. Each step lasts three cycles, and we take the fundamental over its last two with the THD extractor. The 1 dB point is interpolated in the log of the input between the two steps either side of it. If the staircase ends before the gain has fallen 1 dB, the next one starts where it ended, and the search stops with a failure after three staircases. Three settling cycles a step and a 1 ns time step moved every point by less than 0.1 mV at tt, so one settling cycle and a 5 ns step are kept.
+
+| Corner | 1 dB (mVpp) | 9 dB (mVpp) | 16 dB (mVpp) | Spread (dB) |
+|---|---|---|---|---|
+| tt | 1534.5 | 1576.8 | 1592.5 | 0.32 |
+| ss_cold | 1368.4 | 1462.3 | 1443.7 | 0.58 |
+| ss_hot | 1153.3 | 1187.2 | 1174.5 | 0.25 |
+| ff_cold | 1527.1 | 1799.4 | 1824.6 | 1.55 |
+| ff_hot | 1398.2 | 1373.9 | 1390.0 | 0.15 |
+
+These come from `signoff sim signoff/vga.toml p1db --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 56ba81d, which took 1 min 21 s (24 to 32 s a corner). The row p1db_spread holds the spread to at most 2 dB at every corner. A DC sweep of the whole VGA's differential input at the same three VC gives 1527, 1573 and 1589 mVpp at tt through the static curve, within 0.04 dB of the transient, so the compression has no memory and a static model can follow it.
+
+## The model compressed early at low gain
+
+The model put the 1 dB point at 1447, 1567 and 1607 mVpp at 1, 9 and 16 dB at tt, against 1534.5, 1576.8 and 1592.5 mVpp from the p1db bench (-0.52, -0.06 and +0.08 dB), and its spread over 1 to 16 dB was 2.45 dB at ff_cold against 1.55 dB on the transistors (`signoff sim signoff/vga.toml model --corner tt` at ce3ef70). Its Gm12 curve was taken with the drains held at VCM, and its Gm34 curve through a quad at full steering, with the split's change with tail current added as a cubic term.
+
+To find which of the two mattered, we held the outputs of Gm12, and of Gm34 with the quad at the exact VC of each gain, at VCM plus and minus half of a swept output level, and solved the output node's curve against these tables at tt. With both tables at their own VC the model gave 1509, 1573 and 1593 mVpp. With only Gm12's table and the quad at full steering it gave 1435, 1562 and 1605 mVpp, and with only the quad's table at its VC 1517, 1577 and 1595 mVpp. The quad is the cause. Near 1 dB it splits Gm34's current almost evenly, so its own large-signal split and the pull of the output on its drains set the bend, which a fully steered quad does not show. Gm12's drains pull the other way by about 0.05 dB.
+
+The transfer bench (benches/blocks/transfer.sp) now drives Gm12, and Gm34 through the quad at five VC points, into held outputs over ±0.8 V of input and ±1.2 V of output. The model keeps its own small-signal gain and adds each table's residue. The quad's residue is read between its two nearest VC points, weighted by Aii, and the output level is found by Newton steps on the output node's curve. The results of `signoff sim signoff/vga.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 56ba81d are below. The row model_p1db holds the largest difference at tt to 0.5 dB, and the stretch row ocp1db_spread is now met at every corner (1.73 dB at ff_cold).
+
+| Corner | 1 dB, model against p1db (dB) | 9 dB (dB) | 16 dB (dB) | Model's spread over 1 to 16 dB (dB) |
+|---|---|---|---|---|
+| tt | -0.25 | -0.04 | +0.03 | 0.60 |
+| ss_cold | -0.09 | -0.05 | -0.01 | 0.63 |
+| ss_hot | -0.11 | -0.05 | -0.04 | 0.33 |
+| ff_cold | -0.17 | -0.03 | +0.02 | 1.73 |
+| ff_hot | -0.11 | -0.01 | +0.03 | 0.24 |
+
+With nine VC points in the quad's tables the difference at 1 dB was -0.21 dB at tt, but the transfer bench took 98 s at ff_cold. Every DC point of the block benches that contain vga_bias falls back to gmin stepping at ss_cold, ff_cold and ff_hot (the gm12, gm34 and quad benches too), and itl2 = 200, abstol = 1e-10, gmin = 1e-11 and rshunt = 1e12 each left all 533 points stepping. Five VC points moved no compression point by more than 0.1 dB and brought the bench to 68 s at ff_cold.
+
+## The model's noise away from the highest gain
+
+The model took the quad's partition noise at VC = 1.55 V, where the quad is almost fully steered, and held it at every VC. Against .noise at 2 MHz on the whole VGA with the core from its schematics, it was 0.44, 1.64 and 0.45 dB low at 1, 9 and 16 dB at tt (86.4, 24.1 and 15.1 nV/rtHz against 90.9, 29.2 and 16.0 nV/rtHz). The output bench now takes a second .noise at VC = VCM, where the quad's noise is largest, and the model scales it with 1 - Aii^2, the product of the two sides' shares. Gm34's noise still comes from the run at 1.55 V, where the quad passes nearly all of it. The model is now within 0.11 dB at 1 and 9 dB at every corner (0.07 and 0.04 dB at tt), and the row model_noise holds it to 0.5 dB at tt.
+
+## The model's bandwidth at the other codes
+
+The model had no bandwidth code, so at code 11 and 9 dB it gave the code 00 figure of 33.8 MHz against 14.3 MHz from an AC run of the whole VGA, 2.37 times too high. It now adds the capbank bench's step from code 00 to each code onto the output node taken at code 00. At code 11 and 9 dB it is within 0.4% at every corner (14.32 against 14.30 MHz at tt), and the row model_bw_code11 holds it to 5% at tt.
+
+## Model bench run time
+
+The model bench took 41 s at tt before these changes. It now also runs the transfer bench, a second noise run, the p1db staircases, four AC runs and four .noise points of the whole VGA, and takes 64 to 75 s at tt and 173 s at ff_cold, 9 min 5 s of CPU over the five corners (`signoff sim ... model` at commit 56ba81d, two corners at a time). The largest parts are the p1db staircases (about 20 s a corner) and the transfer bench at the corners where its DC points step gmin (43 to 68 s).
