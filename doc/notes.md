@@ -124,7 +124,7 @@ These come from `signoff sim signoff/vga.toml p1db --corner tt,ss_cold,ss_hot,ff
 
 The model put the 1 dB point at 1447, 1567 and 1607 mVpp at 1, 9 and 16 dB at tt, against 1534.5, 1576.8 and 1592.5 mVpp from the p1db bench (-0.52, -0.06 and +0.08 dB), and its spread over 1 to 16 dB was 2.45 dB at ff_cold against 1.55 dB on the transistors (`signoff sim signoff/vga.toml model --corner tt` at ce3ef70). Its Gm12 curve was taken with the drains held at VCM, and its Gm34 curve through a quad at full steering, with the split's change with tail current added as a cubic term.
 
-To find which of the two mattered, we held the outputs of Gm12, and of Gm34 with the quad at the exact VC of each gain, at VCM plus and minus half of a swept output level, and solved the output node's curve against these tables at tt. With both tables at their own VC the model gave 1509, 1573 and 1593 mVpp. With only Gm12's table and the quad at full steering it gave 1435, 1562 and 1605 mVpp, and with only the quad's table at its VC 1517, 1577 and 1595 mVpp. The quad is the cause. Near 1 dB it splits Gm34's current almost evenly, so its own large-signal split and the pull of the output on its drains set the bend, which a fully steered quad does not show. Gm12's drains pull the other way by about 0.05 dB.
+To find which of the two mattered, we held the outputs of Gm12, and of Gm34 with the quad at the exact VC of each gain, at VCM plus and minus half of a swept output level, and solved the output node's curve against these tables at tt. With both tables at their own VC the model gave 1509, 1573 and 1593 mVpp. With only Gm12's table and the quad at full steering it gave 1435, 1562 and 1605 mVpp, and with only the quad's table at its VC 1517, 1577 and 1595 mVpp. The quad is the cause. Near 1 dB it splits Gm34's current almost evenly, so its own large-signal split and the pull of the output on its drains set the bend, which a fully steered quad does not show. Gm12's drains lower each point by about 0.05 dB.
 
 The transfer bench (benches/blocks/transfer.sp) now drives Gm12, and Gm34 through the quad at five VC points, into held outputs over ±0.8 V of input and ±1.2 V of output. The model keeps its own small-signal gain and adds each table's residue. The quad's residue is read between its two nearest VC points, weighted by Aii, and the output level is found by Newton steps on the output node's curve. The results of `signoff sim signoff/vga.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 56ba81d are below. The row model_p1db holds the largest difference at tt to 0.5 dB, and the stretch row ocp1db_spread is now met at every corner (1.73 dB at ff_cold).
 
