@@ -1,0 +1,66 @@
+"""Recovery of an amplifier's output after an overload."""
+
+import numpy as np
+
+from measure.io import scalar, trace
+from measure.settling import final_value
+
+
+def recovery_time(time, signal, release, tolerance, final_window):
+    """Return the time from ``release`` until the signal stays within tolerance of its final value.
+
+    Unlike a settling time, the band is +-tolerance * |final| and does not depend on how far the
+    overload drove the signal. The final value is the time-weighted mean over the last
+    ``final_window`` seconds of the record, which must begin after the signal has entered the band.
+    """
+    time, signal = trace(time, signal, "time", "signal")
+    release = scalar(release, "release")
+    if not time[0] <= release < time[-1]:
+        raise ValueError(
+            f"release {release:g} s is outside the record ({time[0]:g} s to {time[-1]:g} s)")
+    tolerance = scalar(tolerance, "tolerance")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance must lie between 0 and 1, got {tolerance!r}")
+    final_window = scalar(final_window, "final_window")
+    if not 0 < final_window <= time[-1] - release:
+        raise ValueError(
+            f"final_window must be positive and at most {time[-1] - release:g} s "
+            f"(the record after release), got {final_window!r}")
+
+    final = final_value(time, signal, final_window)
+    if final == 0:
+        raise ValueError("the final value is zero, so a band relative to it is empty")
+    band = tolerance * abs(final)
+
+    # Last sample outside the band, from the release on
+    initial = float(np.interp(release, time, signal))
+    after = time > release
+    times = np.concatenate(([release], time[after]))
+    error = np.concatenate(([initial], signal[after])) - final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == times.size - 1 or times[last] >= time[-1] - final_window:
+        raise ValueError(
+            f"signal does not stay within +-{band:g} of {final:g} "
+            f"before the end of the record at {time[-1]:g} s")
+
+    # Band edge crossing between the last outside and first inside sample
+    edge = band if error[last] > 0 else -band
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + (edge - e0) * (t1 - t0) / (e1 - e0) - release)
+
+
+def extremes(time, signal, start, end):
+    """Return the lowest and highest value of the signal from ``start`` to ``end``, ends included."""
+    time, signal = trace(time, signal, "time", "signal")
+    start = scalar(start, "start")
+    end = scalar(end, "end")
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(
+            f"window {start:g} s to {end:g} s is not inside the record ({time[0]:g} s to {time[-1]:g} s)")
+    inside = (time > start) & (time < end)
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return float(values.min()), float(values.max())
