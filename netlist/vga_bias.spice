@@ -1,22 +1,31 @@
 * vga_bias: cascoded mirror from IREF, and the quad gate reference VQ
 .subckt vga_bias IREF VCM PD PDB VBN VBP VQ VDD VSS
 * reference branch, wide-swing cascode; 20 uA through 15 kohm holds MN0 at about 0.3 V,
-* the drain level of the tails it is mirrored to
-xrc IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=45
-xmnc VBN IREF C0 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmn0 C0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* the drain level of the mirrors below
+xrc IREF VR VSS sky130_fd_pr__res_high_po w=1 l=45
+xmnc VR IREF C0 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmn0 C0 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* PMOS bias, 20 uA into a diode at the loads' 3 uA/sq
-xmn1 C1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=2 ad=1.933 as=3.866 pd=13.91 ps=27.82
+* PMOS bias, 100 uA into a diode at the loads' 3 uA/sq. Five times the reference current,
+* so the 20 pF of load gates recovers in about 40 ns after an overload.
+xmn1 C1 VR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 pd=69.57 ps=83.48
 
-* VQ source, 100 uA: 50 uA for the vga_ctrl loads and 50 uA down the replica stack.
+* tail bias VBN, 100 uA from a copy of the PMOS diode into a cascoded diode like the reference.
+* It carries the tails' 20 pF of gates, so the reference branch above sees none of their kick
+* after an overload.
+xmpn DN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 pd=69.57 ps=83.48
+xrn DN VBN VSS sky130_fd_pr__res_high_po w=1.41 l=11.82
+xmnnc VBN DN CN VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xmnn CN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* VQ source, 150 uA: 100 uA for the vga_ctrl loads and 50 uA down the replica stack.
 * It has its own diode at 0.25 uA/sq, because VQ sits within 0.2 V of VDD at ss and -20 C.
-xmn2 C2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmn2 C2 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn2c VBQ IREF C2 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpb VBQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=83.2 ps=93.6
-xmpq VQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmpq VQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
 * replica stack: a quad device at its 0 dB density on top of a level shift from M3's source,
 * so VQ follows VCM, Vgs of M3 and Vgs of the quad
@@ -39,6 +48,9 @@ xsbq VBQ PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * wire loads
 cwpd PDB VSS 5f
 cwc C0 VSS 5f
+cwr VR VSS 5f
+cwn DN VSS 5f
+cwcn CN VSS 5f
 cwc1 C1 VSS 5f
 cwc2 C2 VSS 5f
 cwb VBQ VSS 5f
