@@ -5,6 +5,9 @@ import numpy as np
 from measure.io import scalar, trace
 from measure.settling import final_value
 
+# A final value below this fraction of full scale leaves no band to measure against
+MINIMUM_FINAL = 1e-6
+
 
 def recovery_time(time, signal, release, tolerance, final_window):
     """Return the time from ``release`` until the signal stays within tolerance of its final value.
@@ -28,8 +31,9 @@ def recovery_time(time, signal, release, tolerance, final_window):
             f"(the record after release), got {final_window!r}")
 
     final = final_value(time, signal, final_window)
-    if final == 0:
-        raise ValueError("the final value is zero, so a band relative to it is empty")
+    full_scale = float(np.max(np.abs(signal)))
+    if abs(final) <= MINIMUM_FINAL * full_scale:
+        raise ValueError(f"final value {final:g} is zero or negligible against full scale {full_scale:g}")
     band = tolerance * abs(final)
 
     # Last sample outside the band, from the release on
