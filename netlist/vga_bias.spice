@@ -12,10 +12,14 @@ xmn1 C1 VR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=10
 xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 pd=69.57 ps=83.48
 
-* tail bias VBN, 100 uA from a copy of the PMOS diode into a cascoded diode like the reference.
-* It carries the tails' 20 pF of gates, so the reference branch above sees none of their kick
-* after an overload.
-xmpn DN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 pd=69.57 ps=83.48
+* tail bias VBN, 100 uA into a cascoded diode like the reference, through its own 20 uA
+* PMOS turnaround. The tails' 20 pF of gates then settles in about 20 ns after an overload,
+* and neither the reference nor VBP sees their kick. Fed from VBP instead, the loads' 2 MHz
+* ripple reached the tails and cut the 0 dB swing by 15%.
+xmn3 C3 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmn3c VBT IREF C3 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=2 ad=1.933 as=3.866 pd=13.91 ps=27.82
+xmpn DN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=67.4 l=2 nf=10 ad=9.773 as=11.728 pd=70.3 ps=84.36
 xrn DN VBN VSS sky130_fd_pr__res_high_po w=1.41 l=11.82
 xmnnc VBN DN CN VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 xmnn CN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
@@ -39,11 +43,12 @@ xmpi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmni PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * power-down switches: IREF shunted to VSS at a few mV and VBN held there, so every tail is off;
-* VBP and VBQ pulled to VDD, so the loads and the VQ source are off
+* VBP, VBQ and VBT pulled to VDD, so the loads, the VQ source and the VBN source are off
 xsref IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbq VBQ PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbt VBT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cwpd PDB VSS 5f
@@ -51,6 +56,8 @@ cwc C0 VSS 5f
 cwr VR VSS 5f
 cwn DN VSS 5f
 cwcn CN VSS 5f
+cwt VBT VSS 5f
+cwc3 C3 VSS 5f
 cwc1 C1 VSS 5f
 cwc2 C2 VSS 5f
 cwb VBQ VSS 5f
