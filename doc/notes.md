@@ -105,3 +105,50 @@ The block benches' input sweeps also had to widen. At ±0.4 V the model found no
 ## A slow sign-off from the output curves
 
 With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml` took 11 min instead of under 3. The gm56 bench runs at both supply ends of every corner for the row output_cm, and every point of every sweep solved the bench's three copies of the output node, two of which only serve its AC figures, with gmin stepping at most points. The sweeps and the noise run now sit in a bench of their own, benches/blocks/output.sp, with one copy of the node and a 10 uA step, which only the model bench runs. The gm56 bench is back to 4 s and the model bench takes 41 s at tt.
+
+## Slow recovery after overload at the highest gain
+
+At VC = 1.55 V with 20 mV in, 200 ns of 1.0 V differential input left the output 1.3% low for about 300 ns at ss_hot, so the overload bench gave 319 ns to 1% of the final value. The main recovery is over in about 50 ns, and what follows is a slow sag with the output common mode about 18 mV high. Holding single nodes still with a large capacitor in a scratch copy of the deck (`signoff sim` at ss_hot) found the cause in the bias lines, not in VQ or the common-mode loop. VBN carries about 22 pF of tail gates on a 3.9 kohm diode (88 ns), and VBP about 22 pF of load gates on an 8.5 kohm diode (190 ns). When the input overload releases, the tails that sat in triode come back into saturation and kick VBN up by 13 mV, and the loads that left saturation near VDD kick VBP down. VBP was mirrored from VBN, so the load current followed the tail current only through VBP's slow pole. The common-mode loop has about 27 dB of gain at low frequency, so it leaves part of this slow current error as a common-mode error, and at ss_hot the loads sit close enough to triode that 18 mV of common mode moves the differential gain by about 1%.
+
+We tried these, with recovery after 1.0 V at ss_hot from `signoff sim signoff/vga.toml overload --corner ss_hot`:
+
+| Change | Recovery after 1.0 V |
+|---|---|
+| As drawn at commit aafc9ee | 319 ns |
+| VBP diode at 80 uA, still mirrored from VBN | 198 ns, with a deeper sag of 1.9% |
+| VBN held through 600 ohm to a fixed level (scratch deck only) | 174 ns, because VBP now lagged VBN |
+| VBN and VBP each held through 600 ohm to a fixed level (scratch deck only) | 49 ns |
+| VBP diode at 100 uA from the reference, VBN at 100 uA mirrored from VBP (commit 1640102) | 48 ns |
+| As above, but VBN fed through its own 20 uA PMOS turnaround (commit bb27586) | 44.5 ns |
+
+The version at commit 1640102 recovered well but cut the 0 dB swing at 1% THD at tt from 1135 to 952 mVpp (thd bench, `--samples 0`). With VBN taken from VBP, the 2 MHz ripple that the loads put on VBP reached the tails, and tail current modulated at twice the signal frequency makes third harmonic. VBN now has its own small PMOS turnaround from the reference, so the reference branch drives only small gates and neither bias line feeds the other. Both lines are five times stiffer than before, which costs about 0.4 mW at tt.
+
+What remains at ss_hot is the output pole itself. A 1.0 V overload drives the output to about six times its final value, and 1% of the final value is then about 6.3 output time constants (6.8 ns at 16 dB at ss_hot), which with the edge and the restart of the cut-off half of Gm56 gives about 45 ns. The bias lines held ideal gave 46 to 49 ns, so there is little left to gain outside the core.
+
+| Corner | After 0.5 V, before | After 0.5 V, now | After 1.0 V, before | After 1.0 V, now | Output CM during 1.0 V, now |
+|---|---|---|---|---|---|
+| tt | 42.6 ns | 42.5 ns | 38.4 ns | 37.5 ns | 1.040 to 1.154 V |
+| ss_cold | 43.8 ns | 45.5 ns | 74.6 ns | 41.2 ns | 1.007 to 1.157 V |
+| ss_hot | 48.3 ns | 46.6 ns | 319.2 ns | 44.5 ns | 1.026 to 1.167 V |
+| ff_cold | 35.3 ns | 35.7 ns | 31.4 ns | 31.2 ns | 1.017 to 1.153 V |
+| ff_hot | 39.0 ns | 37.6 ns | 37.1 ns | 33.9 ns | 0.987 to 1.132 V |
+
+"Before" is commit aafc9ee and "now" commit bb27586, both from `signoff sim signoff/vga.toml overload --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. The output common mode still falls by up to 165 mV while one half of Gm56 is cut off, because the sense point then no longer sits between the outputs. It recovers with the differential output, and the rows judge the recovery. The rows overload_recovery05 and overload_recovery10 hold both recoveries at 60 ns at every corner.
+
+## Gain steps to mid gain held by the control pole
+
+A gain step from either end of the pin range to VC = VCM took 60 to 64 ns at the ss corners, while the steps away from VCM took 36 to 41 ns. The control converter's 7 kohm loads and the quad gates (about 1.5 pF a line) form a pole of about 11 ns. The gain follows VCTRL most steeply at Aii = 0, so near VCM the tail of that pole still moves the gain after the output has settled. At the ends of the range the quad is fully steered and the same tail hardly shows.
+
+The converter now runs at 50 uA a side with 3.5 kohm loads and 5.6 kohm of degeneration, so its transfer and its swing are unchanged and the pole is twice as fast. The VQ source grew from 100 to 150 uA (xmpq W = 600 um) to feed it, at the same current density. This costs about 0.1 mW.
+
+| Corner | 0.75 V to VCM | 1.55 V to VCM | VCM to 0.75 V | VCM to 1.55 V | Settling row (0.75 to 1.55 V) |
+|---|---|---|---|---|---|
+| tt | 56.3 / 33.2 ns | 54.3 / 35.3 ns | 34.2 / 32.1 ns | 35.7 / 32.8 ns | 40.1 / 35.1 ns |
+| ss_cold | 64.1 / 37.4 ns | 60.0 / 37.8 ns | 36.3 / 34.8 ns | 37.3 / 35.2 ns | 42.2 / 37.6 ns |
+| ss_hot | 63.7 / 37.9 ns | 61.1 / 39.3 ns | 39.9 / 36.7 ns | 40.8 / 36.5 ns | 45.5 / 38.9 ns |
+| ff_cold | 49.2 / 29.2 ns | 47.0 / 30.3 ns | 28.9 / 27.1 ns | 30.2 / 27.9 ns | 34.1 / 30.0 ns |
+| ff_hot | 48.8 / 29.5 ns | 48.1 / 31.7 ns | 31.7 / 28.2 ns | 33.3 / 28.8 ns | 37.0 / 31.0 ns |
+
+Each cell gives commit aafc9ee, then commit bb27586, from `signoff sim signoff/vga.toml steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (and the settle bench the same way). The rows step_low_mid, step_high_mid, step_mid_low and step_mid_high hold each step at 60 ns at every corner.
+
+The bias change moved two other rows' worst figures, both still met. The 0 dB swing at 1% THD fell from 688 to 667 mVpp at ss_hot and from 1135 to 1023 mVpp at tt (thd bench, `--samples 0`, commits ce3ef70 and bb27586). The M3 margin at ff_hot fell from 0.141 to 0.129 V, because the VQ source is now mirrored from the reference while the converter's tails stay on VBN, so a small difference between the two lines moves the replica stack's current and VQ with it.
