@@ -312,33 +312,9 @@ def decibels(model, transistor):
     return 20 * math.log10(model / transistor)
 
 
-def main():
-    values = parameters()
-    values.save(folder() / PARAMETERS)
-    model = Model(Parameters.load(folder() / PARAMETERS))
-
-    # gain against the transistors
-    levels, transistor = gain_curve(step=0.01)
-    predicted = model.gain_db(levels, 1e6)
-    error = np.abs(predicted - transistor)
-    print(f"gain_error_db = {error.max():.4f}")
-    print(f"gain_error_vc_v = {levels[error.argmax()]:.3f}")
-    print(f"low_db = {predicted[0]:.3f}")
-    print(f"high_db = {predicted[-1]:.3f}")
-    print(f"transistor_low_db = {transistor[0]:.3f}")
-    print(f"transistor_high_db = {transistor[-1]:.3f}")
-
-    # the model's own figures
-    print(f"g12_ms = {values.g12_s * 1e3:.4f}")
-    print(f"g34_ms = {values.g34_s * 1e3:.4f}")
-    print(f"n = {values.n:.4f}")
-    print(f"ic = {values.ic:.4f}")
-    print(f"gout_vcm_ms = {float(model.gout(1.15)) * 1e3:.4f}")
-    for code in CODES:
-        print(f"cout{code}_pf = {model.cout(code) * 1e12:.4f}")
-
-    # differences from the transistors at 1, 9 and 16 dB, each at its own VC for the gain
-    settings = {target: (vc_for_gain(levels, transistor, target), vc_for(model, target)) for target in COMPARED_DB}
+def compare(model, targets):
+    """Print the model's differences from the transistors at each compared gain and at the narrowest code."""
+    settings = {target: (vc, vc_for(model, target)) for target, vc in targets.items()}
     noise = transistor_noise([vc for vc, _ in settings.values()] + [VC_HIGH])
     differences = {"p1db": {}, "noise": {}}
     for (target, (vc, model_vc)), density in zip(settings.items(), noise):
@@ -380,6 +356,42 @@ def main():
     print(f"bw_code{NARROW_CODE}_mhz = {ours:.3f}")
     print(f"bw_code{NARROW_CODE}_transistor_mhz = {found:.3f}")
     print(f"bw_code{NARROW_CODE}_error_pct = {abs(percent(ours, found)):.3f}")
+
+
+def main():
+    values = parameters()
+    values.save(folder() / PARAMETERS)
+    model = Model(Parameters.load(folder() / PARAMETERS))
+
+    # gain against the transistors
+    levels, transistor = gain_curve(step=0.01)
+    predicted = model.gain_db(levels, 1e6)
+    error = np.abs(predicted - transistor)
+    print(f"gain_error_db = {error.max():.4f}")
+    print(f"gain_error_vc_v = {levels[error.argmax()]:.3f}")
+    print(f"low_db = {predicted[0]:.3f}")
+    print(f"high_db = {predicted[-1]:.3f}")
+    print(f"transistor_low_db = {transistor[0]:.3f}")
+    print(f"transistor_high_db = {transistor[-1]:.3f}")
+
+    # the model's own figures
+    print(f"g12_ms = {values.g12_s * 1e3:.4f}")
+    print(f"g34_ms = {values.g34_s * 1e3:.4f}")
+    print(f"n = {values.n:.4f}")
+    print(f"ic = {values.ic:.4f}")
+    print(f"gout_vcm_ms = {float(model.gout(1.15)) * 1e3:.4f}")
+    for code in CODES:
+        print(f"cout{code}_pf = {model.cout(code) * 1e12:.4f}")
+
+    # differences from the transistors at 1, 9 and 16 dB, each at its own VC for the gain.
+    # A transistor curve that does not rise with VC has no VC for a gain; the gain error above
+    # is then the figure, and the comparisons' rows are left without one, so they fail.
+    try:
+        targets = {target: vc_for_gain(levels, transistor, target) for target in COMPARED_DB}
+    except SimulationError as error:
+        print(f"model: {error}; the comparisons at 1, 9 and 16 dB are not made")
+    else:
+        compare(model, targets)
 
     # THD at the specification's swing, beside the thd bench's gains
     for target in (0, 9, 16):

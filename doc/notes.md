@@ -279,3 +279,7 @@ The converter now runs at 50 uA a side with 3.5 kohm loads and 5.6 kohm of degen
 Each cell gives commit aafc9ee, then commit bb27586, from `signoff sim signoff/vga.toml steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (and the settle bench the same way). The rows step_low_mid, step_high_mid, step_mid_low and step_mid_high hold each step at 60 ns at every corner.
 
 The bias change moved two other rows' worst figures, both still met. The 0 dB swing at 1% THD fell from 688 to 667 mVpp at ss_hot and from 1135 to 1023 mVpp at tt (thd bench, `--samples 0`, commits ce3ef70 and bb27586). The M3 margin at ff_hot fell from 0.141 to 0.129 V, because the VQ source is now mirrored from the reference while the converter's tails stay on VBN, so a small difference between the two lines moves the replica stack's current and VQ with it.
+
+## A planted fault lost when the model bench grew
+
+Once the model bench compared itself with the transistors at 1, 9 and 16 dB, the planted fault ctrl_drive_crossed (the converter's outputs crossed at the top level) was no longer caught. The bench looked for the VC of each gain on the transistors' curve, which falls with VC under that fault, so it stopped with an error before printing anything, and signoff does not count a crash as a catch (`make test` at 6fd0c4b). The bench now prints the gain error over the pin range first and makes the comparisons only when the transistors' gain rises with VC. Otherwise it says so, and the rows on the comparisons have no figure and fail. Under the fault the model's row model_gain reads 23.0 dB against at most 0.5 dB (`signoff sim signoff/vga.toml model --corner tt` on a patched copy).
