@@ -282,4 +282,4 @@ The bias change moved two other rows' worst figures, both still met. The 0 dB sw
 
 ## A planted fault lost when the model bench grew
 
-Once the model bench compared itself with the transistors at 1, 9 and 16 dB, the planted fault ctrl_drive_crossed (the converter's outputs crossed at the top level) was no longer caught. The bench looked for the VC of each gain on the transistors' curve, which falls with VC under that fault, so it stopped with an error before printing anything, and signoff does not count a crash as a catch (`make test` at 6fd0c4b). The bench now prints the gain error over the pin range first and makes the comparisons only when the transistors' gain rises with VC. Otherwise it says so, and the rows on the comparisons have no figure and fail. Under the fault the model's row model_gain reads 23.0 dB against at most 0.5 dB (`signoff sim signoff/vga.toml model --corner tt` on a patched copy).
+Once the model bench compared itself with the transistors at 1, 9 and 16 dB, the planted fault ctrl_drive_crossed (the converter's outputs crossed at the top level) was no longer caught. The bench looked for the VC of each gain on the transistors' curve, which falls with VC under that fault, so it stopped with an error before printing anything, and signoff does not count a crash as a catch (`make test` at 1c2e5a5). The bench now prints the gain error over the pin range first and makes the comparisons only when the transistors' gain rises with VC. Otherwise it says so, and the rows on the comparisons have no figure and fail. Under the fault the model's row model_gain reads 23.0 dB against at most 0.5 dB (`signoff sim signoff/vga.toml model --corner tt` on a patched copy).
