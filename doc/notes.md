@@ -112,7 +112,7 @@ The first power-down circuit followed the plan and pulled VCMFB to VDD as well a
 
 Each output pull-down is a minimum nfet_01v8 (0.42 by 0.15 um). It adds 0.5 fF to each output in the capbank bench (30.0 to 30.5 fF at code 00, tt).
 
-The pull-up on VBP stays. Without it VBP rests on its own diode, the loads run at about 20 uA into the output pull-downs, and the supply current in power-down is 19 to 25 uA (tt, ss_hot, ff_hot). With it the wake-up is paced by two charges in turn: IREF brings the tail gates on VBN to 0.6 V in about 0.6 us, and then 20 uA through the PMOS bias diode pulls VBP down from VDD across about 20 pF of load gates in about 0.8 us. The wake-up is 1.48 us at tt and 1.65 us at ss_hot. Over 10 mismatch samples at tt it spreads from 1.46 to 1.80 us, because the output offset changes the final level and so the 1% band.
+The pull-up on VBP stays. Without it VBP rests on its own diode, the loads run at about 20 uA into the output pull-downs, and the supply current in power-down is 19 to 25 uA (tt, ss_hot, ff_hot). With it the wake-up is paced by two charges in turn: IREF brings the tail gates on VBN to 0.6 V in about 0.6 us, and then 20 uA through the PMOS bias diode pulls VBP down from VDD across about 20 pF of load gates in about 0.8 us. The wake-up is 1.48 us at tt and 1.65 us at ss_hot. Over 10 mismatch samples at tt it spreads from 1.46 to 1.80 us, because the output offset changes the final level and so the 1% band. The stiffer bias lines that the overload recovery needed (below) charge the same nodes with five times the current, and the wake-up is now 0.31 to 0.34 us at the five corners. The larger bias devices leak more in power-down, 0.15 uA at tt and 1.86 uA at ff_hot (`make test` at 1c2e5a5).
 
 ## Supply and common-mode rejection, and offset
 
