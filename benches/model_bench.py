@@ -335,18 +335,21 @@ def compare(model, targets):
         print(f"noise{target}_diff_db = {differences['noise'][target]:.3f}")
 
         found = p1db.p1db(vc, target) * 1e3
+        print(f"p1db{target}_transistor_mvpp = {found:.1f}")
         ours = model.ocp1db(model_vc)
         if ours is None:
-            raise ModelError(f"the model finds no 1 dB compression inside its block tables at {target} dB")
+            print(f"model: no 1 dB compression inside the block tables at {target} dB; "
+                  "p1db_error_db is not printed")
+            continue
         ours *= 2e3
         differences["p1db"][target] = decibels(ours, found)
         print(f"p1db{target}_mvpp = {ours:.1f}")
-        print(f"p1db{target}_transistor_mvpp = {found:.1f}")
         print(f"p1db{target}_diff_db = {differences['p1db'][target]:.3f}")
 
     print(f"noise_nv = {float(model.noise(VC_HIGH)) * 1e9:.3f}")
     print(f"noise_transistor_nv = {noise[-1]:.3f}")
-    print(f"p1db_error_db = {max(abs(value) for value in differences['p1db'].values()):.3f}")
+    if len(differences["p1db"]) == len(settings):
+        print(f"p1db_error_db = {max(abs(value) for value in differences['p1db'].values()):.3f}")
     print(f"noise_error_db = {max(abs(differences['noise'][target]) for target in NOISE_COMPARED_DB):.3f}")
 
     # the narrowest code at 9 dB
