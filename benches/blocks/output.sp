@@ -41,7 +41,7 @@ let index = 0
 while index < vc_count
   let level = vc_first + index * vc_step
   alter vc dc=$&level
-  dc iout -300u 300u 10u
+  dc iout -400u 400u 10u
   wrdata output_$&index v(od)
   let index = index + 1
 end

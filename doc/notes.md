@@ -283,3 +283,7 @@ The bias change moved two other rows' worst figures, both still met. The 0 dB sw
 ## A planted fault lost when the model bench grew
 
 Once the model bench compared itself with the transistors at 1, 9 and 16 dB, the planted fault ctrl_drive_crossed (the converter's outputs crossed at the top level) was no longer caught. The bench looked for the VC of each gain on the transistors' curve, which falls with VC under that fault, so it stopped with an error before printing anything, and signoff does not count a crash as a catch (`make test` at 1c2e5a5). The bench now prints the gain error over the pin range first and makes the comparisons only when the transistors' gain rises with VC. Otherwise it says so, and the rows on the comparisons have no figure and fail. Under the fault the model's row model_gain reads 23.0 dB against at most 0.5 dB (`signoff sim signoff/vga.toml model --corner tt` on a patched copy).
+
+## The model's output curves at ss, 1.89 V, -20 C
+
+The first crossings run with the new model bench (`make crossings` at 1a236c0) stopped the model bench at ss with low passives, 1.89 V and -20 C. There the transistors compress at 1883 mVpp at 16 dB, the highest of any condition, and the model's output-node curves ended at ±300 uA of difference current, so it found no 1 dB point at 16 dB and the bench exited. The bench now goes on without that one point and leaves only the compression row without a figure, and the output bench sweeps ±400 uA, which costs nothing at tt and gives the model a compression point there. At that crossing the model is then 0.11 dB from the transistors at 1, 9 and 16 dB, and its spread over 1 to 16 dB is 2.12 dB against the stretch row's 2 dB, while the transistors' spread over 1, 9 and 16 dB is 1.97 dB against the project's row of 2 dB (`signoff sim` on the crossings configuration, model bench, at 1a236c0 with the wider sweep).
