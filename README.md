@@ -18,62 +18,75 @@ where Gout is G56 plus the output conductance of the loads and of the quad. The 
 
 ## Results
 
-The figures below come from one `make test` at commit d11dc43, which ran `signoff run signoff/vga.toml` (3 min 57 s) and `signoff run signoff/core.toml` (12 s). Both ended SIGNOFF PASS. vga_core (Gm34, the quad, Gm56 and its loads) is drawn and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). The other blocks are not drawn yet and run as schematics, so signoff labels the rows "met on the schematic". The noise row and the saturation margins are taken with the core built from its schematics, because the specification takes noise from .noise on the schematic and the margins need device probes (a capacitance-only extraction leaves the operating point unchanged). The typical corner is tt, 1.8 V, 27 C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C, with the passives' corners), and mismatch is 10 fixed-seed samples at tt.
+The figures below come from one `make test` at commit b03b115, which ran `signoff run signoff/vga.toml` (9 min 33 s, with `make crossings` running beside it) and `signoff run signoff/core.toml` (13 s). Both ended SIGNOFF PASS. vga_core (Gm34, the quad, Gm56 and its loads) is drawn and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). The other blocks are not drawn yet and run as schematics, so signoff labels the rows "met on the schematic". The noise row and the saturation margins are taken with the core built from its schematics, because the specification takes noise from .noise on the schematic and the margins need device probes (a capacitance-only extraction leaves the operating point unchanged). The typical corner is tt, 1.8 V, 27 C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C, with the passives' corners), and mismatch is 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Core | Bench |
 |---|---|---|---|---|---|
-| Gain span, lowest to highest VC, 1 MHz transient | at least 15 dB | 23.0 dB | 22.4 dB (ff_hot) | extracted | function |
-| Lowest gain at 1 MHz | at most 1 dB | -4.9 dB | -4.7 dB (ff_hot), -4.1 dB over mismatch | extracted | gain |
+| Gain span, lowest to highest VC, 1 MHz transient | at least 15 dB | 23.1 dB | 22.3 dB (ff_hot) | extracted | function |
+| Lowest gain at 1 MHz | at most 1 dB | -5.0 dB | -4.7 dB (ff_hot), -4.1 dB over mismatch | extracted | gain |
 | Highest gain at 1 MHz | at least 16 dB | 18.1 dB | 17.6 dB (ss_hot), 18.1 dB over mismatch | extracted | gain |
 | -3 dB bandwidth at 1 dB gain, code 00 | at least 20 MHz | 27.1 MHz | 24.3 MHz (ss_hot) | extracted | bw |
-| -3 dB bandwidth at 9 dB gain, code 00 | at least 20 MHz | 33.9 MHz | 30.1 MHz (ss_hot) | extracted | bw |
+| -3 dB bandwidth at 9 dB gain, code 00 | at least 20 MHz | 33.9 MHz | 30.0 MHz (ss_hot) | extracted | bw |
 | -3 dB bandwidth at 16 dB gain, code 00 | at least 20 MHz | 27.3 MHz | 23.5 MHz (ss_hot) | extracted | bw |
 | Highest over lowest bandwidth (tt only) | at most 1.5 | 1.25 | | extracted | bw |
-| Swing at 1% THD, 0 dB | at least 400 mVpp | 1135 mVpp | 688 mVpp (ss_hot), 929 mVpp over mismatch | extracted | thd |
-| Swing at 1% THD, 9 dB | at least 400 mVpp | 1095 mVpp | 718 mVpp (ss_hot), 1037 mVpp over mismatch | extracted | thd |
-| Swing at 1% THD, 16 dB | at least 400 mVpp | 1126 mVpp | 712 mVpp (ss_hot), 1078 mVpp over mismatch | extracted | thd |
+| Swing at 1% THD, 0 dB | at least 400 mVpp | 1023 mVpp | 667 mVpp (ss_hot), 887 mVpp over mismatch | extracted | thd |
+| Swing at 1% THD, 9 dB | at least 400 mVpp | 1081 mVpp | 712 mVpp (ss_hot), 994 mVpp over mismatch | extracted | thd |
+| Swing at 1% THD, 16 dB | at least 400 mVpp | 1126 mVpp | 704 mVpp (ss_hot), 1038 mVpp over mismatch | extracted | thd |
 | Input noise at 2 MHz, highest gain (tt only) | at most 25 nV/rtHz | 14.6 nV/rtHz | | schematic | noise |
-| Settling to 1% after a gain step | at most 60 ns | 40.1 ns | 45.5 ns (ss_hot) | extracted | settle |
-| Power (tt only) | at most 6 mW | 4.10 mW | | extracted | power |
-| Common-mode loop phase margin, worst code | at least 55 deg | 67 deg | 66 deg (ss_cold) | extracted | cmloop |
-| Start-up after the supply ramp | at most 5 us | 1.31 us | 1.39 us (ss_hot) | extracted | startup |
-| Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 1095 mVpp | 688 mVpp (ss_hot) | extracted | thd |
-| Bandwidth at VC = VCM, code 00 (drawn core's row) | at least 20 MHz | 33.9 MHz | 30.0 MHz (ss_hot) | extracted | core |
-| Model's gain error against the transistors, VC from 0.75 to 1.55 V (tt only) | at most 0.5 dB | 0.079 dB | | model and extracted | model |
-| Output 1 dB compression spread across 1 to 16 dB (stretch) | at most 2 dB | 0.91 dB | 2.45 dB (ff_cold), missed | model | model |
+| Settling to 1% after a gain step | at most 60 ns | 35.1 ns | 38.9 ns (ss_hot) | extracted | settle |
+| Power (tt only) | at most 6 mW | 4.56 mW | | extracted | power |
+| Common-mode loop phase margin, worst code | at least 55 deg | 67.5 deg | 65 deg (ss_cold) | extracted | cmloop |
+| Start-up after the supply ramp | at most 5 us | 0 us | 0.06 us (ss_cold) | extracted | startup |
+| Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 1023 mVpp | 667 mVpp (ss_hot) | extracted | thd |
+| Bandwidth at VC = VCM, code 00 (drawn core's row) | at least 20 MHz | 33.9 MHz | 29.9 MHz (ss_hot) | extracted | core |
+| Model's gain error against the transistors, VC from 0.75 to 1.55 V (tt only) | at most 0.5 dB | 0.093 dB | | model and extracted | model |
+| Output 1 dB compression spread across 1 to 16 dB (stretch) | at most 2 dB | 0.67 dB | 1.68 dB (ff_cold) | model | model |
 
 The project adds rows of its own, all met in the same run:
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | Gain rises monotonically with VC from 0.65 to 1.65 V | 1 | 1 | 1 | gain |
-| Lowest gain inside the pin range | at most -1.5 dB | -4.9 dB | -4.7 dB (ff_hot) | gain |
+| Lowest gain inside the pin range | at most -1.5 dB | -5.0 dB | -4.7 dB (ff_hot) | gain |
 | Highest gain inside the pin range | at least 17 dB | 18.1 dB | 17.6 dB (ss_hot) | gain |
 | 0 dB reached inside the pin range, 10 mismatch samples at ff_hot | 1 | | 1 in every sample | gain |
-| Saturation margin of M3 and M4 at 0, 9 and 16 dB | at least 0.1 V | 0.21 V | 0.14 V (ff_hot) | margins |
-| Saturation margin of the quad at 0, 9 and 16 dB | at least 0.1 V | 0.36 V | 0.31 V (ss_hot) | margins |
-| Margin of the VQ current source | at least 0.05 V | 0.23 V | 0.066 V (ss_hot) | bias |
-| Margin of the converter's VC-side tail at VC = 0.75 V | at least 0.05 V | 0.11 V | 0.081 V (ss_cold) | ctrl |
-| Output common mode at 1.71 and 1.89 V | 1.10 to 1.20 V | 1.151 to 1.165 V | 1.135 to 1.182 V | gm56 |
+| Saturation margin of M3 and M4 at 0, 9 and 16 dB | at least 0.1 V | 0.21 V | 0.13 V (ff_hot) | margins |
+| Saturation margin of the quad at 0, 9 and 16 dB | at least 0.1 V | 0.35 V | 0.32 V (ss_hot) | margins |
+| Margin of the VQ current source | at least 0.05 V | 0.23 V | 0.073 V (ss_hot) | bias |
+| Margin of the converter's VC-side tail at VC = 0.75 V | at least 0.05 V | 0.11 V | 0.082 V (ss_cold) | ctrl |
+| Output common mode at 1.71 and 1.89 V | 1.10 to 1.20 V | 1.149 to 1.160 V | 1.130 to 1.179 V | gm56 |
 | Bandwidth of codes 01, 10 and 11 over code 00 (planned 0.69, 0.50, 0.41, within 20%) | 0.55 to 0.83, 0.40 to 0.60, 0.33 to 0.49 | 0.69, 0.52, 0.42 | 0.67 (ss_cold), 0.55 (ff_hot), 0.45 (ff_hot) | bw |
+| Supply current in power-down, reference excluded | at most 1 uA at tt, 10 uA at every corner | 0.15 uA | 1.86 uA (ff_hot) | pd |
+| Differential output in power-down | within 10 mV | below 1e-7 mV | below 1e-7 mV | pd |
+| Wake-up from PD falling to 1% of the final output | at most 2 us | 0.33 us | 0.34 us (ss_cold) | pd |
+| Gain at VC = VCM after a power-down cycle, as a ratio | 2.24 to 3.98 | 3.03 | 2.88 (ss_hot) | pd |
+| Recovery to 1% after 200 ns of 0.5 V and of 1.0 V overload, highest gain | at most 60 ns | 42.5 and 37.5 ns | 46.6 and 44.5 ns (ss_hot) | overload |
+| Gain steps from 0.75 and 1.55 V to VCM, and back | at most 60 ns | 32.1 to 35.3 ns | 39.3 ns (ss_hot, 1.55 V to VCM) | steps |
+| Supply rejection at 1 MHz, 0 dB and highest gain, 10 mismatch samples | at least 35 dB | | 49.8 and 65.4 dB | rejection |
+| CMRR at 1 MHz, 0 dB and highest gain, 10 mismatch samples | at least 35 dB | | 41.7 and 58.9 dB | rejection |
+| Supply rejection of the output common mode at 1 MHz | at least 15 dB | 24.0 dB | 20.6 dB (ff_hot) | rejection |
+| Output 1 dB compression spread across 1, 9 and 16 dB, on the transistors | at most 2 dB | 0.43 dB | 1.46 dB (ff_cold) | p1db |
+| Model's 1 dB compression against the p1db bench at 1, 9 and 16 dB (tt only) | at most 0.5 dB | 0.20 dB | | model |
+| Model's noise against .noise at 1 and 9 dB (tt only) | at most 0.5 dB | 0.07 dB | | model |
+| Model's bandwidth at code 11 and 9 dB against the transistors (tt only) | at most 5% | 0.12% | | model |
 | Extracted capacitance of OUTP against OUTM, over 5% of their mean or 2 fF | at most 1 | 0.023 (233.9 and 233.6 fF) | | symmetry |
 | Extracted capacitance of SA against SB, the same | at most 1 | 0.006 (109.1 and 109.2 fF) | | symmetry |
 
-The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit f4eaf1d), and every row held at every crossing. doc/crossings.md records every figure. Five planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings (last run by `make crossings` at f4eaf1d, before the model existed) and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
+The output offset at the highest gain over the same 10 samples lies between 2.2 and 21.0 mV (sigma 6.4 mV, 0.80 mV at the input). The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit CROSSCOMMIT). CROSSRESULT doc/crossings.md records every figure. Six planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, a power-down pull-up on VBP driven from PD instead of PDB by pd_wake_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
 
-The curves below come from `make` (the sweep bench at tt, with the core extracted). They are generated files, drawn by tools/report.py.
+The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit ab2ce4f). They are generated files, drawn by tools/report.py.
 
 ![Gain against VC](doc/img/gain_vs_vc.png) ![Bandwidth against VC](doc/img/bw_vs_vc.png) ![THD at 400 mVpp against VC](doc/img/thd_vs_vc.png)
 
-The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, a slope of 53 dB/V over 1 to 16 dB at tt), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IIP3 of -0.02 dBV from the model and +0.29 dBV from the transistors), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.49 dB at tt, every sample in range).
+The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, LINSUMMARY), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IMSUMMARY), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.50 dB at tt, every sample in range).
 
 ## The model
 
-model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers, with the quad's partition noise taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. At tt these are within 0.05 dB, 1.2%, 0.1 dB, 0.26 dB and 0.13% (`signoff sim signoff/vga.toml model --corner tt` at commit 56ba81d).
+model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers, with the quad's partition noise taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. At tt these are within 0.04 dB, 1.2%, 0.09 dB, 0.20 dB and 0.12% (`make test` at commit b03b115).
 
 ## Layout
 
-vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 85.0 by 161.5 um (13,729 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`make test` at commit d11dc43).
+vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 85.0 by 161.5 um (13,729 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`make test` at commit b03b115).
 
 ![vga_core layout](doc/img/vga_core_layout.png)
 
@@ -96,6 +109,7 @@ From the bottom, the cell holds the tails of Gm34 and Gm56, R34 and the two halv
 | VCM | input | 1.15 V | Common-mode reference, drives gates only |
 | IREF | input | 20 uA | Reference current into the pin |
 | B1, B0 | input | 0 or VDD | Bandwidth code, static, 00 is the widest |
+| PD | input | 0 or VDD | Power-down, high is off; IREF is shunted to VSS and both outputs are pulled to VSS |
 
 ## Using it
 
@@ -121,10 +135,10 @@ The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROO
 |---|---|
 | netlist/ | One subcircuit a block: vga_gm12, vga_gm34, vga_quad, vga_gm56, vga_cmfb, vga_bias, vga_ctrl, vga_capbank, vga_core and the top level vga |
 | layout/ | The layout script of vga_core, and the configuration that `make layout` extracts it with |
-| benches/ | Testbenches of the whole VGA (ngspice decks, and Python command benches for bw, thd, margins, noise, the model, two tones, the sweep and the curves), the core's bandwidth deck and its capacitance symmetry bench |
-| benches/blocks/ | One bench a leaf cell, loaded by its real neighbours, and the output node's bench for the model |
+| benches/ | Testbenches of the whole VGA (ngspice decks for gain, settling, power, the loop, start-up, power-down, overload and gain steps, and Python command benches for bw, thd, margins, noise, rejection, compression, the model, two tones, the sweep and the curves), the core's bandwidth deck and its capacitance symmetry bench |
+| benches/blocks/ | One bench a leaf cell, loaded by its real neighbours, the output node's and the held-output transfer benches for the model, and the VC points that they share with it |
 | model/ | The behavioural model and the fits that take its parameters from the block benches |
-| measure/ | THD, two-tone, bandwidth, settling and net capacitance extractors |
+| measure/ | THD, two-tone, bandwidth, settling, recovery and net capacitance extractors |
 | tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction and the crossings generator |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | Tests of the extractors, tools and bench scripts, their inputs in tests/cases/, planted faults in tests/faults/ |

@@ -4,29 +4,30 @@ The VGA amplifies the baseband signal of a low-IF receiver between the channel f
 
     Av = (G12 - Aii G34) / Gout        f-3dB = Gout / (2 pi Cout)
 
-All three cells keep a constant bias, so the bandwidth does not follow the gain. A control converter turns VC against VCM into the quad's gate difference VCTRL, and a common-mode loop holds the outputs at VCM.
+All three cells keep a constant bias. Gout is G56 plus the output conductance of the loads and of the quad, and the quad's share, Gquad (1 - Aii^2), is largest where it splits its current evenly. The bandwidth therefore peaks at mid gain (33.9 MHz at 9 dB against 27.1 and 27.3 MHz at 1 and 16 dB at tt) instead of staying flat, well inside the specification's ratio of 1.5. A control converter turns VC against VCM into the quad's gate difference VCTRL, a common-mode loop holds the outputs at VCM, and PD switches every current off between receive slots.
 
 ```
             VDD ──┬──────────────┬──────────────┐
                   │ PMOS loads ◄─┼── vga_cmfb ◄──┼── VSENSE (Gm56 midpoint), VCM
  INP,INM ─┬─► vga_gm12 ───────►  OUTP,OUTM ─────┼──► 1 pF each (ADC)
           │                      ▲   ▲          │
-          └─► vga_gm34 ─► vga_quad   vga_gm56 ◄─┘   vga_capbank (B1,B0)
+          └─► vga_gm34 ─► vga_quad   vga_gm56 ◄─┘   vga_capbank (B1,B0, PD pull-downs)
                              ▲
- VC, VCM ──► vga_ctrl ─ VCTRLP,VCTRLM          IREF ──► vga_bias ─► all tails, VQ
+ VC, VCM ──► vga_ctrl ─ VCTRLP,VCTRLM     IREF, PD ──► vga_bias ─► all tails, VQ
 ```
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V | One 1.8 V supply, about 2.3 mA |
+| VDD, VSS | supply | 1.71 to 1.89 V | One 1.8 V supply, about 2.5 mA, 0.15 uA in power-down |
 | INP, INM | input | common mode at VCM | Differential input, DC coupled, gates only |
-| OUTP, OUTM | output | common mode at VCM | Differential output, 1 pF to VSS on each |
+| OUTP, OUTM | output | common mode at VCM | Differential output, 1 pF to VSS on each, pulled to VSS in power-down |
 | VC | input | 0.75 to 1.55 V | Gain control, gain rises with VC, gate only |
 | VCM | input | 1.15 V | Common-mode reference, gates only |
-| IREF | input | 20 uA | Reference current, sourced into the pin |
+| IREF | input | 20 uA | Reference current, sourced into the pin; shunted to VSS in power-down, where the pin sits below 11 mV |
 | B1, B0 | input | 0 or VDD | Bandwidth code, static, 00 is the widest |
+| PD | input | 0 or VDD | Power-down, high is off; drives one inverter and the power-down switches |
 
 ## Operating conditions
 
@@ -38,7 +39,8 @@ All three cells keep a constant bias, so the bandwidth does not follow the gain.
 | Input common mode | VCM, 1.15 V |
 | Source | 100 ohm a side, as in every bench |
 | Load | 1 pF from each output to VSS |
-| VC source | through 1 kohm, 1 ns edges in the settling bench |
+| VC source | through 1 kohm, 1 ns edges in the settling benches |
+| PD source | through 1 kohm, 1 ns edges |
 
 ## Electrical characteristics
 
@@ -46,41 +48,101 @@ Every row of the specification is held at the five corners tt (1.8 V, 27 C), ss_
 
 The source column says what was simulated. Extracted means the whole VGA with vga_core (Gm34, the quad, Gm56 and its loads) extracted from its layout, capacitance only, and the other blocks from their schematics, which carry junction areas and estimated wire loads. Schematic means every block from its schematic. Model means the Python model of model/vga.py, with its parameters fitted to the block benches at that corner.
 
-Unless another run is named, the figures come from `make test` at commit d11dc43, which ran `signoff run signoff/vga.toml` and `signoff run signoff/core.toml`.
+Unless another run is named, the figures come from `make test` at commit b03b115, which ran `signoff run signoff/vga.toml` and `signoff run signoff/core.toml`.
 
 | Parameter | Conditions | Limit | Typical | Worst corner | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| Lowest gain | 1 MHz, VC = 0.75 V | at most 1 dB | -4.9 dB | -4.7 dB (ff_hot) | -4.1 dB | extracted |
+| Lowest gain | 1 MHz, VC = 0.75 V | at most 1 dB | -5.0 dB | -4.7 dB (ff_hot) | -4.1 dB | extracted |
 | Highest gain | 1 MHz, VC = 1.55 V | at least 16 dB | 18.1 dB | 17.6 dB (ss_hot) | 18.1 dB | extracted |
-| Gain span, lowest to highest VC | 1 MHz, 40 mVpp, transient | at least 15 dB | 23.0 dB | 22.4 dB (ff_hot) | | extracted |
-| -3 dB bandwidth | code 00, at 1 / 9 / 16 dB | at least 20 MHz | 27.1 / 33.9 / 27.3 MHz | 24.3 / 30.1 / 23.5 MHz (ss_hot) | | extracted |
+| Gain span, lowest to highest VC | 1 MHz, 40 mVpp, transient | at least 15 dB | 23.1 dB | 22.3 dB (ff_hot) | | extracted |
+| -3 dB bandwidth | code 00, at 1 / 9 / 16 dB | at least 20 MHz | 27.1 / 33.9 / 27.3 MHz | 24.3 / 30.0 / 23.5 MHz (ss_hot) | | extracted |
 | Highest over lowest bandwidth | of the three above, typical only | at most 1.5 | 1.25 | | | extracted |
-| Output swing at 1% THD | 1 MHz, at 0 / 9 / 16 dB | at least 400 mVpp | 1135 / 1095 / 1126 mVpp | 688 / 718 / 712 mVpp (ss_hot) | 929 / 1037 / 1078 mVpp | extracted |
+| Output swing at 1% THD | 1 MHz, at 0 / 9 / 16 dB | at least 400 mVpp | 1023 / 1081 / 1126 mVpp | 667 / 712 / 704 mVpp (ss_hot) | 887 / 994 / 1038 mVpp | extracted |
 | Input-referred noise | 2 MHz, highest gain, typical only | at most 25 nV/rtHz | 14.6 nV/rtHz | | | schematic |
-| Settling to 1% | 25 mV input, VC from 0.75 to 1.55 V | at most 60 ns | 40.1 ns | 45.5 ns (ss_hot) | | extracted |
-| Power | 1.8 V, typical only | at most 6 mW | 4.10 mW | | | extracted |
-| Common-mode loop phase margin | worst bandwidth code | at least 55 deg | 67 deg | 66 deg (ss_cold) | | extracted |
-| Start-up | from the end of the supply ramp to 10 mV of final | at most 5 us | 1.31 us | 1.39 us (ss_hot) | | extracted |
-| Bandwidth with the core drawn | VC = VCM, code 00 | at least 20 MHz | 33.9 MHz | 30.0 MHz (ss_hot) | | extracted |
-| Model gain error against the transistors | VC from 0.75 to 1.55 V, typical only | at most 0.5 dB | 0.079 dB | 0.24 dB (ff_hot), not held there | | model and extracted |
-| Output 1 dB compression, spread across 1 to 16 dB (stretch) | 1 MHz | at most 2 dB | 0.91 dB | 2.45 dB (ff_cold), missed | | model |
-| Output swing at 1% THD, lowest gain of the three (stretch) | 1 MHz | at least 600 mVpp | 1095 mVpp | 688 mVpp (ss_hot) | | extracted |
+| Settling to 1% | 25 mV input, VC from 0.75 to 1.55 V | at most 60 ns | 35.1 ns | 38.9 ns (ss_hot) | | extracted |
+| Power | 1.8 V, typical only | at most 6 mW | 4.56 mW | | | extracted |
+| Common-mode loop phase margin | worst bandwidth code | at least 55 deg | 67.5 deg | 65.1 deg (ss_cold) | | extracted |
+| Start-up | from the end of the 1 us supply ramp to 10 mV of final | at most 5 us | 0 us | 0.06 us (ss_cold) | | extracted |
+| Bandwidth with the core drawn | VC = VCM, code 00 | at least 20 MHz | 33.9 MHz | 29.9 MHz (ss_hot) | | extracted |
+| Model gain error against the transistors | VC from 0.75 to 1.55 V, typical only | at most 0.5 dB | 0.093 dB | | | model and extracted |
+| Output 1 dB compression, spread across 1 to 16 dB (stretch) | 1 MHz | at most 2 dB | 0.67 dB | 1.68 dB (ff_cold) | | model |
+| Output swing at 1% THD, lowest gain of the three (stretch) | 1 MHz | at least 600 mVpp | 1023 mVpp | 667 mVpp (ss_hot) | | extracted |
 
-The design adds these characteristics, also from `make test` at d11dc43 unless a run is named:
+The outputs are inside 10 mV of their final levels when the supply ramp ends at four of the five corners, which is why the start-up figure is 0 us there.
 
-| Parameter | Conditions | Typical | Worst corner or spread | Source |
+The design adds these characteristics, also from `make test` at b03b115 unless a run is named. Each one with a limit is one of the project's own rows, held at every corner unless it says otherwise.
+
+| Parameter | Conditions | Limit | Typical | Worst corner or spread | Source |
+|---|---|---|---|---|---|
+| Output common mode | VCM = 1.15 V, 1.71 and 1.89 V | 1.10 to 1.20 V | 1.149 to 1.160 V | 1.130 to 1.179 V | schematic (gm56 bench) |
+| Bandwidth of codes 01, 10 and 11 over code 00 | 9 dB gain | within 20% of 0.69, 0.50, 0.41 | 0.69, 0.52, 0.42 | 0.67 (ss_cold), 0.55 (ff_hot), 0.45 (ff_hot) | extracted |
+| Output 1 dB compression | 1 MHz, at 1 / 9 / 16 dB | spread at most 2 dB | 1519 / 1569 / 1596 mVpp, spread 0.43 dB | 1139 / 1185 / 1171 mVpp (ss_hot), spread 1.46 dB (ff_cold) | extracted (p1db bench) |
+| Lowest and highest gain over 100 mismatch samples | `make montecarlo` at ab2ce4f | | sigma 0.50 and 0.04 dB at tt | sigma 0.45 and 0.04 dB at ff_hot, every sample in range | extracted |
+| Gain slope over 1 to 16 dB | `make linearity` at LINCOMMIT | | LINSLOPE | LINSLOPEWORST | model |
+| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at LINCOMMIT | | LINDEV | LINDEVWORST | model |
+| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at IMCOMMIT | | IM3 | | extracted |
+| IIP3 and OIP3 | the same | | IP3TR | IP3MODEL | extracted and model |
+| THD at 400 mVpp | 0 / 9 / 16 dB, `make curves` at 57386f2 | | 0.126 / 0.083 / 0.066% | model: 0.128 / 0.083 / 0.065% (model bench) | extracted and model |
+| Output capacitance of each output | with 1 pF load, code 00 / 01 / 10 / 11 | | 2.04 / 2.97 / 3.90 / 4.82 pF | | extracted (model bench) |
+
+dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at CROSSCOMMIT, recorded in [Crossings of the corner ranges](crossings.md)). CROSSRESULT
+
+## Power-down
+
+PD high switches the VGA off for the receiver's idle slots. One inverter in vga_bias makes PDB. An nfet shunts IREF to VSS and another holds VBN there, so every tail is off, and pfets pull the bias lines of the loads, of the VQ source and of the VBN turnaround to VDD. Two minimum nfets in vga_capbank pull OUTP and OUTM to VSS, so neither output floats. Each adds 0.5 fF to its output. With every tail off the common-mode loop carries no current, so VCMFB needs no switch of its own. No node leaves the supply range in power-down. The pd bench holds PD high for 4 us and then drops it, with 25 mV at the input and VC = VCM.
+
+| Parameter | Conditions | Limit | Typical | Worst corner | Source |
+|---|---|---|---|---|---|
+| Supply current in power-down | 3 to 4 us after PD rises, reference excluded | at most 1 uA at tt, 10 uA at every corner | 0.15 uA | 1.86 uA (ff_hot) | extracted |
+| Differential output in power-down | | within 10 mV | below 1e-7 mV | below 1e-7 mV | extracted |
+| Output levels in power-down | | | 0.2 mV | 1.8 mV (ff_hot) | extracted |
+| IREF pin in power-down | 20 uA into the pin | | 7.8 mV | 10.9 mV (ss_hot) | extracted |
+| Wake-up | PD falling until the differential output stays within 1% of its final value | at most 2 us | 0.33 us | 0.34 us (ss_cold) | extracted |
+| Gain at VC = VCM after a power-down cycle | 25 mV in, as a ratio | 2.24 to 3.98 | 3.03 | 2.88 (ss_hot) | extracted |
+
+The wake-up is paced by the bias lines. IREF first charges the reference branch, whose gates are small, and the 100 uA diodes then bring VBN and VBP to their levels across about 20 pF of tail gates and of load gates. The output offset moves the final level, so over 10 mismatch samples the wake-up time spreads more than across the corners.
+
+## Recovery from overload and gain steps
+
+The overload bench sets the highest gain (VC = 1.55 V) with 20 mV of differential input, applies 200 ns of 0.5 V or of 1.0 V, and returns to 20 mV. The steps bench moves VC between the pin ends and VCM with 25 mV of DC input and a 1 ns edge through 1 kohm. Both measure to 1% of the final value.
+
+| Parameter | Conditions | Limit | Typical | Worst corner | Source |
+|---|---|---|---|---|---|
+| Recovery after overload | 0.5 / 1.0 V for 200 ns, highest gain | at most 60 ns | 42.5 / 37.5 ns | 46.6 / 44.5 ns (ss_hot) | extracted |
+| Output common mode during the overload | 0.5 / 1.0 V | | 1.00 to 1.16 / 1.04 to 1.15 V | lowest 0.95 V (ff_cold) / 0.99 V (ff_hot) | extracted |
+| Gain step to mid gain | VC from 0.75 / 1.55 V to VCM | at most 60 ns | 33.2 / 35.3 ns | 37.9 / 39.3 ns (ss_hot) | extracted |
+| Gain step from mid gain | VC from VCM to 0.75 / 1.55 V | at most 60 ns | 32.1 / 32.8 ns | 36.7 / 36.5 ns (ss_hot) | extracted |
+
+While one half of Gm56 is cut off during an overload, the sense point no longer lies between the outputs, so the output common mode falls by up to about 200 mV. It returns with the differential output. What remains of the recovery time is the output pole: from six times its final value, the output needs about 6.3 time constants to come within 1%.
+
+## Rejection and offset
+
+The rejection bench runs at 1 MHz at 0 dB (VC from the gain curve, 0.99 V at tt) and at the highest gain (VC = 1.55 V). Supply rejection and CMRR are input-referred, as the differential gain over the gain from the disturbance to the differential output. Without mismatch the differential figures rest only on rounding and the extraction's small asymmetry (above 115 dB), so the mismatch samples are what counts.
+
+| Parameter | Conditions | Limit | 10 samples at tt | 30 samples, worst corner | Source |
+|---|---|---|---|---|---|
+| Supply rejection, differential | 1 MHz, 0 dB / highest gain | at least 35 dB | 49.8 / 65.4 dB worst | 37.1 dB (ss_cold) / 54.4 dB (ss_cold) | extracted |
+| CMRR | 1 MHz, 0 dB / highest gain | at least 35 dB | 41.7 / 58.9 dB worst | 39.1 dB (ss_hot) / 55.1 dB (ss_hot) | extracted |
+| Supply to output common mode | 1 MHz, as a rejection, every corner | at least 15 dB | 24.0 dB (tt) | 20.6 dB (ff_hot) | extracted |
+| Output offset | highest gain, inputs at VCM | | 2.2 to 21.0 mV, sigma 6.4 mV | sigma 11.8 mV (ss_cold) | extracted |
+| Input-referred offset | the same, over the gain | | sigma 0.80 mV | sigma 1.48 mV (ss_cold) | extracted |
+
+The 30-sample column was run once, outside CI, before the bias lines were made stiffer (`signoff sim signoff/vga.toml rejection --samples 30` at 6e01f78). It shows that the 10 samples at tt miss the worst draw, whose output offset is about 30 mV. The design notes (What sets the supply to output common mode) explain the common-mode figure and what 10 dB more would cost.
+
+## The model against the transistors
+
+The model bench fits the model at each corner and compares it with the whole VGA at 1, 9 and 16 dB of gain, each at its own VC. The transistors' noise is .noise with the core from its schematics, their compression is the p1db bench's staircase, and their bandwidth is an AC run with the core extracted. At tt (`make test` at b03b115):
+
+| Figure | Limit | 1 dB | 9 dB | 16 dB |
 |---|---|---|---|---|
-| Output common mode | VCM = 1.15 V, 1.71 and 1.89 V | 1.151 to 1.165 V | 1.135 to 1.182 V | schematic (gm56 bench) |
-| Bandwidth of codes 01, 10 and 11 over code 00 | 9 dB gain | 0.69, 0.52, 0.42 | 0.67 (ss_cold), 0.55 (ff_hot), 0.45 (ff_hot) | extracted |
-| Lowest and highest gain over 100 mismatch samples | `make montecarlo` at c60fa39 | sigma 0.49 and 0.04 dB at tt | sigma 0.44 and 0.04 dB at ff_hot, every sample in range | extracted |
-| Gain slope over 1 to 16 dB | `make linearity` at d11dc43 | 53.0 dB/V | 46.3 (ss_hot), 44.2 dB/V (ff_hot) | model |
-| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at d11dc43 | 0.80 dB | 1.06 dB (ff_hot) | model |
-| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at 81d4c4b | 76.6 dBc | | extracted |
-| IIP3 and OIP3 | the same | +0.29 and +9.29 dBV | model: -0.02 and +9.00 dBV | extracted and model |
-| THD at 400 mVpp | 0 / 9 / 16 dB, `make curves` at 69af0e7 | 0.113 / 0.081 / 0.067% | model: 0.137 / 0.088 / 0.061% (model bench at 378eb75) | extracted and model |
-| Output capacitance of each output | with 1 pF load, code 00 | 2.04 pF | | extracted (gm56 bench) |
+| Gain error over the pin range | at most 0.5 dB | 0.093 dB at worst (VC = 0.75 V) | | |
+| Gain at the transistors' VC | | -0.04 dB | +0.02 dB | -0.04 dB |
+| -3 dB bandwidth, code 00 | | 27.4 against 27.1 MHz | 33.9 against 33.9 MHz | 27.7 against 27.3 MHz |
+| -3 dB bandwidth, code 11 | at most 5% | | 14.34 against 14.32 MHz (0.12%) | |
+| Input-referred noise at 2 MHz | at most 0.5 dB at 1 and 9 dB | 91.6 against 90.8 nV/rtHz (0.07 dB) | 29.3 against 29.1 nV/rtHz (0.04 dB) | 16.1 against 16.0 nV/rtHz (0.09 dB) |
+| Output 1 dB compression | at most 0.5 dB | 1486 against 1519 mVpp (-0.20 dB) | 1568 against 1569 mVpp (0.00 dB) | 1604 against 1596 mVpp (+0.05 dB) |
 
-dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at f4eaf1d, recorded in [Crossings of the corner ranges](crossings.md)), and every row held.
+At the highest gain the model gives 14.650 nV/rtHz against 14.647 nV/rtHz from .noise.
 
 ## Curves
 
@@ -92,7 +154,7 @@ Frequency response at 1, 9 and 16 dB, code 00, core extracted (`make curves`):
 
 ![Frequency response](img/response.png)
 
-THD at 1 MHz against the differential output level at 0, 9 and 16 dB (`make curves`). No curve reaches 1% below 1000 mVpp at tt. The swing rows find the 1% level itself, which is 688 mVpp at ss_hot and 0 dB.
+THD at 1 MHz against the differential output level at 0, 9 and 16 dB (`make curves`). No curve reaches 1% below 1000 mVpp at tt. The swing rows find the 1% level itself, which is 667 mVpp at ss_hot and 0 dB.
 
 ![THD against output level](img/thd_vs_level.png)
 
@@ -110,23 +172,26 @@ Differential output after the gain step from VC = 0.75 V to 1.55 V with 25 mV at
 
 ## Setting the VGA up
 
-**VC.** The gain rises with VC. At tt, 1 dB is reached near VC = 1.00 V, 9 dB near 1.14 V and 16 dB near 1.29 V, and VC = VCM gives about 9.6 dB. Over 1 to 16 dB the slope is about 53 dB/V at tt, and the gain flattens outside that span, so a gain loop should expect the slope to fall towards both ends of the pin range. VC drives one gate of the converter's pair and draws no DC current. The settling row assumes VC comes through 1 kohm with a 1 ns edge. The low end of the gain range moves most with mismatch (sigma 0.49 dB at tt), because it is the difference of two nearly equal currents.
+**VC.** The gain rises with VC. At tt, 1 dB is reached near VC = 1.00 V, 9 dB near 1.14 V and 16 dB near 1.29 V, and VC = VCM gives about 9.6 dB. Over 1 to 16 dB the slope is about 53 dB/V at tt, and the gain flattens outside that span, so a gain loop should expect the slope to fall towards both ends of the pin range. VC drives one gate of the converter's pair and draws no DC current. The settling row assumes VC comes through 1 kohm with a 1 ns edge. The low end of the gain range moves most with mismatch (sigma 0.50 dB at tt), because it is the difference of two nearly equal currents.
 
 **VCM.** VCM sets the input and output common mode and the quad's gate level (VQ follows it). It drives gates only, so any clean 1.15 V reference will do. The inputs must sit at VCM, as the channel filter's output does.
 
 **IREF.** Source 20 uA into IREF. Every tail and VQ scale with it, so G12, G34 and Gout, and with them the gain range and the bandwidth, follow IREF's accuracy.
 
-**B1 and B0.** They select the bandwidth, with 00 the widest. Codes 01, 10 and 11 add one, two and three 0.95 pF MIM units to each output and give about 0.69, 0.52 and 0.42 of the code 00 bandwidth. They drive the bank switches directly and must be static during reception. The VGA contains no logic, so there is no logic bench, flow or logic fault.
+**B1 and B0.** They select the bandwidth, with 00 the widest. Codes 01, 10 and 11 add one, two and three 0.95 pF MIM units to each output and give about 0.69, 0.52 and 0.42 of the code 00 bandwidth. They drive the bank switches directly and must be static during reception.
+
+**PD.** Hold PD low to receive. PD high turns every current off, pulls both outputs to VSS and shunts IREF to VSS, so the reference source may stay on. The supply current is measured 3 us after PD rises. After PD falls the output is back within 1% of its final value in about 0.35 us. PD drives one transistor-level inverter and the switches directly. Apart from that inverter the VGA contains no logic, so there is no logic bench, flow or logic fault.
 
 ## The model
 
-model/vga.py holds the behavioural model. Its equations are those above, with Aii from the EKV form of a pair with a fixed tail (tanh(VCTRL / 2 n UT) in weak inversion), Gout = Gfix + Gquad (1 - Aii^2) for the quad's drain-induced conductance, noise added as powers from each block's current density at the output node, and compression from the large-signal curves of Gm12, Gm34 (through the quad at full steering) and the output node at nine VC points. The model bench (benches/model_bench.py) runs the block benches at the same corner, fits these parameters, writes them to model_parameters.json in its run folder, and compares the model's gain with the whole VGA's at 1 MHz over the pin range. At tt the fit gives n = 1.26, IC = 1.40, G12 = 1.33 mS and G34 = 1.15 mS, and the noise at the highest gain is 14.64 nV/rtHz against 14.63 nV/rtHz from .noise on the whole VGA.
+model/vga.py holds the behavioural model. Its equations are those above, with Aii from the EKV form of a pair with a fixed tail (tanh(VCTRL / 2 n UT) in weak inversion) and Gout = Gfix + Gquad (1 - Aii^2) for the quad's drain-induced conductance. Noise is added as powers from each block's current density at the output node, with the quad's share taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12's curve with its drains on the output node, from Gm34's through the quad at each gain's own VC, and from the output node's curves, all read against held outputs. Each bandwidth code has its own Cout from the capbank bench. The model bench (benches/model_bench.py) runs the block benches at the same corner, fits these parameters, writes them to model_parameters.json in its run folder, and compares the model with the whole VGA as the table above shows. The VC points that the block decks and the model share are written once, in benches/blocks/conditions.spice. At tt the fit gives n = 1.26, IC = 1.40, G12 = 1.33 mS and G34 = 1.15 mS.
+
+Earlier the model compressed 0.3 to 0.9 dB early at low gain, because it took Gm34's curve through a fully steered quad and Gm12's with its drains held at VCM. That alone made the compression stretch row miss at ff_cold (2.45 dB). With the quad at each gain's own VC the model's spread is 1.68 dB there and the transistors' 1.46 dB.
 
 ## What is not covered
 
 - Only vga_core is drawn. Gm12, the common-mode loop, the bias, the converter and the bank are schematics, and there is no top-level layout, so the output capacitance of the routing to the ADC is not included.
-- No check covers electromigration. The output drains carry up to about 30 uA a strip in local interconnect.
-- The model's compression comes from the blocks' transfer curves with their drains held at VCM and from the output node's curves. It leaves out the quad and M3 saturation window, which limits the transistor swing at ss_hot, so its 1 dB compression points (1.45 to 1.61 Vpp at tt) lie above the transistors' 1% THD swing. The stretch row on their spread is missed at ff_cold (2.45 dB).
-- The model's gain error is held at typical only. At the other four corners it was 0.13 to 0.24 dB in the same run, which nothing gates.
-- Mismatch covers the gain range over 100 samples and the swing over 10. Offset, PSRR, CMRR and noise over mismatch are not part of the specification and were not run.
-- THD and intermodulation are taken at 1 MHz only.
+- No check covers electromigration. The core's supplies reach the devices through the guard rings, and the review of the third release found up to 0.37 mA in one via1 against the kit's 0.29 mA at 90 C. The output drains carry up to about 30 uA a strip in local interconnect. Both belong to the drawing of the whole VGA.
+- The model is held to the transistors at typical only. At the other four corners the model bench prints the same differences (gain error, compression, noise and code 11 bandwidth), which nothing gates.
+- Mismatch covers the gain range over 100 samples, and the swing, rejection and offset over 10. Noise over mismatch was not run.
+- THD and intermodulation are taken at 1 MHz only. Rejection is taken at 1 MHz only.

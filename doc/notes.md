@@ -189,6 +189,8 @@ A larger loop gain buys less than its own size, because the larger CM-controlled
 
 Removing the VCMFB path completely would give at most 5 dB (the other 54% remains). The rest would have to come from the fixed loads. Cascoding them needs about 0.2 V that ss_cold does not have (the loads keep 0.46 V there), and doubling their length quadruples their area and adds drain capacitance to the outputs, which costs bandwidth. A decoupling capacitor from VBP to VDD would not help much, because the lag comes from the gates' coupling to the outputs. So 10 dB more needs a cascoded output branch in the error amplifier, with two new bias lines and headroom at VCMFB (which falls to 0.42 V at 1.71 V and -20 C), together with longer fixed loads. That costs headroom that the corners do not give, plus area and output capacitance. We estimate its noise cost as small (the CM-controlled loads give about 6% of the loads' noise power, and the noise at the highest gain would move by less than 0.1 nV/rtHz), but we did not simulate it. The circuit is unchanged. At -14 to -19 dB, a 10 mV supply ripple at 1 MHz moves the output common mode by 1.1 to 2.0 mV, and that ripple reaches the differential output only through mismatch, which the PSRR rows cover.
 
+The stiffer bias lines that the overload recovery brought in changed this figure more than any of the trials above. The supply to output common mode is now -20.6 to -24.0 dB at the five corners (`make test` at b03b115). We did not split the paths again, but VBP, now on a diode five times stronger, should lag VDD far less at 1 MHz, and that was the second largest path. The project's row cm_supply_rejection holds it at 15 dB or more as a guard.
+
 ## Compression on the transistors
 
 The p1db bench measures the output 1 dB compression point of the whole VGA at 1, 9 and 16 dB, with the core extracted. It finds VC for each gain from the gain curve, as the thd bench does, and then runs one transient whose 1 MHz input steps up a staircase of levels. The first step gives the small-signal gain at 100 mVpp out, and the next 24 steps run from 0.6 Vpp in 0.5 dB steps. Each step lasts three cycles, and we take the fundamental over its last two with the THD extractor. The 1 dB point is interpolated in the log of the input between the two steps either side of it. If the staircase ends before the gain has fallen 1 dB, the next one starts where it ended, and the search stops with a failure after three staircases. Three settling cycles a step and a 1 ns time step moved every point by less than 0.1 mV at tt, so one settling cycle and a 5 ns step are kept.
