@@ -209,3 +209,17 @@ def test_record_needs_the_design_commit(tmp_path):
     assert generate("signoff/vga.toml", folder).returncode == 0
     with pytest.raises(crossings.CrossingsError, match="design"):
         crossings.write_record(folder, tmp_path / "crossings.md")
+
+
+def test_a_shortened_figure_line_is_read(tmp_path):
+    corner = list(EXPECTED)[0]
+    (tmp_path / f"{corner}.log").write_text(
+        f"model {corner}: gain_error_db=0.1236, low_db=-4.733, high_db=18.352 and 36 more\n"
+        f"gm12 {corner}: g12_ms=1.5559, itail_ua=461.7 and 2 more\n"
+        f"quad {corner}: aii_p200=0.98, aii_09_ss=garbled words\n"
+        f"row model_gain, met on the schematic: 0.1236 dB (at most 0.5) at {corner}\n")
+    (tmp_path / f"{corner}.status").write_text("0\n")
+    run = crossings.read_run(tmp_path, corner, ["model", "gm12", "quad"])
+    assert run["figures"]["model"] == {"gain_error_db": "0.1236", "low_db": "-4.733", "high_db": "18.352"}
+    assert run["figures"]["gm12"] == {"g12_ms": "1.5559", "itail_ua": "461.7"}
+    assert "quad" in run["errors"] and "quad" not in run["figures"]

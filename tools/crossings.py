@@ -298,7 +298,8 @@ def read_run(folder, corner, benches):
     for line in log.splitlines():
         if found := bench_line.match(line):
             bench, text = found.groups()
-            items = text.split(", ")
+            # signoff shortens a long figure line to its first items and " and N more"
+            items = re.sub(r" and \d+ more$", "", text).split(", ")
             parsed = [figure_item.match(item) for item in items]
             if all(parsed):
                 figures[bench] = {match.group(1): match.group(2) for match in parsed}

@@ -72,13 +72,13 @@ The project adds rows of its own, all met in the same run:
 | Extracted capacitance of OUTP against OUTM, over 5% of their mean or 2 fF | at most 1 | 0.023 (233.9 and 233.6 fF) | | symmetry |
 | Extracted capacitance of SA against SB, the same | at most 1 | 0.006 (109.1 and 109.2 fF) | | symmetry |
 
-The output offset at the highest gain over the same 10 samples lies between 2.2 and 21.0 mV (sigma 6.4 mV, 0.80 mV at the input). The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit CROSSCOMMIT). CROSSRESULT doc/crossings.md records every figure. Six planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, a power-down pull-up on VBP driven from PD instead of PDB by pd_wake_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
+The output offset at the highest gain over the same 10 samples lies between 2.2 and 21.0 mV (sigma 6.4 mV, 0.80 mV at the input). The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit b03b115). Every row held at every crossing. The model's stretch row ocp1db_spread missed at ss with low passives and -20 C at both supply ends (2.08 and 2.12 dB against 2 dB), and there the transistors' own spread came closest to the project's row p1db_spread (1.97 dB against 2 dB). doc/crossings.md records every figure. Six planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, a power-down pull-up on VBP driven from PD instead of PDB by pd_wake_gain, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
 
 The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit ab2ce4f). They are generated files, drawn by tools/report.py.
 
 ![Gain against VC](doc/img/gain_vs_vc.png) ![Bandwidth against VC](doc/img/bw_vs_vc.png) ![THD at 400 mVpp against VC](doc/img/thd_vs_vc.png)
 
-The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, LINSUMMARY), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IMSUMMARY), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.50 dB at tt, every sample in range).
+The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, a slope of 53.0 dB/V over 1 to 16 dB at tt), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IIP3 at 9 dB of +0.22 dBV from the model and +0.23 dBV from the transistors), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.50 dB at tt, every sample in range).
 
 ## The model
 

@@ -2,9 +2,9 @@
 
 # Crossings of the corner ranges
 
-The design at commit `f4eaf1d` was run at the twelve crossings of the specification's ranges that are not already locked corners: process ss or ff, passives (res and cap together) low or high, supply 1.71 or 1.89 V and temperature -20 or 85 C. The locked corners are tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The design at commit `b03b115` was run at the twelve crossings of the specification's ranges that are not already locked corners: process ss or ff, passives (res and cap together) low or high, supply 1.71 or 1.89 V and temperature -20 or 85 C. The locked corners are tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
-`make crossings` writes a configuration into build/crossings/ from the project's own configuration and the locked limits, with the same cells, benches and rows but these twelve corners, and checks it with `signoff validate`. It then runs `signoff sim` once at each crossing, three crossings at a time, on every block bench and on each whole-VGA bench that a row reads (function, gain, bw, thd, margins, noise, settle, power, cmloop, startup, gm12, gm34, quad, gm56, cmfb, bias, ctrl, capbank), with `--samples 0`, with vga_core extracted from its layout and the other blocks as schematics (the noise and margins benches build the core from its schematics). Each verdict is the one that signoff printed for that crossing. The whole target took 6.1 minutes.
+`make crossings` writes a configuration into build/crossings/ from the project's own configuration and the locked limits, with the same cells, benches and rows but these twelve corners, and checks it with `signoff validate`. It then runs `signoff sim` once at each crossing, three crossings at a time, on every block bench and on each whole-VGA bench that a row reads (function, gain, bw, thd, margins, noise, settle, power, cmloop, startup, pd, model, p1db, rejection, overload, steps, gm12, gm34, quad, gm56, cmfb, bias, ctrl, capbank), with `--samples 0`, with vga_core extracted from its layout and the other blocks as schematics (the noise and margins benches build the core from its schematics). Each verdict is the one that signoff printed for that crossing. The whole target took 24.3 minutes.
 
 ## Crossings
 
@@ -29,78 +29,99 @@ A cell gives the figure and whether it meets the limit. A row that the specifica
 
 | Row | Figure | Limit | Worst | ss_low_171_cold | ss_low_171_hot | ss_low_189_cold | ss_low_189_hot | ss_high_189_cold | ss_high_189_hot | ff_low_171_cold | ff_low_189_hot | ff_high_171_cold | ff_high_171_hot | ff_high_189_cold | ff_high_189_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain span from lowest to highest control, 1 MHz transient, typical (held only at tt) | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.03, not held here | 22.13, not held here | 23.07, not held here | 22.2, not held here | 23.23, not held here | 22.77, not held here | 23.21, not held here | 22.43, not held here | 23.34, not held here | 22.87, not held here | 23.39, not held here | 22.95, not held here |
-| Gain span from lowest to highest control, 1 MHz transient, every corner | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.03, met | 22.13, met | 23.07, met | 22.2, met | 23.23, met | 22.77, met | 23.21, met | 22.43, met | 23.34, met | 22.87, met | 23.39, met | 22.95, met |
-| Lowest gain at 1 MHz | gain.low_db | at most 1 dB | -4.165 (ss_low_189_hot) | -4.957, met | -4.498, met | -4.733, met | -4.165, met | -4.882, met | -4.686, met | -5.14, met | -4.414, met | -5.353, met | -5.33, met | -5.072, met | -4.9, met |
-| Highest gain at 1 MHz | gain.high_db | at least 16 dB | 17.58 (ff_high_171_hot) | 18.08, met | 17.66, met | 18.33, met | 18.03, met | 18.35, met | 18.1, met | 18.07, met | 18.01, met | 18.01, met | 17.58, met | 18.32, met | 18.06, met |
+| Gain span from lowest to highest control, 1 MHz transient, typical (held only at tt) | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.06, not held here | 22.13, not held here | 23.1, not held here | 22.21, not held here | 23.25, not held here | 22.79, not held here | 23.21, not held here | 22.41, not held here | 23.35, not held here | 22.86, not held here | 23.4, not held here | 22.95, not held here |
+| Gain span from lowest to highest control, 1 MHz transient, every corner | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.06, met | 22.13, met | 23.1, met | 22.21, met | 23.25, met | 22.79, met | 23.21, met | 22.41, met | 23.35, met | 22.86, met | 23.4, met | 22.95, met |
+| Lowest gain at 1 MHz | gain.low_db | at most 1 dB | -4.181 (ss_low_189_hot) | -4.984, met | -4.499, met | -4.766, met | -4.181, met | -4.905, met | -4.704, met | -5.151, met | -4.409, met | -5.361, met | -5.307, met | -5.097, met | -4.91, met |
+| Highest gain at 1 MHz | gain.high_db | at least 16 dB | 17.59 (ff_high_171_hot) | 18.08, met | 17.65, met | 18.33, met | 18.03, met | 18.35, met | 18.09, met | 18.07, met | 18, met | 18.01, met | 17.59, met | 18.3, met | 18.05, met |
 | Lowest gain at 1 MHz, mismatch (held only over mismatch at typical) | gain.low_db | at most 1 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Highest gain at 1 MHz, mismatch (held only over mismatch at typical) | gain.high_db | at least 16 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| -3 dB bandwidth at 1 dB gain, widest code | bw.bw1_mhz | at least 20 MHz | 23.31 (ss_high_189_hot) | 30.66, met | 28.9, met | 30.13, met | 28.05, met | 24.95, met | 23.31, met | 32.08, met | 29.41, met | 26.9, met | 25.62, met | 26.25, met | 24.61, met |
-| -3 dB bandwidth at 9 dB gain, widest code | bw.bw9_mhz | at least 20 MHz | 29.51 (ss_high_189_hot) | 37.64, met | 34.62, met | 37.28, met | 33.97, met | 32.34, met | 29.51, met | 39.6, met | 35.87, met | 34.44, met | 31.85, met | 34.15, met | 31.32, met |
-| -3 dB bandwidth at 16 dB gain, widest code | bw.bw16_mhz | at least 20 MHz | 23.41 (ss_high_189_hot) | 31.21, met | 28.86, met | 31.24, met | 28.79, met | 25.32, met | 23.41, met | 32.4, met | 29.92, met | 26.23, met | 24.38, met | 26.27, met | 24.33, met |
-| Highest over lowest bandwidth at 1, 9 and 16 dB gain (held only at tt) | bw.ratio | at most 1.5 | 1.313 (ff_high_171_cold) | 1.228, not held here | 1.199, not held here | 1.237, not held here | 1.211, not held here | 1.296, not held here | 1.266, not held here | 1.234, not held here | 1.22, not held here | 1.313, not held here | 1.306, not held here | 1.301, not held here | 1.287, not held here |
-| Differential output swing at 1% THD, 0 dB gain | thd.swing0_mvpp | at least 400 mVpp | 701 (ff_high_171_hot) | 1097, met | 1102, met | 1166, met | 1308, met | 1114, met | 1072, met | 1140, met | 1290, met | 874.4, met | 701, met | 1084, met | 967.9, met |
-| Differential output swing at 1% THD, 9 dB gain | thd.swing9_mvpp | at least 400 mVpp | 702.7 (ff_high_171_hot) | 1162, met | 873.8, met | 1611, met | 1272, met | 1200, met | 968.5, met | 1149, met | 1156, met | 932.7, met | 702.7, met | 1116, met | 886.3, met |
-| Differential output swing at 1% THD, 16 dB gain | thd.swing16_mvpp | at least 400 mVpp | 720.6 (ff_high_171_hot) | 1170, met | 880, met | 1659, met | 1333, met | 1224, met | 1006, met | 1187, met | 1241, met | 940.9, met | 720.6, met | 1154, met | 938.7, met |
+| -3 dB bandwidth at 1 dB gain, widest code | bw.bw1_mhz | at least 20 MHz | 23.36 (ss_high_189_hot) | 30.65, met | 28.88, met | 30.17, met | 28.07, met | 25.01, met | 23.36, met | 32.11, met | 29.48, met | 26.92, met | 25.57, met | 26.36, met | 24.66, met |
+| -3 dB bandwidth at 9 dB gain, widest code | bw.bw9_mhz | at least 20 MHz | 29.54 (ss_high_189_hot) | 37.61, met | 34.58, met | 37.34, met | 34, met | 32.43, met | 29.54, met | 39.65, met | 35.96, met | 34.45, met | 31.76, met | 34.31, met | 31.37, met |
+| -3 dB bandwidth at 16 dB gain, widest code | bw.bw16_mhz | at least 20 MHz | 23.42 (ss_high_189_hot) | 31.18, met | 28.84, met | 31.25, met | 28.78, met | 25.32, met | 23.42, met | 32.41, met | 29.95, met | 26.23, met | 24.36, met | 26.3, met | 24.34, met |
+| Highest over lowest bandwidth at 1, 9 and 16 dB gain (held only at tt) | bw.ratio | at most 1.5 | 1.313 (ff_high_171_cold) | 1.227, not held here | 1.199, not held here | 1.238, not held here | 1.211, not held here | 1.297, not held here | 1.265, not held here | 1.235, not held here | 1.22, not held here | 1.313, not held here | 1.304, not held here | 1.305, not held here | 1.289, not held here |
+| Differential output swing at 1% THD, 0 dB gain | thd.swing0_mvpp | at least 400 mVpp | 708.7 (ff_high_171_hot) | 945.6, met | 1065, met | 1058, met | 1311, met | 1007, met | 971.9, met | 1134, met | 1297, met | 850.2, met | 708.7, met | 1010, met | 929.5, met |
+| Differential output swing at 1% THD, 9 dB gain | thd.swing9_mvpp | at least 400 mVpp | 724.6 (ff_high_171_hot) | 1125, met | 867.7, met | 1565, met | 1252, met | 1144, met | 953.5, met | 1143, met | 1153, met | 930.7, met | 724.6, met | 1075, met | 884.2, met |
+| Differential output swing at 1% THD, 16 dB gain | thd.swing16_mvpp | at least 400 mVpp | 737.1 (ff_high_171_hot) | 1141, met | 875.1, met | 1635, met | 1337, met | 1195, met | 1008, met | 1190, met | 1255, met | 940.7, met | 737.1, met | 1137, met | 952.1, met |
 | Swing at 1% THD, 0 dB gain, mismatch (held only over mismatch at typical) | thd.swing0_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Swing at 1% THD, 9 dB gain, mismatch (held only over mismatch at typical) | thd.swing9_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Swing at 1% THD, 16 dB gain, mismatch (held only over mismatch at typical) | thd.swing16_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| Lowest swing at 1% THD over 0, 9 and 16 dB gain (held as a stretch row) | thd.swing_min_mvpp | at least 600 mVpp | 701 (ff_high_171_hot) | 1097, met | 873.8, met | 1166, met | 1272, met | 1114, met | 968.5, met | 1140, met | 1156, met | 874.4, met | 701, met | 1084, met | 886.3, met |
-| Input-referred noise at 2 MHz, highest gain, from .noise (held only at tt) | noise.vn_nv | at most 25 nV/rtHz | 17.41 (ff_high_189_hot) | 12.22, not held here | 13.89, not held here | 12.23, not held here | 13.9, not held here | 15.2, not held here | 17.2, not held here | 12.36, not held here | 14.05, not held here | 15.38, not held here | 17.39, not held here | 15.4, not held here | 17.41, not held here |
-| Settling to 1% after a lowest-to-highest gain step, 1 ns control edge | settle.t1pct_ns | at most 60 ns | 47.98 (ss_high_189_hot) | 34.3, met | 37.53, met | 34.85, met | 38.72, met | 43.28, met | 47.98, met | 33.55, met | 38.07, met | 41.4, met | 45.14, met | 42.38, met | 47.36, met |
-| Power from the 1.8 V supply and the reference current (held only at tt) | power.mw | at most 6 mW | 4.362 (ss_low_189_hot) | 3.926, not held here | 3.949, not held here | 4.337, not held here | 4.362, not held here | 4.271, not held here | 4.28, not held here | 3.915, not held here | 4.351, not held here | 3.856, not held here | 3.867, not held here | 4.26, not held here | 4.272, not held here |
-| Phase margin of the output common-mode loop, worst of the four codes | cmloop.pm_deg | at least 55 deg | 61.27 (ss_high_189_cold) | 67.61, met | 72.15, met | 63.33, met | 67.39, met | 61.27, met | 65.2, met | 70.34, met | 70.74, met | 68.47, met | 73.48, met | 64.59, met | 68.9, met |
-| Time from the end of the supply ramp until both outputs stay within 10 mV of their final levels | startup.ready_us | at most 5 us | 1.402 (ss_low_171_hot) | 1.28, met | 1.402, met | 1.263, met | 1.388, met | 1.259, met | 1.382, met | 1.254, met | 1.365, met | 1.249, met | 1.37, met | 1.237, met | 1.36, met |
-| Largest gain error of the model against the transistors over the control range (held only at tt) | model.gain_error_db | at most 0.5 dB | not run | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) |
-| Spread of the output 1 dB compression point across gain, from the model (held as a stretch row) | model.ocp1db_spread_db | at most 2 dB | not run | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) | not run (no bench model) |
+| Lowest swing at 1% THD over 0, 9 and 16 dB gain (held as a stretch row) | thd.swing_min_mvpp | at least 600 mVpp | 708.7 (ff_high_171_hot) | 945.6, met | 867.7, met | 1058, met | 1252, met | 1007, met | 953.5, met | 1134, met | 1153, met | 850.2, met | 708.7, met | 1010, met | 884.2, met |
+| Input-referred noise at 2 MHz, highest gain, from .noise (held only at tt) | noise.vn_nv | at most 25 nV/rtHz | 17.45 (ff_high_189_hot) | 12.21, not held here | 13.89, not held here | 12.24, not held here | 13.92, not held here | 15.21, not held here | 17.22, not held here | 12.37, not held here | 14.08, not held here | 15.39, not held here | 17.41, not held here | 15.42, not held here | 17.45, not held here |
+| Settling to 1% after a lowest-to-highest gain step, 1 ns control edge | settle.t1pct_ns | at most 60 ns | 41.26 (ss_high_189_hot) | 30.37, met | 31.82, met | 30.93, met | 33.03, met | 38.67, met | 41.26, met | 29.5, met | 32.07, met | 36.61, met | 38.15, met | 37.51, met | 40.1, met |
+| Power from the 1.8 V supply and the reference current (held only at tt) | power.mw | at most 6 mW | 4.862 (ff_low_189_hot) | 4.342, not held here | 4.381, not held here | 4.817, not held here | 4.857, not held here | 4.744, not held here | 4.768, not held here | 4.354, not held here | 4.862, not held here | 4.283, not held here | 4.307, not held here | 4.755, not held here | 4.776, not held here |
+| Phase margin of the output common-mode loop, worst of the four codes | cmloop.pm_deg | at least 55 deg | 61.47 (ss_high_189_cold) | 67.35, met | 72.36, met | 63.59, met | 68.02, met | 61.47, met | 65.76, met | 71.25, met | 72, met | 69.12, met | 74.14, met | 65.72, met | 70, met |
+| Time from the end of the supply ramp until both outputs stay within 10 mV of their final levels | startup.ready_us | at most 5 us | 0.0494 (ss_low_171_cold) | 0.0494, met | 0, met | 0, met | 0, met | 0, met | 0, met | 0.025, met | 0, met | 0.0338, met | 0, met | 0, met | 0, met |
+| Largest gain error of the model against the transistors over the control range (held only at tt) | model.gain_error_db | at most 0.5 dB | 0.232 (ff_low_189_hot) | 0.1543, not held here | 0.2124, not held here | 0.1236, not held here | 0.1616, not held here | 0.2103, not held here | 0.2011, not held here | 0.2122, not held here | 0.232, not held here | 0.1379, not held here | 0.0875, not held here | 0.1726, not held here | 0.1493, not held here |
+| Spread of the output 1 dB compression point across gain, from the model (held as a stretch row) | model.ocp1db_spread_db | at most 2 dB | 2.118 (ss_low_189_cold) | 2.082, missed (stretch) | 0.23, met | 2.118, missed (stretch) | 0.728, met | 0.701, met | 0.221, met | 1.544, met | 0.47, met | 0.531, met | 0.297, met | 0.593, met | 0.329, met |
 | Gain rises with VC from 0.65 to 1.65 V, 0.1 V past each end of the pin range (project) | gain.monotonic | at least 1 | 1 (ss_low_171_cold) | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met |
-| Lowest gain at 1 MHz inside the pin range, with 1.5 dB of margin below 0 dB (project) | gain.low_db | at most -1.5 dB | -4.165 (ss_low_189_hot) | -4.957, met | -4.498, met | -4.733, met | -4.165, met | -4.882, met | -4.686, met | -5.14, met | -4.414, met | -5.353, met | -5.33, met | -5.072, met | -4.9, met |
-| Highest gain at 1 MHz inside the pin range, with 1 dB of margin above 16 dB (project) | gain.high_db | at least 17 dB | 17.58 (ff_high_171_hot) | 18.08, met | 17.66, met | 18.33, met | 18.03, met | 18.35, met | 18.1, met | 18.07, met | 18.01, met | 18.01, met | 17.58, met | 18.32, met | 18.06, met |
+| Lowest gain at 1 MHz inside the pin range, with 1.5 dB of margin below 0 dB (project) | gain.low_db | at most -1.5 dB | -4.181 (ss_low_189_hot) | -4.984, met | -4.499, met | -4.766, met | -4.181, met | -4.905, met | -4.704, met | -5.151, met | -4.409, met | -5.361, met | -5.307, met | -5.097, met | -4.91, met |
+| Highest gain at 1 MHz inside the pin range, with 1 dB of margin above 16 dB (project) | gain.high_db | at least 17 dB | 17.59 (ff_high_171_hot) | 18.08, met | 17.65, met | 18.33, met | 18.03, met | 18.35, met | 18.09, met | 18.07, met | 18, met | 18.01, met | 17.59, met | 18.3, met | 18.05, met |
 | 0 dB is reached with VC inside the pin range, mismatch at fast and hot (project) (held only over mismatch at ff_hot) | gain.zero_reached | at least 1 | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| Lowest margin of M3 and M4 at 0, 9 and 16 dB gain (project) | margins.m3_margin_v | at least 0.1 V | 0.1439 (ss_low_171_hot) | 0.1761, met | 0.1439, met | 0.1876, met | 0.1568, met | 0.2722, met | 0.2456, met | 0.1748, met | 0.1572, met | 0.2488, met | 0.2182, met | 0.2698, met | 0.2448, met |
-| Lowest margin of the quad devices at 0, 9 and 16 dB gain (project) | margins.quad_margin_v | at least 0.1 V | 0.2727 (ff_high_189_hot) | 0.4402, met | 0.3646, met | 0.4407, met | 0.3649, met | 0.3683, met | 0.2966, met | 0.4115, met | 0.3393, met | 0.3507, met | 0.2848, met | 0.3434, met | 0.2727, met |
-| Margin of the VQ current source, VC at VCM (project) | bias.vq_source_margin_v | at least 0.05 V | 0.07842 (ff_high_171_hot) | 0.2201, met | 0.196, met | 0.3873, met | 0.3617, met | 0.2461, met | 0.2129, met | 0.2369, met | 0.3771, met | 0.1068, met | 0.07842, met | 0.2631, met | 0.2283, met |
-| Margin of the control converter's VC-side tail at VC = 0.75 V (project) | ctrl.tail_margin075_v | at least 0.05 V | 0.08101 (ss_high_189_cold) | 0.11, met | 0.105, met | 0.1102, met | 0.1051, met | 0.08101, met | 0.08265, met | 0.1487, met | 0.1456, met | 0.1199, met | 0.123, met | 0.1202, met | 0.1233, met |
-| Output common mode with its loop closed, VCM = 1.15 V, at 1.71 and 1.89 V (project) | gm56.vocm_v | at least 1.1 and at most 1.2 V | 1.182 (ss_high_189_hot) | 1.141, met | 1.146, met | 1.154, met | 1.162, met | 1.167, met | 1.182, met | 1.135, met | 1.159, met | 1.147, met | 1.162, met | 1.163, met | 1.18, met |
-| Bandwidth of code 01 over code 00 (project) | bw.code01_ratio | at least 0.55 and at most 0.83 | 0.6542 (ff_high_189_hot) | 0.7171, met | 0.7181, met | 0.7147, met | 0.7152, met | 0.6628, met | 0.6633, met | 0.7096, met | 0.707, met | 0.6576, met | 0.6579, met | 0.6548, met | 0.6542, met |
-| Bandwidth of code 10 over code 00 (project) | bw.code10_ratio | at least 0.4 and at most 0.6 | 0.5601 (ss_low_171_hot) | 0.559, met | 0.5601, met | 0.5559, met | 0.5564, met | 0.4958, met | 0.4962, met | 0.55, met | 0.5466, met | 0.49, met | 0.4907, met | 0.4869, met | 0.4867, met |
-| Bandwidth of code 11 over code 00 (project) | bw.code11_ratio | at least 0.33 and at most 0.49 | 0.4599 (ss_low_171_hot) | 0.4586, met | 0.4599, met | 0.4554, met | 0.456, met | 0.3965, met | 0.3971, met | 0.4493, met | 0.4463, met | 0.3908, met | 0.3917, met | 0.3879, met | 0.3878, met |
-| Gm12 transconductance at zero input (mS) | gm12.g12_ms | no row | 1.142 to 1.556 | 1.556 | 1.431 | 1.556 | 1.431 | 1.242 | 1.149 | 1.549 | 1.425 | 1.235 | 1.142 | 1.235 | 1.142 |
-| Gm12 tail current (uA) | gm12.itail_ua | no row | 453.5 to 464.3 | 461.7 | 464.3 | 461.7 | 464.3 | 455.1 | 456.1 | 459.9 | 462.6 | 453.5 | 454.8 | 453.5 | 454.8 |
-| Gm12 signal current at 200 mV input (uA) | gm12.idiff200_ua | no row | 227.8 to 309.6 | 309.6 | 284.8 | 309.6 | 284.8 | 247.9 | 229.3 | 308.1 | 283.5 | 246.4 | 227.8 | 246.4 | 227.8 |
-| Gm34 transconductance at zero input (mS) | gm34.g34_ms | no row | 0.9914 to 1.355 | 1.355 | 1.241 | 1.355 | 1.241 | 1.079 | 0.9944 | 1.352 | 1.239 | 1.076 | 0.9914 | 1.076 | 0.9914 |
-| Gm34 tail current (uA) | gm34.itail_ua | no row | 403 to 412.6 | 410.3 | 412.6 | 410.3 | 412.6 | 404.5 | 405.4 | 408.8 | 411.2 | 403 | 404.3 | 403 | 404.3 |
-| Gm34 signal current at 200 mV input (uA) | gm34.idiff200_ua | no row | 197.7 to 269.5 | 269.5 | 246.9 | 269.5 | 246.9 | 215.3 | 198.3 | 269 | 246.5 | 214.7 | 197.7 | 214.7 | 197.7 |
-| Quad Aii at 200 mV of VCTRL | quad.aii_p200 | no row | 0.9544 to 0.9871 | 0.9864 | 0.9544 | 0.9864 | 0.9544 | 0.9866 | 0.9548 | 0.987 | 0.9557 | 0.9871 | 0.9561 | 0.9871 | 0.9561 |
-| Quad Aii at 150 mV of VCTRL | quad.aii_09_ss | no row | 0.872 to 0.9418 | 0.9392 | 0.872 | 0.9392 | 0.872 | 0.9398 | 0.8731 | 0.9413 | 0.8753 | 0.9418 | 0.8762 | 0.9418 | 0.8762 |
-| Shift of the quad split near Aii = 0.93 for a 27% tail step | quad.aii_09_shift | no row | 0.005396 to 0.008805 | 0.005733 | 0.008805 | 0.005733 | 0.008805 | 0.005675 | 0.00869 | 0.005452 | 0.008368 | 0.005396 | 0.008262 | 0.005396 | 0.008262 |
-| Output common mode, loop closed (V) | gm56.vocm_v | no row | 1.135 to 1.182 | 1.141 | 1.146 | 1.154 | 1.162 | 1.167 | 1.182 | 1.135 | 1.159 | 1.147 | 1.162 | 1.163 | 1.18 |
-| Gm56 and its loads, output conductance (mS) | gm56.g56_ms | no row | 0.2544 to 0.3487 | 0.3487 | 0.3317 | 0.3386 | 0.3173 | 0.2705 | 0.2551 | 0.3472 | 0.3165 | 0.2796 | 0.2691 | 0.2696 | 0.2544 |
-| Output conductance with every cell, VC = VCM (mS) | gm56.gout_ms | no row | 0.3857 to 0.502 | 0.4962 | 0.4588 | 0.4858 | 0.444 | 0.421 | 0.3857 | 0.502 | 0.4508 | 0.4374 | 0.4073 | 0.4281 | 0.3938 |
-| VSENSE at balance of the loads (V) | cmfb.vsense_bal_v | no row | 0.3408 to 0.4426 | 0.3408 | 0.3855 | 0.3522 | 0.3988 | 0.364 | 0.4177 | 0.3622 | 0.4236 | 0.374 | 0.4272 | 0.3874 | 0.4426 |
-| Replica level VREF (V) | cmfb.vref_v | no row | 0.3511 to 0.4197 | 0.3511 | 0.3907 | 0.3518 | 0.3914 | 0.3525 | 0.3925 | 0.378 | 0.4187 | 0.3787 | 0.419 | 0.3794 | 0.4197 |
-| Common-mode transconductance into the loads (mS) | cmfb.gcm_ms | no row | 1.799 to 2.561 | 2.446 | 1.934 | 2.561 | 1.996 | 2.514 | 1.936 | 2.318 | 1.881 | 2.302 | 1.799 | 2.368 | 1.825 |
-| VQ at VCM = 1.15 V (V) | bias.vq_v | no row | 1.39 to 1.571 | 1.406 | 1.408 | 1.419 | 1.422 | 1.56 | 1.571 | 1.39 | 1.408 | 1.52 | 1.527 | 1.544 | 1.557 |
-| VBN (V) | bias.vbn_v | no row | 0.6311 to 0.7153 | 0.7153 | 0.664 | 0.7153 | 0.664 | 0.7144 | 0.6626 | 0.6841 | 0.6324 | 0.6832 | 0.6311 | 0.6832 | 0.6311 |
-| Bias supply current (uA) | bias.idd_ua | no row | 188.3 to 192.6 | 190.3 | 192.2 | 190.4 | 192.3 | 188.3 | 189.6 | 190.8 | 192.6 | 188.6 | 190 | 188.7 | 190 |
-| VQ tracking of VCM | bias.dvq_dvcm | no row | 0.6245 to 0.8409 | 0.8152 | 0.8084 | 0.838 | 0.8387 | 0.7908 | 0.7838 | 0.8188 | 0.8409 | 0.6925 | 0.6245 | 0.7938 | 0.789 |
-| Margin of the VQ source (V) | bias.vq_source_margin_v | no row | 0.07842 to 0.3873 | 0.2201 | 0.196 | 0.3873 | 0.3617 | 0.2461 | 0.2129 | 0.2369 | 0.377 | 0.1068 | 0.07842 | 0.2631 | 0.2283 |
-| VCTRL difference at VC = 0.75 V (V) | ctrl.vd075_v | no row | 0.2569 to 0.308 | 0.2569 | 0.2576 | 0.2569 | 0.2576 | 0.3028 | 0.2972 | 0.2631 | 0.2628 | 0.3079 | 0.3016 | 0.308 | 0.3017 |
-| VCTRL difference at VC = 1.55 V (V) | ctrl.vd155_v | no row | -0.3142 to -0.2627 | -0.2645 | -0.2627 | -0.2645 | -0.2628 | -0.3094 | -0.3017 | -0.2702 | -0.2673 | -0.3141 | -0.3055 | -0.3142 | -0.3058 |
-| Higher quad gate at VC = 0.75 V (V) | ctrl.vgate075_v | no row | 1.389 to 1.546 | 1.407 | 1.398 | 1.419 | 1.412 | 1.546 | 1.539 | 1.389 | 1.395 | 1.5 | 1.487 | 1.525 | 1.519 |
-| Control converter gain at VCM | ctrl.gain_ctrl | no row | -0.834 to -0.7302 | -0.7628 | -0.7302 | -0.7628 | -0.7303 | -0.8244 | -0.7945 | -0.7731 | -0.74 | -0.8338 | -0.8034 | -0.834 | -0.8036 |
-| Margin of the VC-side tail at VC = 0.75 V (V) | ctrl.tail_margin075_v | no row | 0.08101 to 0.1487 | 0.11 | 0.105 | 0.1102 | 0.1051 | 0.08101 | 0.08266 | 0.1487 | 0.1456 | 0.1199 | 0.123 | 0.1202 | 0.1233 |
-| Margin of the VC-side device at VC = 1.55 V (V) | ctrl.pair_margin155_v | no row | 0.1149 to 0.3319 | 0.2477 | 0.1627 | 0.2601 | 0.1766 | 0.3319 | 0.2562 | 0.1828 | 0.1149 | 0.2434 | 0.1649 | 0.2657 | 0.193 |
-| Bank capacitance a side, code 01 (pF) | capbank.c01_pf | no row | 0.8441 to 1.074 | 0.8464 | 0.8465 | 0.8464 | 0.8465 | 1.074 | 1.074 | 0.8441 | 0.8447 | 1.072 | 1.072 | 1.072 | 1.072 |
-| Bank capacitance a side, code 10 (pF) | capbank.c10_pf | no row | 1.665 to 2.122 | 1.666 | 1.667 | 1.666 | 1.667 | 2.121 | 2.122 | 1.665 | 1.666 | 2.12 | 2.121 | 2.12 | 2.121 |
-| Bank capacitance a side, code 11 (pF) | capbank.c11_pf | no row | 2.481 to 3.163 | 2.481 | 2.481 | 2.481 | 2.481 | 3.163 | 3.163 | 2.481 | 2.481 | 3.163 | 3.163 | 3.163 | 3.163 |
+| Lowest margin of M3 and M4 at 0, 9 and 16 dB gain (project) | margins.m3_margin_v | at least 0.1 V | 0.1364 (ss_low_171_hot) | 0.1801, met | 0.1364, met | 0.1925, met | 0.1502, met | 0.2817, met | 0.2431, met | 0.1705, met | 0.1428, met | 0.2465, met | 0.2048, met | 0.2696, met | 0.2333, met |
+| Lowest margin of the quad devices at 0, 9 and 16 dB gain (project) | margins.quad_margin_v | at least 0.1 V | 0.2708 (ff_high_189_hot) | 0.4369, met | 0.3691, met | 0.4329, met | 0.3644, met | 0.3565, met | 0.2928, met | 0.4087, met | 0.3393, met | 0.3483, met | 0.2898, met | 0.3339, met | 0.2708, met |
+| Margin of the VQ current source, VC at VCM (project) | bias.vq_source_margin_v | at least 0.05 V | 0.09341 (ff_high_171_hot) | 0.2157, met | 0.2046, met | 0.3813, met | 0.3687, met | 0.2349, met | 0.2151, met | 0.2415, met | 0.3926, met | 0.1094, met | 0.09341, met | 0.2622, met | 0.2403, met |
+| Margin of the control converter's VC-side tail at VC = 0.75 V (project) | ctrl.tail_margin075_v | at least 0.05 V | 0.081 (ss_high_189_cold) | 0.1104, met | 0.1047, met | 0.1097, met | 0.1041, met | 0.081, met | 0.08211, met | 0.148, met | 0.1438, met | 0.1199, met | 0.1224, met | 0.1194, met | 0.1221, met |
+| Output common mode with its loop closed, VCM = 1.15 V, at 1.71 and 1.89 V (project) | gm56.vocm_v | at least 1.1 and at most 1.2 V | 1.179 (ss_high_189_hot) | 1.144, met | 1.146, met | 1.153, met | 1.158, met | 1.167, met | 1.179, met | 1.13, met | 1.148, met | 1.145, met | 1.156, met | 1.156, met | 1.17, met |
+| Bandwidth of code 01 over code 00 (project) | bw.code01_ratio | at least 0.55 and at most 0.83 | 0.6546 (ff_high_189_hot) | 0.7172, met | 0.7181, met | 0.7147, met | 0.7152, met | 0.6629, met | 0.6635, met | 0.7096, met | 0.7067, met | 0.6576, met | 0.6582, met | 0.6549, met | 0.6546, met |
+| Bandwidth of code 10 over code 00 (project) | bw.code10_ratio | at least 0.4 and at most 0.6 | 0.5599 (ss_low_171_hot) | 0.5591, met | 0.5599, met | 0.5559, met | 0.5565, met | 0.4958, met | 0.4965, met | 0.55, met | 0.5467, met | 0.49, met | 0.4908, met | 0.4869, met | 0.4869, met |
+| Bandwidth of code 11 over code 00 (project) | bw.code11_ratio | at least 0.33 and at most 0.49 | 0.4598 (ss_low_171_hot) | 0.4587, met | 0.4598, met | 0.4554, met | 0.4561, met | 0.3965, met | 0.3973, met | 0.4493, met | 0.4462, met | 0.3908, met | 0.3918, met | 0.3879, met | 0.3881, met |
+| Supply current in power-down, reference current excluded, typical (project) (held only at tt) | pd.idd_pd_ua | at most 1 uA | 6.328 (ff_low_189_hot) | 0.03366, not held here | 0.4961, not held here | 0.03756, not held here | 2.566, not held here | 0.03727, not held here | 2.352, not held here | 0.03433, not held here | 6.328, not held here | 0.03409, not held here | 1.798, not held here | 0.09011, not held here | 6.231, not held here |
+| Supply current in power-down, reference current excluded (project) | pd.idd_pd_ua | at most 10 uA | 6.328 (ff_low_189_hot) | 0.03366, met | 0.4961, met | 0.03756, met | 2.566, met | 0.03727, met | 2.352, met | 0.03433, met | 6.328, met | 0.03409, met | 1.798, met | 0.09011, met | 6.231, met |
+| Differential output in power-down (project) | pd.vod_pd_mv | at least -10 and at most 10 mV | -7.24e-08 (ss_low_171_hot) | 1.298e-08, met | -7.24e-08, met | 1.09e-08, met | -5.357e-08, met | 7.57e-09, met | -4.97e-08, met | 9.3e-09, met | 4.985e-08, met | 9.743e-09, met | 3.111e-08, met | -1.441e-09, met | 3.105e-08, met |
+| Wake-up from PD falling until the differential output stays within 1% of its final value (project) | pd.wake_us | at most 2 us | 0.37 (ss_high_189_hot) | 0.3146, met | 0.3241, met | 0.337, met | 0.3454, met | 0.3639, met | 0.37, met | 0.3082, met | 0.3372, met | 0.325, met | 0.3229, met | 0.3469, met | 0.3572, met |
+| Gain at VC = VCM after a power-down cycle, as a ratio (project) | pd.wake_gain | at least 2.24 and at most 3.98 | 2.81 (ff_high_171_hot) | 3.135, met | 3.122, met | 3.198, met | 3.222, met | 2.942, met | 2.975, met | 3.082, met | 3.156, met | 2.821, met | 2.81, met | 2.871, met | 2.895, met |
+| Differential supply rejection at 1 MHz, 0 dB gain, mismatch (project) (held only over mismatch at typical) | rejection.psrr_zero_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
+| Differential supply rejection at 1 MHz, VC = 1.55 V, mismatch (project) (held only over mismatch at typical) | rejection.psrr_high_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
+| Common-mode rejection at 1 MHz, 0 dB gain, mismatch (project) (held only over mismatch at typical) | rejection.cmrr_zero_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
+| Common-mode rejection at 1 MHz, VC = 1.55 V, mismatch (project) (held only over mismatch at typical) | rejection.cmrr_high_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
+| Rejection of a supply ripple at 1 MHz in the output common mode, 0 dB gain (project) | rejection.cm_rejection_zero_db | at least 15 dB | 20.94 (ff_high_171_hot) | 22.44, met | 21.93, met | 25.99, met | 24.04, met | 26.43, met | 24.45, met | 21.9, met | 22, met | 21.8, met | 20.94, met | 24.29, met | 22.35, met |
+| Spread of the output 1 dB compression point across 1, 9 and 16 dB gain, on the transistors (project) | p1db.p1db_spread_db | at most 2 dB | 1.966 (ss_low_189_cold) | 1.913, met | 0.084, met | 1.966, met | 0.542, met | 0.427, met | 0.207, met | 1.305, met | 0.273, met | 0.37, met | 0.099, met | 0.275, met | 0.241, met |
+| Largest difference of the model's output 1 dB compression point from the p1db bench's at 1, 9 and 16 dB (project) (held only at tt) | model.p1db_error_db | at most 0.5 dB | 0.271 (ff_high_189_cold) | 0.1, not held here | 0.048, not held here | 0.11, not held here | 0.132, not held here | 0.229, not held here | 0.225, not held here | 0.177, not held here | 0.144, not held here | 0.12, not held here | 0.175, not held here | 0.271, not held here | 0.241, not held here |
+| Largest difference of the model's input noise at 2 MHz from .noise on the schematic at 1 and 9 dB (project) (held only at tt) | model.noise_error_db | at most 0.5 dB | 0.123 (ss_high_189_hot) | 0.041, not held here | 0.082, not held here | 0.044, not held here | 0.084, not held here | 0.063, not held here | 0.123, not held here | 0.038, not held here | 0.074, not held here | 0.049, not held here | 0.103, not held here | 0.054, not held here | 0.116, not held here |
+| Difference of the model's -3 dB bandwidth at code 11 and 9 dB from an AC run of the whole VGA (project) (held only at tt) | model.bw_code11_error_pct | at most 5 % | 0.377 (ff_high_171_hot) | 0.133, not held here | 0.344, not held here | 0.101, not held here | 0.3, not held here | 0.004, not held here | 0.245, not held here | 0.051, not held here | 0.359, not held here | 0.006, not held here | 0.377, not held here | 0.061, not held here | 0.303, not held here |
+| Recovery to 1% of the final output after 200 ns of 0.5 V differential overload, highest gain (project) | overload.recovery05_ns | at most 60 ns | 49.69 (ss_high_189_hot) | 36.39, met | 38.59, met | 36.36, met | 38.53, met | 46.9, met | 49.69, met | 35.63, met | 37.84, met | 44.92, met | 45.92, met | 46.77, met | 49.57, met |
+| Recovery to 1% of the final output after 200 ns of 1.0 V differential overload, highest gain (project) | overload.recovery10_ns | at most 60 ns | 43.7 (ss_high_189_hot) | 32.3, met | 34.75, met | 31.53, met | 32.54, met | 41.85, met | 43.7, met | 31.54, met | 32.36, met | 40.44, met | 43.61, met | 41.19, met | 43.67, met |
+| Settling to 1% after a gain step from VC = 0.75 V to VCM (project) | steps.t1pct_low_mid_ns | at most 60 ns | 36.96 (ff_high_171_hot) | 29.58, met | 30.17, met | 29.55, met | 30.28, met | 36.53, met | 36.86, met | 29.18, met | 29.62, met | 36.76, met | 36.96, met | 36.01, met | 35.95, met |
+| Settling to 1% after a gain step from VC = 1.55 V to VCM (project) | steps.t1pct_high_mid_ns | at most 60 ns | 40.86 (ff_high_189_hot) | 30.29, met | 31.71, met | 30.4, met | 32.06, met | 38.39, met | 40.61, met | 30.25, met | 31.95, met | 38.11, met | 39.71, met | 38.59, met | 40.86, met |
+| Settling to 1% after a gain step from VCM to VC = 0.75 V (project) | steps.t1pct_mid_low_ns | at most 60 ns | 37.9 (ss_high_189_hot) | 27.83, met | 29.33, met | 28.2, met | 30.02, met | 35.47, met | 37.9, met | 26.73, met | 28.84, met | 33.54, met | 35.43, met | 34.17, met | 36.58, met |
+| Settling to 1% after a gain step from VCM to VC = 1.55 V (project) | steps.t1pct_mid_high_ns | at most 60 ns | 38.56 (ss_high_189_hot) | 28.43, met | 29.82, met | 29, met | 31.07, met | 36.06, met | 38.56, met | 27.43, met | 29.92, met | 33.99, met | 35.45, met | 34.65, met | 36.98, met |
+| Gm12 transconductance at zero input (mS) | gm12.g12_ms | no row | 1.143 to 1.556 | 1.555 | 1.432 | 1.556 | 1.433 | 1.243 | 1.15 | 1.549 | 1.427 | 1.235 | 1.143 | 1.236 | 1.143 |
+| Gm12 tail current (uA) | gm12.itail_ua | no row | 453.8 to 466.3 | 460.8 | 464.8 | 462.5 | 466.3 | 455.6 | 457.8 | 461.3 | 466.2 | 453.8 | 456.2 | 455.9 | 457.9 |
+| Gm12 signal current at 200 mV input (uA) | gm12.idiff200_ua | no row | 227.9 to 309.7 | 309.5 | 284.9 | 309.7 | 285.1 | 247.9 | 229.4 | 308.3 | 283.9 | 246.4 | 227.9 | 246.6 | 228.1 |
+| Gm34 transconductance at zero input (mS) | gm34.g34_ms | no row | 0.9919 to 1.355 | 1.354 | 1.241 | 1.355 | 1.242 | 1.08 | 0.995 | 1.353 | 1.241 | 1.076 | 0.9919 | 1.077 | 0.9924 |
+| Gm34 tail current (uA) | gm34.itail_ua | no row | 403.3 to 414.4 | 409.5 | 413.1 | 411 | 414.4 | 404.8 | 406.8 | 409.9 | 414.4 | 403.3 | 405.5 | 405.2 | 406.9 |
+| Gm34 signal current at 200 mV input (uA) | gm34.idiff200_ua | no row | 197.8 to 269.6 | 269.4 | 246.9 | 269.6 | 247.1 | 215.4 | 198.4 | 269.1 | 246.8 | 214.7 | 197.8 | 214.8 | 197.9 |
+| Quad Aii at 200 mV of VCTRL | quad.aii_p200 | no row | 0.9542 to 0.9871 | 0.9864 | 0.9543 | 0.9864 | 0.9542 | 0.9866 | 0.9547 | 0.9869 | 0.9555 | 0.9871 | 0.956 | 0.987 | 0.956 |
+| Quad Aii at 150 mV of VCTRL | quad.aii_09_ss | no row | 0.8718 to 0.9418 | 0.9393 | 0.872 | 0.9392 | 0.8718 | 0.9397 | 0.8729 | 0.9412 | 0.8748 | 0.9418 | 0.876 | 0.9416 | 0.8758 |
+| Shift of the quad split near Aii = 0.93 for a 27% tail step | quad.aii_09_shift | no row | 0.005399 to 0.008837 | 0.005724 | 0.008813 | 0.005742 | 0.008837 | 0.005679 | 0.008716 | 0.005464 | 0.008421 | 0.005399 | 0.008283 | 0.005419 | 0.008306 |
+| Output common mode, loop closed (V) | gm56.vocm_v | no row | 1.13 to 1.179 | 1.144 | 1.146 | 1.153 | 1.158 | 1.167 | 1.179 | 1.13 | 1.148 | 1.145 | 1.156 | 1.156 | 1.169 |
+| Gm56 and its loads, output conductance (mS) | gm56.g56_ms | no row | 0.2547 to 0.3486 | 0.3486 | 0.3318 | 0.3387 | 0.3177 | 0.2705 | 0.2553 | 0.3474 | 0.3171 | 0.2796 | 0.2689 | 0.2701 | 0.2547 |
+| Output conductance with every cell, VC = VCM (mS) | gm56.gout_ms | no row | 0.3863 to 0.5026 | 0.4959 | 0.4582 | 0.4866 | 0.4445 | 0.4223 | 0.3863 | 0.5026 | 0.4518 | 0.4375 | 0.4062 | 0.4303 | 0.3947 |
+| VSENSE at balance of the loads (V) | cmfb.vsense_bal_v | no row | 0.3437 to 0.4333 | 0.3437 | 0.3853 | 0.3518 | 0.3951 | 0.3644 | 0.4149 | 0.3579 | 0.4132 | 0.3718 | 0.4218 | 0.3812 | 0.4333 |
+| Replica level VREF (V) | cmfb.vref_v | no row | 0.3512 to 0.4193 | 0.3512 | 0.3907 | 0.3517 | 0.3911 | 0.3524 | 0.3923 | 0.3778 | 0.4182 | 0.3786 | 0.4189 | 0.3791 | 0.4193 |
+| Common-mode transconductance into the loads (mS) | cmfb.gcm_ms | no row | 1.809 to 2.565 | 2.449 | 1.935 | 2.565 | 2.004 | 2.514 | 1.95 | 2.312 | 1.891 | 2.304 | 1.809 | 2.393 | 1.856 |
+| VQ at VCM = 1.15 V (V) | bias.vq_v | no row | 1.385 to 1.571 | 1.41 | 1.399 | 1.425 | 1.415 | 1.571 | 1.569 | 1.385 | 1.393 | 1.518 | 1.512 | 1.545 | 1.545 |
+| VBN (V) | bias.vbn_v | no row | 0.6313 to 0.7154 | 0.7152 | 0.6641 | 0.7154 | 0.6643 | 0.7145 | 0.6629 | 0.6843 | 0.633 | 0.6833 | 0.6313 | 0.6835 | 0.6316 |
+| Bias supply current (uA) | bias.idd_ua | no row | 435.7 to 444.1 | 438.1 | 442.1 | 439.4 | 443.3 | 436.3 | 439.5 | 439.4 | 444.1 | 435.7 | 439.1 | 437.4 | 440.3 |
+| VQ tracking of VCM | bias.dvq_dvcm | no row | 0.5631 to 0.7816 | 0.7423 | 0.741 | 0.7733 | 0.7778 | 0.7035 | 0.702 | 0.7497 | 0.7816 | 0.5958 | 0.5631 | 0.7104 | 0.712 |
+| Margin of the VQ source (V) | bias.vq_source_margin_v | no row | 0.09341 to 0.3926 | 0.2157 | 0.2046 | 0.3813 | 0.3687 | 0.2349 | 0.2151 | 0.2415 | 0.3926 | 0.1094 | 0.09341 | 0.2622 | 0.2403 |
+| VCTRL difference at VC = 0.75 V (V) | ctrl.vd075_v | no row | 0.2571 to 0.3086 | 0.2571 | 0.2579 | 0.2578 | 0.2584 | 0.3032 | 0.2976 | 0.2638 | 0.2638 | 0.308 | 0.3017 | 0.3086 | 0.3021 |
+| VCTRL difference at VC = 1.55 V (V) | ctrl.vd155_v | no row | -0.3148 to -0.2629 | -0.2647 | -0.2629 | -0.2654 | -0.2635 | -0.3098 | -0.3019 | -0.2708 | -0.2679 | -0.3141 | -0.3052 | -0.3148 | -0.3059 |
+| Higher quad gate at VC = 0.75 V (V) | ctrl.vgate075_v | no row | 1.387 to 1.568 | 1.419 | 1.397 | 1.434 | 1.413 | 1.568 | 1.547 | 1.391 | 1.387 | 1.505 | 1.479 | 1.536 | 1.516 |
+| Control converter gain at VCM | ctrl.gain_ctrl | no row | -0.8349 to -0.7306 | -0.7635 | -0.7306 | -0.7643 | -0.7313 | -0.8252 | -0.7949 | -0.7742 | -0.7411 | -0.834 | -0.8031 | -0.8349 | -0.804 |
+| Margin of the VC-side tail at VC = 0.75 V (V) | ctrl.tail_margin075_v | no row | 0.081 to 0.148 | 0.1104 | 0.1047 | 0.1097 | 0.1041 | 0.081 | 0.08211 | 0.148 | 0.1438 | 0.1199 | 0.1224 | 0.1194 | 0.1221 |
+| Margin of the VC-side device at VC = 1.55 V (V) | ctrl.pair_margin155_v | no row | 0.0909 to 0.3327 | 0.2432 | 0.1464 | 0.256 | 0.1607 | 0.3327 | 0.245 | 0.1692 | 0.0909 | 0.233 | 0.1435 | 0.256 | 0.1722 |
+| Bank capacitance a side, code 01 (pF) | capbank.c01_pf | no row | 0.8444 to 1.074 | 0.8467 | 0.8468 | 0.8468 | 0.8468 | 1.074 | 1.074 | 0.8444 | 0.8446 | 1.072 | 1.072 | 1.072 | 1.072 |
+| Bank capacitance a side, code 10 (pF) | capbank.c10_pf | no row | 1.665 to 2.122 | 1.667 | 1.667 | 1.667 | 1.667 | 2.121 | 2.122 | 1.665 | 1.666 | 2.12 | 2.121 | 2.12 | 2.121 |
+| Bank capacitance a side, code 11 (pF) | capbank.c11_pf | no row | 2.481 to 3.164 | 2.481 | 2.481 | 2.481 | 2.481 | 3.164 | 3.163 | 2.481 | 2.481 | 3.164 | 3.163 | 3.164 | 3.163 |
 
 ## Failures and misses
 
 Every bench ran at every crossing.
 
-No row missed its limit at any crossing.
+- Row ocp1db_spread missed (stretch) at ss_low_171_cold: 2.082 dB against at most 2 dB.
+- Row ocp1db_spread missed (stretch) at ss_low_189_cold: 2.118 dB against at most 2 dB.
 
 ## Not run
 
-The mismatch rows (gain_low_mc, gain_high_mc, swing_0db_mc, swing_9db_mc, swing_16db_mc, gain_zero_mc) are sampled at typical only and were left out with `--samples 0`. The rows held at typical only (function_tt, bw_ratio, noise, power, model_gain) were run as stretch rows, because signoff refuses a configuration with a row limited to a corner that it lacks ("SIGNOFF ERROR: there is no corner tt; there are ss_low_171_cold, ..."). The rows that read the model bench (model_gain, ocp1db_spread) were not run, because that bench does not exist yet. The sweep bench carries no row and was not run. The 2 planted faults and the lock check are left to the sign-off in CI.
+The mismatch rows (gain_low_mc, gain_high_mc, swing_0db_mc, swing_9db_mc, swing_16db_mc, gain_zero_mc, psrr_zero_mc, psrr_high_mc, cmrr_zero_mc, cmrr_high_mc) are sampled at typical only and were left out with `--samples 0`. The rows held at typical only (function_tt, bw_ratio, noise, power, model_gain, pd_current_tt, model_p1db, model_noise, model_bw_code11) were run as stretch rows, because signoff refuses a configuration with a row limited to a corner that it lacks ("SIGNOFF ERROR: there is no corner tt; there are ss_low_171_cold, ..."). The cmsupply bench carries no row and was not run. The curves bench carries no row and was not run. The sweep bench carries no row and was not run. The twotone bench carries no row and was not run. The 4 planted faults and the lock check are left to the sign-off in CI.

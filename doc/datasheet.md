@@ -78,14 +78,14 @@ The design adds these characteristics, also from `make test` at b03b115 unless a
 | Bandwidth of codes 01, 10 and 11 over code 00 | 9 dB gain | within 20% of 0.69, 0.50, 0.41 | 0.69, 0.52, 0.42 | 0.67 (ss_cold), 0.55 (ff_hot), 0.45 (ff_hot) | extracted |
 | Output 1 dB compression | 1 MHz, at 1 / 9 / 16 dB | spread at most 2 dB | 1519 / 1569 / 1596 mVpp, spread 0.43 dB | 1139 / 1185 / 1171 mVpp (ss_hot), spread 1.46 dB (ff_cold) | extracted (p1db bench) |
 | Lowest and highest gain over 100 mismatch samples | `make montecarlo` at ab2ce4f | | sigma 0.50 and 0.04 dB at tt | sigma 0.45 and 0.04 dB at ff_hot, every sample in range | extracted |
-| Gain slope over 1 to 16 dB | `make linearity` at LINCOMMIT | | LINSLOPE | LINSLOPEWORST | model |
-| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at LINCOMMIT | | LINDEV | LINDEVWORST | model |
-| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at IMCOMMIT | | IM3 | | extracted |
-| IIP3 and OIP3 | the same | | IP3TR | IP3MODEL | extracted and model |
+| Gain slope over 1 to 16 dB | `make linearity` at b03b115 | | 53.0 dB/V | 46.2 (ss_hot), 44.2 dB/V (ff_hot) | model |
+| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at b03b115 | | 0.80 dB | 1.06 dB (ff_hot) | model |
+| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at b03b115 (the transistors' run at 8c0ff2b, a later commit of the same design) | | 76.5 dBc | | extracted |
+| IIP3 and OIP3 | the same | | +0.23 and +9.23 dBV | model: +0.22 and +9.24 dBV | extracted and model |
 | THD at 400 mVpp | 0 / 9 / 16 dB, `make curves` at 57386f2 | | 0.126 / 0.083 / 0.066% | model: 0.128 / 0.083 / 0.065% (model bench) | extracted and model |
 | Output capacitance of each output | with 1 pF load, code 00 / 01 / 10 / 11 | | 2.04 / 2.97 / 3.90 / 4.82 pF | | extracted (model bench) |
 
-dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at CROSSCOMMIT, recorded in [Crossings of the corner ranges](crossings.md)). CROSSRESULT
+dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at b03b115, recorded in [Crossings of the corner ranges](crossings.md)). Every row held at every crossing. The model's stretch row ocp1db_spread missed at ss with low passives and -20 C at both supply ends (2.08 and 2.12 dB against 2 dB), and there the transistors' own spread came closest to the project's row p1db_spread (1.97 dB against 2 dB).
 
 ## Power-down
 

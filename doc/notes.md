@@ -289,3 +289,7 @@ Once the model bench compared itself with the transistors at 1, 9 and 16 dB, the
 ## The model's output curves at ss, 1.89 V, -20 C
 
 The first crossings run with the new model bench (`make crossings` at 1a236c0) stopped the model bench at ss with low passives, 1.89 V and -20 C. There the transistors compress at 1883 mVpp at 16 dB, the highest of any condition, and the model's output-node curves ended at ±300 uA of difference current, so it found no 1 dB point at 16 dB and the bench exited. The bench now goes on without that one point and leaves only the compression row without a figure, and the output bench sweeps ±400 uA, which costs nothing at tt and gives the model a compression point there. At that crossing the model is then 0.11 dB from the transistors at 1, 9 and 16 dB, and its spread over 1 to 16 dB is 2.12 dB against the stretch row's 2 dB, while the transistors' spread over 1, 9 and 16 dB is 1.97 dB against the project's row of 2 dB (`signoff sim` on the crossings configuration, model bench, at 1a236c0 with the wider sweep).
+
+## The crossings record and a shortened figure line
+
+The crossings run at b03b115 marked the model bench as failed at every crossing, although every one of its rows printed a figure. signoff shortens a long figure line to its first items and " and N more", and the record generator took that line for an error. It now drops the ending before it reads the items, and the record was written again from the same runs (`python3 tools/crossings.py record build/crossings doc/crossings.md`). Every row held at every crossing, and the closest was the transistors' compression spread at ss with low passives, 1.89 V and -20 C (1.97 dB against 2 dB).
