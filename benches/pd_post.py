@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.io import read_wrdata  # noqa: E402
-from measure.settling import settling_time  # noqa: E402
+from measure.recovery import recovery_time  # noqa: E402
 
 PD_FALL = 5e-6
 TOLERANCE = 0.01
@@ -22,7 +22,7 @@ def main():
         sys.exit("pd_post: SIGNOFF_DIR is not set")
     try:
         time, outp, outm = read_wrdata(Path(folder) / "pd.dat", [0, 1, 3])
-        wake = settling_time(time, outp - outm, PD_FALL, TOLERANCE, FINAL_WINDOW)
+        wake = recovery_time(time, outp - outm, PD_FALL, TOLERANCE, FINAL_WINDOW)
     except ValueError as error:
         sys.exit(f"pd_post: {error}")
     print(f"wake_us = {wake * 1e6:.4f}")

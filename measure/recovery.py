@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.io import scalar, trace
-from measure.settling import final_value
+from measure.settling import final_value, last_entry
 
 # A final value below this fraction of full scale leaves no band to measure against
 MINIMUM_FINAL = 1e-6
@@ -36,25 +36,7 @@ def recovery_time(time, signal, release, tolerance, final_window):
         raise ValueError(f"final value {final:g} is zero or negligible against full scale {full_scale:g}")
     band = tolerance * abs(final)
 
-    # Last sample outside the band, from the release on
-    initial = float(np.interp(release, time, signal))
-    after = time > release
-    times = np.concatenate(([release], time[after]))
-    error = np.concatenate(([initial], signal[after])) - final
-    outside = np.flatnonzero(np.abs(error) > band)
-    if outside.size == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last == times.size - 1 or times[last] >= time[-1] - final_window:
-        raise ValueError(
-            f"signal does not stay within +-{band:g} of {final:g} "
-            f"before the end of the record at {time[-1]:g} s")
-
-    # Band edge crossing between the last outside and first inside sample
-    edge = band if error[last] > 0 else -band
-    t0, t1 = times[last], times[last + 1]
-    e0, e1 = error[last], error[last + 1]
-    return float(t0 + (edge - e0) * (t1 - t0) / (e1 - e0) - release)
+    return last_entry(time, signal, release, final, band, time[-1] - final_window)
 
 
 def extremes(time, signal, start, end):

@@ -60,18 +60,26 @@ def settling_time(time, signal, start, tolerance=0.01, final_window=None):
             f"step size {step:g} is zero or negligible against full scale {full_scale:g}")
     band = tolerance * step
 
-    # Last sample outside the band
-    # The interpolated start point leads the list, and because tolerance is
-    # below 1 it always lies outside the band.
+    return last_entry(time, signal, start, final, band, window_start)
+
+
+def last_entry(time, signal, start, final, band, window_start):
+    """Return the time from ``start`` of the signal's last entry into final +- band, interpolated.
+
+    The entry must come before ``window_start``, where the final value's window begins.
+    """
+    initial = float(np.interp(start, time, signal))
     after = time > start
     times = np.concatenate(([start], time[after]))
     error = np.concatenate(([initial], signal[after])) - final
     outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
     last = int(outside[-1])
     if last == times.size - 1 or times[last] >= window_start:
         raise ValueError(
-            f"signal does not settle within +-{band:g} of {final:g} "
-            f"before the end of the record at {end:g} s")
+            f"signal does not settle: it does not stay within +-{band:g} of {final:g} "
+            f"before the end of the record at {time[-1]:g} s")
 
     # Band edge crossing between the last outside and first inside sample
     edge = band if error[last] > 0 else -band

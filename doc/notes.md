@@ -108,7 +108,7 @@ With the nine output sweeps inside the gm56 bench, `signoff run signoff/vga.toml
 
 ## Power-down through the common-mode loop
 
-The first power-down circuit followed the plan and pulled VCMFB to VDD as well as VBP and VBQ. It drew 54 uA from VDD in power-down at tt (`signoff sim signoff/vga.toml pd --corner tt` before commit ce3ef70). With VCMFB at VDD the error amplifier's pfet pair conducts backwards: VCMFB feeds TAIL through M8 (gate at VREF, near VSS in power-down), M7 passes it on to the mirror diode, and the mirror's output transistor sinks 38 uA from VCMFB. The pull-up on VCMFB is gone. With every tail off, no current reaches the mirror, VCMFB rests one pfet threshold below VDD on its diode, and the CM loads carry three times the diode's leakage. The supply current in power-down is now 0.06 uA at tt and 0.83 uA at ff_hot, and the switches that remain are the IREF shunt, the VBN pull-down, the VBP and VBQ pull-ups and the two output pull-downs (pd bench at ce3ef70, all five corners).
+The first power-down circuit followed the plan and pulled VCMFB to VDD as well as VBP and VBQ. It drew 54 uA from VDD in power-down at tt (`signoff sim signoff/vga.toml pd --corner tt` before commit ce3ef70). With VCMFB at VDD the error amplifier's pfet pair conducts backwards: VCMFB feeds TAIL through M8 (gate at VREF, near VSS in power-down), M7 passes it on to the mirror diode, and the mirror's output transistor sinks 38 uA from VCMFB. The pull-up on VCMFB is gone. With every tail off, no current reaches the mirror, VCMFB rests one pfet threshold below VDD on its diode, and the CM loads carry three times the diode's leakage. The supply current in power-down is now 0.06 uA at tt and 0.83 uA at ff_hot, and the switches that remain are the IREF shunt, the VBN pull-down, the VBP and VBQ pull-ups and the two output pull-downs (pd bench at ce3ef70, all five corners). A pull-up on VBT joined them when VBN got its own PMOS turnaround.
 
 Each output pull-down is a minimum nfet_01v8 (0.42 by 0.15 um). It adds 0.5 fF to each output in the capbank bench (30.0 to 30.5 fF at code 00, tt).
 
