@@ -1,4 +1,4 @@
-"""model: the behavioural model's parameters from the block benches, and its gain against the transistors."""
+"""model: the behavioural model's parameters from the block benches, and its differences from the transistors."""
 
 import math
 import re
