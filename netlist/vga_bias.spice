@@ -8,9 +8,9 @@ xmn0 C0 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 
 
 * PMOS bias, 100 uA into a diode at the loads' 3 uA/sq. Five times the reference current,
 * so the 20 pF of load gates recovers in about 40 ns after an overload.
-xmn1 C1 VR VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 pd=69.57 ps=83.48
+xmn1 C1 VR VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=46.67 l=2 nf=7 ad=7.734 as=7.734 pd=55.3 ps=55.3
 
 * tail bias VBN, 100 uA into a cascoded diode like the reference, through its own 20 uA
 * PMOS turnaround. The tails' 20 pF of gates then settles in about 20 ns after an overload,
@@ -19,17 +19,17 @@ xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66.67 l=2 nf=10 ad=9.667 as=11.6 
 xmn3 C3 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn3c VBT IREF C3 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpt VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=2 ad=1.933 as=3.866 pd=13.91 ps=27.82
-xmpn DN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=67.4 l=2 nf=10 ad=9.773 as=11.728 pd=70.3 ps=84.36
-xrn DN VBN VSS sky130_fd_pr__res_high_po w=1.41 l=11.82
-xmnnc VBN DN CN VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-xmnn CN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xmpn DN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=40.44 l=2 nf=6 ad=5.864 as=7.82 pd=42.4 ps=56.5
+xrn DN VBN VSS sky130_fd_pr__res_high_po w=1.41 l=19.7
+xmnnc VBN DN CN VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=62.9 ps=83.9
+xmnn CN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=62.9 ps=83.9
 
 * VQ source, 150 uA: 100 uA for the vga_ctrl loads and 50 uA down the replica stack.
 * It has its own diode at 0.25 uA/sq, because VQ sits within 0.2 V of VDD at ss and -20 C.
 xmn2 C2 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn2c VBQ IREF C2 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpb VBQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=13.05 pd=83.2 ps=93.6
-xmpq VQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xmpq VQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
 * replica stack: a quad device at its 0 dB density on top of a level shift from M3's source,
 * so VQ follows VCM, Vgs of M3 and Vgs of the quad

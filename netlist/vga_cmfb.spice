@@ -1,8 +1,8 @@
 * vga_cmfb: output common-mode error amplifier
 .subckt vga_cmfb VSENSE VCM VCMFB VBN VBP VDD VSS
 * reference, a quarter-size replica of M5 at a quarter of its current
-xmr VDD VCM VREF VSS sky130_fd_pr__nfet_01v8 w=17.5 l=1 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
-xmtr VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmr VDD VCM VREF VSS sky130_fd_pr__nfet_01v8 w=8.75 l=1 nf=1 ad=2.537 as=2.537 pd=18.08 ps=18.08
+xmtr VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 
 * PMOS pair with its well on the tail node, for tail headroom at ss and -20 C. At L = 0.15 um
 * its drain-induced offset left the loop 75 mV short at ff, 1.71 V, -20 C, so it is 0.25 um long.

@@ -2,8 +2,8 @@
 .subckt vga_quad SA SB VCTRLP VCTRLM OUTP OUTM VSS
 * near weak inversion (0.4 uA/sq at a 200 uA split), so the split follows
 * tanh(VCTRL/2nUT) and hardly moves with the Gm34 signal current
-xqa1 OUTP VCTRLP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-xqa2 OUTM VCTRLM SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-xqb1 OUTM VCTRLP SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-xqb2 OUTP VCTRLM SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xqa1 OUTP VCTRLP SA VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xqa2 OUTM VCTRLM SA VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xqb1 OUTM VCTRLP SB VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+xqb2 OUTP VCTRLM SB VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 .ends vga_quad

@@ -22,7 +22,7 @@ vsw vsense ref 0
 * loads on VCMFB, and every tail on the outputs, with the outputs held at VCM
 xgm56 outp outm mid vcmfb vbn vbp vdd 0 vga_gm56
 xgm12 vcm vcm outp outm vbn 0 vga_gm12
-xgm34 vcm vcm sa sb vbn 0 vga_gm34
+xgm34 vcm vcm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
 xctrl vcm vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 vhp outp vcm 0

@@ -16,7 +16,7 @@ vc vc 0 1.15
 xdut vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 
 * quad gates as the load, quad fed from Gm34 at VCM and drains held at VCM
-xgm34 vcm vcm sa sb vbn 0 vga_gm34
+xgm34 vcm vcm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
 vop vcm outp 0
 vom vcm outm 0

@@ -22,7 +22,7 @@ rinm inms inm 100
 * quad at full steering, drains held at VCM
 vgp gp 0 1.425
 vgm gm 0 1.175
-xdut inp inm sa sb vbn 0 vga_gm34
+xdut inp inm sa sb vbn vbp vdd 0 vga_gm34
 vsa qsa sa 0
 vsb qsb sb 0
 xquad qsa qsb gp gm outp outm 0 vga_quad

@@ -18,7 +18,7 @@ xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
 clp outp 0 1p
 clm outm 0 1p
 xgm12 vcm vcm np nm vbn 0 vga_gm12
-xgm34 vcm vcm sa sb vbn 0 vga_gm34
+xgm34 vcm vcm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm np nm 0 vga_quad
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 xbank outp outm 0 0 0 0 vga_capbank

@@ -19,7 +19,7 @@ xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 xgm56 outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
 xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
 xgm12 vcm vcm outp outm vbn 0 vga_gm12
-xgm34 vcm vcm sa sb vbn 0 vga_gm34
+xgm34 vcm vcm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 xbank outp outm 0 0 0 0 vga_capbank

@@ -24,7 +24,7 @@ egm gm cc sweep 0 -0.5
 * With SA and SB equal the crossed drains cancel, so Aii is taken between two copies driven apart.
 vup inup vcm {vsig/2}
 vum inum vcm {-vsig/2}
-xgu inup inum sau sbu vbn 0 vga_gm34
+xgu inup inum sau sbu vbn vbp vdd 0 vga_gm34
 vsau qsau sau 0
 vsbu qsbu sbu 0
 xqu qsau qsbu gp gm opu omu 0 vga_quad
@@ -33,7 +33,7 @@ vomu vcm omu 0
 
 vdp indp vcm {-vsig/2}
 vdm indm vcm {vsig/2}
-xgd indp indm sad sbd vbn 0 vga_gm34
+xgd indp indm sad sbd vbn vbp vdd 0 vga_gm34
 vsad qsad sad 0
 vsbd qsbd sbd 0
 xqd qsad qsbd gp gm opd omd 0 vga_quad
@@ -49,7 +49,7 @@ etp tps vcm sweep 0 0.5
 etm tms vcm sweep 0 -0.5
 rtp tps tp 100
 rtm tms tm 100
-xgt tp tm sat sbt vbn 0 vga_gm34
+xgt tp tm sat sbt vbn vbp vdd 0 vga_gm34
 vsat qsat sat 0
 vsbt qsbt sbt 0
 xqt qsat qsbt fp fm opt omt 0 vga_quad

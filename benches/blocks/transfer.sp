@@ -12,7 +12,7 @@
 iref vdd iref 20u
 xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
-xgm34 inp inm sa sb vbn 0 vga_gm34
+xgm34 inp inm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
 .ends
 
