@@ -7,11 +7,12 @@ import klayout.db as db
 # Device sizes from vga_gm34, vga_quad and vga_gm56 (W and L in um)
 SIZES = {
     "m34": dict(w=120, l=0.5, nf=12),     # xm3, xm4
-    "mt34": dict(w=400, l=2, nf=40),      # xmt3, xmt4
-    "quad": dict(w=240, l=0.5, nf=24, lvt=True),   # xqa1, xqa2, xqb1, xqb2
+    "mt34": dict(w=360, l=2, nf=36),      # xmt3, xmt4
+    "mb34": dict(w=110, l=2, nf=16),      # xmb3, xmb4
+    "quad": dict(w=120, l=0.5, nf=12, lvt=True),   # xqa1, xqa2, xqb1, xqb2
     "m56": dict(w=70, l=1, nf=7),         # xm5, xm6
     "mt56": dict(w=120, l=2, nf=12),      # xmt5, xmt6
-    "mpf": dict(w=640, l=2, nf=64),       # xmpf1, xmpf2
+    "mpf": dict(w=456, l=2, nf=48),       # xmpf1, xmpf2
     "mpc": dict(w=12.75, l=0.5, nf=2),    # xmpc1, xmpc2
     "r34": dict(w=2.85, l=9.27),          # xr34
     "r56": dict(w=2.85, l=23.16),         # xr56a, xr56b
@@ -360,16 +361,21 @@ def tail_row(layout):
         nets, gates = (["VSS"] + nets, [("VSS", "o")] + gates) if first else (nets + ["VSS"], gates + [("VSS", "o")])
         chains.append(dict(kind="n", wf=size["w"] / size["nf"], l=size["l"], nets=nets, gates=gates))
     wf = max(chain["wf"] for chain in chains)
+
+    # Gm34's source tracks start together at their chain, so that both reach R34's heads
+    start = len(chains[0]["nets"]) * SD + len(chains[0]["gates"]) * small["l"] + GAP
     return half_row(layout, "vga_core_tails", wf, chains, {"VBN": 0}, None,
                     {"VSS": 0, "S5": 1, "S3": 1, "S6": 2, "S4": 2}, "VSS",
                     lambda x0, x1: {"VBN": (x0 - OUTSIDE[0] - 0.4, None),
-                                    "S5": (x0 - 6.5, None), "S6": (x0 - 6.5, None)})
+                                    "S5": (x0 - 6.5, None), "S6": (x0 - 6.5, None),
+                                    "S3": (start, None), "S4": (start, None)})
 
 
 def load_row(layout):
-    """The PMOS loads, fixed ones in two chains either side of the common-mode ones."""
-    fixed, controlled = SIZES["mpf"], SIZES["mpc"]
-    assert fixed["nf"] % 16 == 0 and controlled["nf"] % 2 == 0
+    """The PMOS loads, fixed ones in two chains either side of the common-mode ones, and Gm34's bleed
+    at the right end."""
+    fixed, controlled, bleed = SIZES["mpf"], SIZES["mpc"], SIZES["mb34"]
+    assert fixed["nf"] % 16 == 0 and controlled["nf"] % 2 == 0 and bleed["nf"] % 16 == 0
     nets = ["VDD", "VDD"] + ["OUTP", "VDD", "OUTM", "VDD"] * (fixed["nf"] // 16)
     gates = [("VDD", "o")] + [("VBP", "o")] * (len(nets) - 2)
     left = dict(kind="p", wf=fixed["w"] / fixed["nf"], l=fixed["l"], nets=nets, gates=gates)
@@ -379,12 +385,19 @@ def load_row(layout):
     fingers = controlled["nf"] // 2
     middle = dict(kind="p", wf=controlled["w"] / controlled["nf"], l=controlled["l"],
                   nets=(["OUTP", "VDD"] * fingers)[:fingers + 1], gates=[("VCMFB", "o")] * fingers)
-    wf = max(left["wf"], middle["wf"])
-    return half_row(layout, "vga_core_loads", wf, [left, middle, right], {"VBP": 0, "VCMFB": 1},
-                    None, {"OUTP": 0, "VDD": 1, "OUTM": 2}, "VDD",
+
+    # bleed fingers SA SB SB SA in every row, dummies at both ends
+    units = ["SA", "SB", "SB", "SA"] * (bleed["nf"] // 16)
+    nets = ["VDD", "VDD"] + [net for unit in units for net in (unit, "VDD")] + ["VDD"]
+    gates = [("VDD", "o")] + [("VBP", "o")] * 2 * len(units) + [("VDD", "o")]
+    side = dict(kind="p", wf=bleed["w"] / bleed["nf"], l=bleed["l"], nets=nets, gates=gates)
+    wf = max(left["wf"], middle["wf"], side["wf"])
+    return half_row(layout, "vga_core_loads", wf, [left, middle, right, side], {"VBP": 0, "VCMFB": 1},
+                    None, {"OUTP": 0, "VDD": 1, "OUTM": 2, "SA": 3, "SB": 4}, "VDD",
                     lambda x0, x1: {"VBP": (x0 - OUTSIDE[0] - 0.4, x1 + OUTSIDE[0] + 0.4),
                                     "VCMFB": (x0 - OUTSIDE[0] - 0.4, x1 + OUTSIDE[0] + 0.4),
-                                    "OUTP": (x0 + 0.6, x1 - 0.6), "OUTM": (x0 + 0.6, x1 - 0.6)},
+                                    "OUTP": (x0 + 0.6, x1 - 0.6), "OUTM": (x0 + 0.6, x1 - 0.6),
+                                    "SA": (x0 + 0.6, x1 - 0.6), "SB": (x0 + 0.6, x1 - 0.6)},
                     shield=True, stubs=LOAD_STUBS)
 
 
@@ -463,10 +476,10 @@ def build(path):
         drop(top, axis56 + side, y)
         top.trunk(net, axis56 + side, *every, 6)
     for net, side in (("SA", -1), ("SB", 1)):
-        top.trunk(net, axis34 + side, *every, 2)
+        top.trunk(net, axis34 + side, *every, 6)
     for net, side in (("OUTP", -1), ("OUTM", 1)):
         ports[net] = top.trunk(net, axis34 + 2 * side, *every, 6)[1] - 0.6, axis34 + 2 * side
-        top.trunk(net, axis56 + 2 * side, gm56_y, loads_box[1] + 20, 4)
+        top.trunk(net, axis56 + 2 * side, gm56_y, (loads_box[1] + loads_box[3]) / 2, 4)
     for net, x in (("VCTRLP", core_box[0] - OUTSIDE[1]), ("INP", core_box[0] - OUTSIDE[0]),
                    ("INM", core_box[2] + OUTSIDE[0]), ("VCTRLM", core_box[2] + OUTSIDE[1]),
                    ("VBN", tails_x - OUTSIDE[0]), ("VBP", loads_box[0] - OUTSIDE[0]),
