@@ -1,11 +1,14 @@
 """bw: -3 dB bandwidth at 1, 9 and 16 dB gain, widest code, and the bandwidth code's effect."""
 
-from vgasim import command, folder, gain_curve, read_wrdata, run, testbench, vc_for_gain
+import numpy as np
+from vgasim import VC_HIGH, VC_LOW, command, folder, gain_curve, read_wrdata, run, testbench, vc_for_gain
 
 from measure.bandwidth import bandwidth, ratio
 
 TARGETS_DB = (1, 9, 16)
 
+# code 00 across the whole pin range, 0.1 V apart
+PIN_LEVELS = np.round(np.linspace(VC_LOW, VC_HIGH, 9), 4)
 
 
 def response(vc, b1=0, b0=0):
@@ -36,6 +39,11 @@ def main():
         print(f"bw_code{b1}{b0}_mhz = {codes[f'{b1}{b0}']:.4f}")
     for code in ("01", "10", "11"):
         print(f"code{code}_ratio = {codes[code] / codes['00']:.4f}")
+
+    pins = [bandwidth(*response(float(vc))) / 1e6 for vc in PIN_LEVELS]
+    print(f"bw_pins_low_mhz = {min(pins):.4f}")
+    print(f"bw_pins_high_mhz = {max(pins):.4f}")
+    print(f"ratio_pins = {ratio(pins):.4f}")
 
 
 if __name__ == "__main__":

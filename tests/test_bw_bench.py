@@ -12,16 +12,21 @@ def gain_curve(step=0.01, b1=0, b0=0):
     return levels, 25 * (levels - 0.75) - 2
 
 
-def run_main(monkeypatch, capsys, corners_mhz):
-    """Run bw.main() on one-pole responses with corners_mhz[gain_db] at code 00."""
+def run_main(monkeypatch, capsys, corners_mhz, pins_mhz=lambda vc: 30.0):
+    """Run bw.main() on one-pole responses with corners_mhz[gain_db] at code 00, and pins_mhz(vc) at
+    the pin sweep's levels."""
     calls = []
 
     def response(vc, b1=0, b0=0):
         gain_db = 25 * (vc - 0.75) - 2
         target = min(corners_mhz, key=lambda target: abs(target - gain_db))
-        assert gain_db == pytest.approx(target, abs=1e-6)
-        calls.append((target, b1, b0))
-        corner = corners_mhz[target] * 1e6 * CODE_SCALE[f"{b1}{b0}"]
+        if gain_db == pytest.approx(target, abs=1e-6):
+            calls.append((target, b1, b0))
+            corner = corners_mhz[target] * 1e6 * CODE_SCALE[f"{b1}{b0}"]
+        else:
+            assert (b1, b0) == (0, 0) and np.any(np.isclose(bw.PIN_LEVELS, vc))
+            calls.append(("pin", vc))
+            corner = pins_mhz(vc) * 1e6
         return FREQUENCY, 10 ** (gain_db / 20) / np.sqrt(1 + (FREQUENCY / corner) ** 2)
 
     monkeypatch.setattr(bw, "gain_curve", gain_curve)
@@ -66,4 +71,19 @@ def test_bank_codes(monkeypatch, capsys):
     assert figures["code11_ratio"] == pytest.approx(0.4, abs=2e-3)
 
     # Every code is run at the 9 dB setting
-    assert sorted(call for call in calls if call[1:] != (0, 0)) == [(9, 0, 1), (9, 1, 0), (9, 1, 1)]
+    assert sorted(call for call in calls if len(call) == 3 and call[1:] != (0, 0)) == [(9, 0, 1), (9, 1, 0), (9, 1, 1)]
+
+
+def test_pin_sweep(monkeypatch, capsys):
+    figures, calls = run_main(monkeypatch, capsys, {1: 30, 9: 30, 16: 30}, lambda vc: 20 + 20 * (vc - 0.75))
+    assert [call[1] for call in calls if call[0] == "pin"] == pytest.approx(list(np.arange(0.75, 1.551, 0.1)))
+    assert figures["bw_pins_low_mhz"] == pytest.approx(20, rel=0.01)
+    assert figures["bw_pins_high_mhz"] == pytest.approx(36, rel=0.01)
+    assert figures["ratio_pins"] == pytest.approx(1.8, rel=0.01)
+
+
+@pytest.mark.parametrize("peak", [0.75, 1.15, 1.55])
+def test_pin_sweep_peak_anywhere(monkeypatch, capsys, peak):
+    figures, _ = run_main(monkeypatch, capsys, {1: 30, 9: 30, 16: 30},
+                          lambda vc: 40.0 if abs(vc - peak) < 1e-6 else 25.0)
+    assert figures["ratio_pins"] == pytest.approx(1.6, rel=0.01)
