@@ -15,7 +15,8 @@ from vgasim import (ROOT, VC_HIGH, VC_LOW, SimulationError, command, environment
 
 from measure.bandwidth import bandwidth
 from model import fit
-from model.vga import CODES, Curve, Drive, Family, Model, ModelError, Parameters, steering, thermal_voltage
+from model.vga import (CODES, Curve, Drive, Family, Model, ModelError, Parameters, Spectrum, steering,
+                       thermal_voltage)
 
 BLOCKS = ROOT / "benches" / "blocks"
 CONDITIONS = BLOCKS / "conditions.spice"
@@ -34,6 +35,12 @@ COMPARED_DB = (1, 9, 16)
 NOISE_COMPARED_DB = (1, 9)
 NARROW_CODE = "11"
 NARROW_GAIN_DB = 9
+
+# noise on the whole VGA from one sweep a VC, points 1 MHz apart from 1 MHz; model_noise is taken at
+# 2 MHz over NOISE_COMPARED_DB, the rows at 1 and 10 MHz over every compared gain
+NOISE_SWEEP = "lin 10 1meg 10meg"
+NOISE_HZ = 2e6
+NOISE_ROWS = {1e6: "1mhz", 10e6: "10mhz"}
 
 # gains at which the output 1 dB compression point is compared, the specification's range
 OCP_GAINS_DB = np.arange(1, 17)
@@ -167,36 +174,44 @@ def drives(count):
     return Drive(x, y, gm12), np.array(quads)
 
 
-def noise_powers(name):
-    """Output noise power of each group of the output bench's .noise, and of the rest."""
-    data = noise_post.read_raw(folder() / name)
-    if abs(data.get("frequency", 0) - 2e6) > 1:
-        raise SimulationError(f"the output bench's noise run {name} is not at 2 MHz")
-    powers = {group: 0.0 for group in NOISE_GROUPS}
-    powers["rest"] = 0.0
-    for device, value in noise_post.device_totals(data).items():
+def noise_currents(name):
+    """Difference-current density of each group of the output bench's .noise against frequency, and the rest's.
+
+    The run's input density is the output density over the node's impedance v(od) / iout, so each
+    group's output density times 2 inoise / onoise is its current into one side of the node.
+    """
+    data = noise_post.read_sweep(folder() / name)
+    frequency = np.array(data["frequency"])
+    for vector in ("inoise_spectrum", "onoise_spectrum"):
+        if vector not in data or min(data[vector]) <= 0:
+            raise SimulationError(f"the output bench's noise run {name} has no {vector}")
+    admittance = 2 * np.array(data["inoise_spectrum"]) / np.array(data["onoise_spectrum"])
+
+    powers = {group: np.zeros_like(frequency) for group in NOISE_GROUPS}
+    powers["rest"] = np.zeros_like(frequency)
+    for device, values in noise_post.device_totals(data).items():
         path = re.sub(r"^onoise[._]([a-z]\.)?", "", device)
         group = next((group for group, prefix in NOISE_GROUPS.items() if path.startswith(prefix)), "rest")
-        powers[group] += value ** 2
-    if not all(powers.values()):
+        powers[group] += np.array(values) ** 2
+    if not all(np.all(power > 0) for power in powers.values()):
         raise SimulationError(f"the output bench's noise run {name} has a block with no noise")
-    return powers
+    return frequency, {group: np.sqrt(power) * admittance for group, power in powers.items()}
 
 
-def block_noise(admittance, aii, admittance_quad, aii_quad):
-    """Difference-current densities of each block at the output node.
+def block_noise(aii, aii_quad):
+    """Difference-current spectra of each block at the output node.
 
     Gm34's noise is taken at the highest gain, where the quad passes nearly all of it, and the quad's
     partition noise at VCM, where it is largest; it is stored as its value at Aii = 0.
     """
-    high = noise_powers("output_noise.raw")
-    middle = noise_powers("output_noise_quad.raw")
+    frequency, high = noise_currents("output_noise.raw")
+    frequency_quad, middle = noise_currents("output_noise_quad.raw")
     if abs(aii_quad) >= 0.9:
         raise SimulationError(f"the quad's noise run is at Aii = {aii_quad:.3f}, not near balance")
-    return {"in12": math.sqrt(high["in12"]) * admittance,
-            "in34": math.sqrt(high["in34"]) * admittance / abs(aii),
-            "inquad": math.sqrt(middle["inquad"] / (1 - aii_quad ** 2)) * admittance_quad,
-            "in56": math.sqrt(high["rest"]) * admittance}
+    return {"in12": Spectrum(frequency, high["in12"]),
+            "in34": Spectrum(frequency, high["in34"] / abs(aii)),
+            "inquad": Spectrum(frequency_quad, middle["inquad"] / math.sqrt(1 - aii_quad ** 2)),
+            "in56": Spectrum(frequency, high["rest"])}
 
 
 def parameters():
@@ -208,7 +223,7 @@ def parameters():
     block("quad")
     block("ctrl")
     gm56 = block("gm56")
-    output = block("output")
+    block("output")
     block("transfer")
     bank = block("capbank")
     temp_c = float(environment("SIGNOFF_TEMP"))
@@ -221,8 +236,6 @@ def parameters():
     print(f"steering_misfit = {misfit:.5f}")
 
     (drawn_pf,) = need(gm56, "gm56", ["cout_drawn_pf"])
-    gout_ms, cout_pf, gout_quad_ms, cout_quad_pf = need(
-        output, "output", ["gout2meg_ms", "cout2meg_pf", "gout2meg_quad_ms", "cout2meg_quad_pf"])
     bank_pf = need(bank, "capbank", [f"c{code}_pf" for code in CODES])
 
     # output node across VC; the bench's floating source carries its current into one output and
@@ -241,10 +254,7 @@ def parameters():
     gfix, gquad, misfit = fit.output_conductance(steer(points), np.array(slopes))
     print(f"gout_misfit_us = {misfit * 1e6:.4f}")
 
-    admittance = abs(gout_ms * 1e-3 + 2j * math.pi * 2e6 * cout_pf * 1e-12)
-    admittance_quad = abs(gout_quad_ms * 1e-3 + 2j * math.pi * 2e6 * cout_quad_pf * 1e-12)
-    noise = block_noise(admittance, float(steer(conditions["noise_vc"])),
-                        admittance_quad, float(steer(conditions["noise_vc_quad"])))
+    noise = block_noise(float(steer(conditions["noise_vc"])), float(steer(conditions["noise_vc_quad"])))
 
     steer_points = vc_points(conditions, "steer")
     drive12, quads = drives(len(steer_points))
@@ -258,7 +268,6 @@ def parameters():
         gquad_s=gquad,
         cout_f=drawn_pf * 1e-12,
         **{f"bank{code}_f": value * 1e-12 for code, value in zip(CODES, bank_pf)},
-        noise_hz=2e6,
         gm12=Curve(*gm12_curve),
         gm34=Curve(*gm34_curve),
         ctrl=Curve(*ctrl_curve),
@@ -277,26 +286,48 @@ def vc_for(model, target_db):
 
 
 def transistor_noise(levels):
-    """Input-referred noise at 2 MHz on the whole VGA at each VC, with the core from its schematics.
+    """Input-referred noise at 1, 2 and 10 MHz on the whole VGA at each VC, with the core from its schematics.
 
     The specification takes noise from .noise on the schematic, so the extracted core is dropped
-    from the listed cells for this run.
+    from the listed cells for this run. Each VC gets one sweep, and a list of {frequency: nV/rtHz} comes back.
     """
+    frequencies = sorted([NOISE_HZ, *NOISE_ROWS])
     cells = folder() / "cells_schematic_core.spice"
     cells.write_text(without_core(Path(environment("SIGNOFF_NETLIST")).read_text()))
     control = []
     for index, level in enumerate(levels):
-        control += [f"alter vcs dc={level:.6f}", "noise v(outp,outm) vin lin 1 2meg 2meg",
-                    f"setplot noise{index + 1}", "let vn = inoise_spectrum * 1e9", f'echo "vn_point {index} $&vn"']
+        control += [f"alter vcs dc={level:.6f}", f"noise v(outp,outm) vin {NOISE_SWEEP}",
+                    "setplot previous", "let vn = inoise_spectrum * 1e9", "let hz = real(frequency)"]
+        for frequency in frequencies:
+            control += [f"let point = {round(frequency / 1e6) - 1}", "let at = hz[point]", "let density = vn[point]",
+                        f'echo "vn_point {index} $&at $&density"']
     with listed_cells(cells):
         log = run("noise_vc", testbench(levels[0], noise=True, schematic_core=True), "\n".join(control))
-    found = dict(re.findall(r"^vn_point (\d+) (\S+)$", log, re.M))
-    if sorted(found) != [str(index) for index in range(len(levels))]:
-        raise SimulationError(f"the noise runs printed {len(found)} of {len(levels)} densities")
-    try:
-        return [float(found[str(index)]) for index in range(len(levels))]
-    except ValueError:
-        raise SimulationError("the noise runs printed a garbled density") from None
+    return noise_points(log, len(levels), frequencies)
+
+
+def noise_points(log, count, frequencies):
+    """Densities that the noise runs echoed, as a list of {frequency: density} by VC point."""
+    found = {}
+    for index, frequency, density in re.findall(r"^vn_point (\d+) (\S+) (\S+)$", log, re.M):
+        try:
+            found[int(index), round(float(frequency))] = float(density)
+        except ValueError:
+            raise SimulationError("the noise runs printed a garbled density") from None
+    wanted = {(index, round(frequency)) for index in range(count) for frequency in frequencies}
+    if set(found) != wanted:
+        raise SimulationError(f"the noise runs printed {len(set(found) & wanted)} of {len(wanted)} densities")
+    if not all(math.isfinite(value) and value > 0 for value in found.values()):
+        raise SimulationError("the noise runs printed a density that is not a positive number")
+    return [{frequency: found[index, round(frequency)] for frequency in frequencies} for index in range(count)]
+
+
+def worst(differences, targets, name):
+    """Largest absolute difference over the targets; a target without a finite difference fails."""
+    missing = [str(target) for target in targets if not math.isfinite(differences.get(target, math.nan))]
+    if missing:
+        raise SimulationError(f"{name} has no difference at {', '.join(missing)} dB")
+    return max(abs(differences[target]) for target in targets)
 
 
 def transistor_bandwidth(vc, code="00"):
@@ -316,7 +347,8 @@ def compare(model, targets):
     """Print the model's differences from the transistors at each compared gain and at the narrowest code."""
     settings = {target: (vc, vc_for(model, target)) for target, vc in targets.items()}
     noise = transistor_noise([vc for vc, _ in settings.values()] + [VC_HIGH])
-    differences = {"p1db": {}, "noise": {}}
+    differences = {"p1db": {}}
+    noise_differences = {frequency: {} for frequency in (NOISE_HZ, *NOISE_ROWS)}
     for (target, (vc, model_vc)), density in zip(settings.items(), noise):
         print(f"vc{target} = {vc:.4f}")
         print(f"model_vc{target} = {model_vc:.4f}")
@@ -328,11 +360,13 @@ def compare(model, targets):
         print(f"bw{target}_transistor_mhz = {found:.3f}")
         print(f"bw{target}_diff_pct = {percent(ours, found):.3f}")
 
-        ours = float(model.noise(model_vc)) * 1e9
-        differences["noise"][target] = decibels(ours, density)
-        print(f"noise{target}_nv = {ours:.3f}")
-        print(f"noise{target}_transistor_nv = {density:.3f}")
-        print(f"noise{target}_diff_db = {differences['noise'][target]:.3f}")
+        for frequency, by_gain in noise_differences.items():
+            label = f"noise{target}" + (f"_{NOISE_ROWS[frequency]}" if frequency in NOISE_ROWS else "")
+            ours = float(model.noise(model_vc, frequency)) * 1e9
+            by_gain[target] = decibels(ours, density[frequency])
+            print(f"{label}_nv = {ours:.3f}")
+            print(f"{label}_transistor_nv = {density[frequency]:.3f}")
+            print(f"{label}_diff_db = {by_gain[target]:.3f}")
 
         found = p1db.p1db(vc, target) * 1e3
         print(f"p1db{target}_transistor_mvpp = {found:.1f}")
@@ -346,11 +380,14 @@ def compare(model, targets):
         print(f"p1db{target}_mvpp = {ours:.1f}")
         print(f"p1db{target}_diff_db = {differences['p1db'][target]:.3f}")
 
-    print(f"noise_nv = {float(model.noise(VC_HIGH)) * 1e9:.3f}")
-    print(f"noise_transistor_nv = {noise[-1]:.3f}")
+    print(f"noise_nv = {float(model.noise(VC_HIGH, NOISE_HZ)) * 1e9:.3f}")
+    print(f"noise_transistor_nv = {noise[-1][NOISE_HZ]:.3f}")
     if len(differences["p1db"]) == len(settings):
         print(f"p1db_error_db = {max(abs(value) for value in differences['p1db'].values()):.3f}")
-    print(f"noise_error_db = {max(abs(differences['noise'][target]) for target in NOISE_COMPARED_DB):.3f}")
+    print(f"noise_error_db = {worst(noise_differences[NOISE_HZ], NOISE_COMPARED_DB, 'noise at 2 MHz'):.3f}")
+    for frequency, suffix in NOISE_ROWS.items():
+        found = worst(noise_differences[frequency], COMPARED_DB, f"noise at {frequency / 1e6:g} MHz")
+        print(f"noise_{suffix}_error_db = {found:.3f}")
 
     # the narrowest code at 9 dB
     vc, model_vc = settings[NARROW_GAIN_DB]

@@ -26,6 +26,25 @@ def fail(message):
 
 def read_raw(path):
     """Return {name: value} for a one-point ASCII raw file."""
+    data, points = read_points(path)
+    if points != 1:
+        fail(f"{path} holds {points} frequencies, expected 1")
+    return {name: values[0] for name, values in data.items()}
+
+
+def read_sweep(path, least=2):
+    """Return {name: values} for the spectra of an ASCII raw file of at least this many frequencies."""
+    data, points = read_points(path)
+    if points < least:
+        fail(f"{path} holds {points} frequencies, expected at least {least}")
+    if "frequency" not in data or data["frequency"][0] <= 0 or any(
+            high <= low for low, high in zip(data["frequency"], data["frequency"][1:])):
+        fail(f"{path} has no frequency that rises from above zero")
+    return data
+
+
+def read_points(path):
+    """Return {name: [value at each point]} and the number of points of an ASCII raw file."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -46,23 +65,28 @@ def read_raw(path):
         values_at = lines.index("Values:") + 1
     except (KeyError, ValueError):
         fail(f"{path} is not an ASCII raw file")
-    if points != 1:
-        fail(f"{path} holds {points} frequencies, expected 1")
+    if header.get("Plotname", "Noise Spectral Density Curves") != "Noise Spectral Density Curves":
+        fail(f"{path} holds {header['Plotname']}, not noise spectra")
+    if points < 1:
+        fail(f"{path} holds no frequency")
 
     listed = [line.split() for line in lines[names_at:names_at + count]]
     if len(listed) != count or any(len(words) < 2 for words in listed):
         fail(f"{path} is truncated or garbled")
     names = [words[1] for words in listed]
     tokens = " ".join(lines[values_at:]).split()
-    if len(names) != count or len(tokens) != count + 1:
+    if len(names) != count or len(tokens) != points * (count + 1):
+        fail(f"{path} is truncated or garbled")
+    rows = [tokens[point * (count + 1):(point + 1) * (count + 1)] for point in range(points)]
+    if any(row[0] != str(point) for point, row in enumerate(rows)):
         fail(f"{path} is truncated or garbled")
     try:
-        values = [float(token) for token in tokens[1:]]
+        values = [[float(token) for token in row[1:]] for row in rows]
     except ValueError:
         fail(f"{path} has a non-numeric value")
-    if not all(math.isfinite(value) for value in values):
+    if not all(math.isfinite(value) for row in values for value in row):
         fail(f"{path} has a NaN or infinite value")
-    return dict(zip(names, values))
+    return {name: [row[index] for row in values] for index, name in enumerate(names)}, points
 
 
 def device_totals(data):

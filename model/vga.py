@@ -75,6 +75,26 @@ class Curve:
 
 
 @dataclass
+class Spectrum:
+    """A block's current noise density against frequency, read between its points on log-log axes.
+
+    Flicker noise is a straight line there and white noise a flat one, so with points a tenth of a
+    decade apart their sum is read within about 0.01 dB.
+    """
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def __call__(self, frequency, name):
+        frequency = np.asarray(frequency, float)
+        if np.any(frequency < self.frequency[0] * (1 - 1e-9)) or np.any(frequency > self.frequency[-1] * (1 + 1e-9)):
+            raise ModelError(f"{name} noise is asked outside its spectrum "
+                             f"({self.frequency[0]:g} to {self.frequency[-1]:g} Hz)")
+        if not np.any(self.density):
+            return np.zeros_like(frequency)
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(self.density)))
+
+
+@dataclass
 class Family:
     """The output node's curves at several VC: differential output against difference current."""
     vc: np.ndarray
@@ -139,11 +159,10 @@ class Parameters:
     bank01_f: float
     bank10_f: float
     bank11_f: float
-    noise_hz: float
-    in12: float             # differential current noise densities at noise_hz (A/rtHz)
-    in34: float
-    inquad: float           # the quad's partition noise at Aii = 0
-    in56: float
+    in12: Spectrum          # difference-current noise densities at the output node (A/rtHz)
+    in34: Spectrum
+    inquad: Spectrum        # the quad's partition noise at Aii = 0
+    in56: Spectrum
     gm12: Curve             # difference current against differential input
     gm34: Curve
     ctrl: Curve             # VCTRLP - VCTRLM against VC
@@ -166,6 +185,8 @@ class Parameters:
                 values[field.name] = _family(value, f"{source}: {field.name}")
             elif field.type is Drive:
                 values[field.name] = _drive(value, f"{source}: {field.name}")
+            elif field.type is Spectrum:
+                values[field.name] = _spectrum(value, f"{source}: {field.name}")
             else:
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ModelError(f"{source}: {field.name} is not a number ({value!r})")
@@ -173,7 +194,7 @@ class Parameters:
         extra = set(data) - {field.name for field in fields(cls)}
         if extra:
             raise ModelError(f"{source}: unknown parameters {', '.join(sorted(extra))}")
-        for name in ("g12_s", "g34_s", "n", "ic", "gfix_s", "cout_f", "noise_hz",
+        for name in ("g12_s", "g34_s", "n", "ic", "gfix_s", "cout_f",
                      "bank00_f", "bank01_f", "bank10_f", "bank11_f"):
             if values[name] <= 0:
                 raise ModelError(f"{source}: {name} must be positive, not {values[name]:g}")
@@ -198,6 +219,8 @@ class Parameters:
                 value = {"x": value.x.tolist(), "y": value.y.tolist()}
             elif isinstance(value, Family):
                 value = {"vc": value.vc.tolist(), "x": value.x.tolist(), "y": value.y.tolist()}
+            elif isinstance(value, Spectrum):
+                value = {"frequency": value.frequency.tolist(), "density": value.density.tolist()}
             elif isinstance(value, Drive):
                 value = {"x": value.x.tolist(), "y": value.y.tolist(), "z": value.z.tolist()} | (
                     {} if value.vc is None else {"vc": value.vc.tolist()})
@@ -208,21 +231,35 @@ class Parameters:
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
 
 
-def _curve(value, name):
-    if not isinstance(value, dict) or set(value) != {"x", "y"}:
-        raise ModelError(f"{name} must hold x and y")
+def _pair(value, name, first, second, least):
+    """Two rows of one length from a parameter file, the first rising."""
+    if not isinstance(value, dict) or set(value) != {first, second}:
+        raise ModelError(f"{name} must hold {first} and {second}")
     try:
-        x = np.array(value["x"], float)
-        y = np.array(value["y"], float)
+        x = np.array(value[first], float)
+        y = np.array(value[second], float)
     except (TypeError, ValueError):
         raise ModelError(f"{name} holds a value that is not a number") from None
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
-        raise ModelError(f"{name} needs x and y of one length, at least 3 points")
+    if x.ndim != 1 or x.shape != y.shape or len(x) < least:
+        raise ModelError(f"{name} needs {first} and {second} of one length, at least {least} points")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise ModelError(f"{name} holds a value that is not a number")
     if np.any(np.diff(x) <= 0):
-        raise ModelError(f"{name} must rise in x")
-    return Curve(x, y)
+        raise ModelError(f"{name} must rise in {first}")
+    return x, y
+
+
+def _curve(value, name):
+    return Curve(*_pair(value, name, "x", "y", 3))
+
+
+def _spectrum(value, name):
+    frequency, density = _pair(value, name, "frequency", "density", 2)
+    if frequency[0] <= 0:
+        raise ModelError(f"{name} must start above zero frequency")
+    if not (np.all(density > 0) or np.all(density == 0)):
+        raise ModelError(f"{name} must be positive at every frequency, or zero at all of them")
+    return Spectrum(frequency, density)
 
 
 def _family(value, name):
@@ -270,6 +307,7 @@ def _drive(value, name):
 
 
 CODES = ("00", "01", "10", "11")
+NOISE_BLOCKS = ("in12", "in34", "inquad", "in56")
 
 
 class Model:
@@ -310,14 +348,14 @@ class Model:
     def bandwidth(self, vc, code="00"):
         return self.gout(vc) / (2 * math.pi * self.cout(code))
 
-    def noise(self, vc):
-        """Input-referred density at noise_hz: each block's current noise over the net transconductance.
+    def noise(self, vc, frequency):
+        """Input-referred density: each block's current noise at this frequency over the net transconductance.
 
         The quad's partition noise goes as (1 - Aii^2), the product of its two sides' shares.
         """
         aii = self.aii(vc)
-        current = np.sqrt(self.p.in12 ** 2 + (aii * self.p.in34) ** 2 + (1 - aii ** 2) * self.p.inquad ** 2
-                          + self.p.in56 ** 2)
+        in12, in34, inquad, in56 = (getattr(self.p, name)(frequency, name) for name in NOISE_BLOCKS)
+        current = np.sqrt(in12 ** 2 + (aii * in34) ** 2 + (1 - aii ** 2) * inquad ** 2 + in56 ** 2)
         return current / np.abs(self.p.g12_s - aii * self.p.g34_s)
 
     # large signal

@@ -6,7 +6,7 @@ import pytest
 
 from model import fit
 from measure.intermod import dbv, intercept_dbv
-from model.vga import Curve, Drive, Family, Model, ModelError, Parameters, steering, thermal_voltage
+from model.vga import Curve, Drive, Family, Model, ModelError, Parameters, Spectrum, steering, thermal_voltage
 
 UT = thermal_voltage(27)
 DRIVE_IN = np.linspace(-0.8, 0.8, 161)
@@ -35,6 +35,11 @@ def steer(*laws):
     return Drive(DRIVE_IN, DRIVE_OUT, np.array(tables), STEER_VC)
 
 
+def flat(density):
+    """A white noise density from 100 kHz to 20 MHz."""
+    return Spectrum(np.array([1e5, 2e7]), np.array([density, density]))
+
+
 def straight(vin, vout):
     return 0 * vin + 0 * vout
 
@@ -46,8 +51,8 @@ def parameters(**changes):
     """
     values = dict(temp_c=27.0, g12_s=1.5e-3, g34_s=1.3e-3, n=1.3, ic=1.0,
                   gfix_s=0.3e-3, gquad_s=0.0, cout_f=1.5e-12,
-                  bank00_f=0.5e-12, bank01_f=1.5e-12, bank10_f=2.5e-12, bank11_f=3.5e-12, noise_hz=2e6,
-                  in12=4e-12, in34=3e-12, inquad=0.0, in56=0.0,
+                  bank00_f=0.5e-12, bank01_f=1.5e-12, bank10_f=2.5e-12, bank11_f=3.5e-12,
+                  in12=flat(4e-12), in34=flat(3e-12), inquad=flat(0.0), in56=flat(0.0),
                   gm12=linear(1.5e-3, 0.8), gm34=linear(1.3e-3, 0.8),
                   ctrl=Curve(np.array([0.65, 1.15, 1.65]), np.array([1.0, 0.0, -1.0])),
                   output=straight_output(0.3e-3),
@@ -108,20 +113,37 @@ def test_steering_law_recovers_its_parameters():
 # noise
 def test_noise_adds_blocks_as_powers():
     model = Model(parameters())
-    assert model.noise(1.15) == pytest.approx(4e-12 / 1.5e-3)
-    assert model.noise(1.65) == pytest.approx(5e-12 / 2.8e-3, rel=1e-5)
+    assert model.noise(1.15, 2e6) == pytest.approx(4e-12 / 1.5e-3)
+    assert model.noise(1.65, 2e6) == pytest.approx(5e-12 / 2.8e-3, rel=1e-5)
 
 
 def test_quad_noise_follows_its_split():
-    model = Model(parameters(in12=0.0, in34=0.0, inquad=6e-12))
-    assert model.noise(1.15) == pytest.approx(6e-12 / 1.5e-3)
+    model = Model(parameters(in12=flat(0.0), in34=flat(0.0), inquad=flat(6e-12)))
+    assert model.noise(1.15, 2e6) == pytest.approx(6e-12 / 1.5e-3)
     vc = 1.15 - 0.5 * math.atanh(0.6) * 2 * 1.3 * UT
-    model = Model(parameters(in12=0.0, in34=0.0, inquad=6e-12, ic=1e-9))
+    model = Model(parameters(in12=flat(0.0), in34=flat(0.0), inquad=flat(6e-12), ic=1e-9))
     aii = float(model.aii(vc))
     assert aii == pytest.approx(0.6, abs=1e-4)
-    assert model.noise(vc) == pytest.approx(math.sqrt(1 - aii ** 2) * 6e-12 / (1.5e-3 - aii * 1.3e-3), rel=1e-9)
-    assert model.noise(vc) == pytest.approx(0.8 * 6e-12 / (1.5e-3 - 0.6 * 1.3e-3), rel=1e-3)
-    assert model.noise(0.65) == pytest.approx(0, abs=1e-12)
+    assert model.noise(vc, 2e6) == pytest.approx(math.sqrt(1 - aii ** 2) * 6e-12 / (1.5e-3 - aii * 1.3e-3), rel=1e-9)
+    assert model.noise(vc, 2e6) == pytest.approx(0.8 * 6e-12 / (1.5e-3 - 0.6 * 1.3e-3), rel=1e-3)
+    assert model.noise(0.65, 2e6) == pytest.approx(0, abs=1e-12)
+
+
+def test_noise_is_read_on_log_log_axes():
+    # 1/f in power between 100 kHz and 10 MHz, white above
+    flicker = Spectrum(np.array([1e5, 1e7, 2e7]), np.array([40e-12, 4e-12, 4e-12]))
+    model = Model(parameters(in12=flicker, in34=flat(0.0)))
+    assert model.noise(1.15, 1e5) == pytest.approx(40e-12 / 1.5e-3)
+    assert model.noise(1.15, 1e6) == pytest.approx(math.sqrt(40e-12 * 4e-12) / 1.5e-3)
+    assert model.noise(1.15, 4e5) == pytest.approx(20e-12 / 1.5e-3)
+    assert model.noise(1.15, 1.5e7) == pytest.approx(4e-12 / 1.5e-3)
+    assert model.noise(1.15, [1e5, 1e7]) == pytest.approx([40e-12 / 1.5e-3, 4e-12 / 1.5e-3])
+
+
+@pytest.mark.parametrize("frequency", [5e4, 3e7])
+def test_noise_outside_its_spectrum_fails(frequency):
+    with pytest.raises(ModelError, match="in12 noise is asked outside its spectrum"):
+        Model(parameters()).noise(1.15, frequency)
 
 
 # bandwidth codes
@@ -234,6 +256,7 @@ def test_parameter_file_round_trip(tmp_path):
     parameters().save(path)
     loaded = Model(Parameters.load(path))
     assert loaded.gain_db(1.15) == pytest.approx(Model(parameters()).gain_db(1.15))
+    assert loaded.noise(1.4, 3e6) == pytest.approx(Model(parameters()).noise(1.4, 3e6))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -252,6 +275,15 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda data: data["steer34"].update(vc=[1.65, 1.15, 0.65]), "steer34 must rise in vc"),
     (lambda data: data["drive12"]["z"][3].__setitem__(2, "x"), "drive12 holds a value that is not a number"),
     (lambda data: data["drive12"].update(y=list(np.linspace(0.1, 2, 41))), "drive12 must span zero"),
+    (lambda data: data.update(in12=4e-12), "in12 must hold frequency and density"),
+    (lambda data: data.update(noise_hz=2e6), "unknown parameters noise_hz"),
+    (lambda data: data["in34"].pop("density"), "in34 must hold frequency and density"),
+    (lambda data: data["in34"].update(density=[3e-12]), "in34 needs frequency and density of one length"),
+    (lambda data: data["in34"].update(frequency=[2e7, 1e5]), "in34 must rise in frequency"),
+    (lambda data: data["in34"].update(frequency=[0.0, 1e5]), "in34 must start above zero frequency"),
+    (lambda data: data["in34"].update(density=[3e-12, 0.0]), "in34 must be positive at every frequency"),
+    (lambda data: data["in34"].update(density=[3e-12, "3p"]), "in34 holds a value that is not a number"),
+    (lambda data: data["in56"].update(density=[0.0, float("inf")]), "in56 holds a value that is not a number"),
 ])
 def test_missing_or_garbled_parameter_fails(tmp_path, change, message):
     data = parameters().to_dict()

@@ -30,7 +30,8 @@ clm outm 0 1p
 iout outm outp dc 0 ac 1
 bod od 0 v={v(outp)-v(outm)}
 
-* curves as files numbered by VC point, then the noise at the highest gain and at VCM
+* curves as files numbered by VC point, then the noise at the highest gain and at VCM from 100 kHz
+* to 20 MHz; each run leaves its integrated-noise plot current, so the spectra are written from the one before
 .csparam vc_first={vc_first}
 .csparam vc_step={vc_step}
 .csparam vc_count={vc_count}
@@ -47,18 +48,12 @@ while index < vc_count
 end
 set filetype=ascii
 alter vc dc=$&noise_vc
-ac lin 1 2meg 2meg
-let gout2meg_ms = real(2/v(od))*1000
-let cout2meg_pf = imag(2/v(od))/(2*pi*2e6)*1e12
-print gout2meg_ms cout2meg_pf
-noise v(outp,outm) iout lin 1 2meg 2meg 1
+noise v(outp,outm) iout dec 10 100k 20meg 1
+setplot previous
 write output_noise.raw all
 alter vc dc=$&noise_vc_quad
-ac lin 1 2meg 2meg
-let gout2meg_quad_ms = real(2/v(od))*1000
-let cout2meg_quad_pf = imag(2/v(od))/(2*pi*2e6)*1e12
-print gout2meg_quad_ms cout2meg_quad_pf
-noise v(outp,outm) iout lin 1 2meg 2meg 1
+noise v(outp,outm) iout dec 10 100k 20meg 1
+setplot previous
 write output_noise_quad.raw all
 .endc
 .end
