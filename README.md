@@ -82,7 +82,7 @@ The frequency response at 1, 9 and 16 dB, the settling after the gain step, the 
 
 ## The model
 
-model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers, with the quad's partition noise taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. At tt these are within 0.04 dB, 1.2%, 0.09 dB, 0.20 dB and 0.12% (`make test` at commit b03b115).
+model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers at the frequency asked for. The densities come from the output bench's .noise sweeps of 100 kHz to 20 MHz and are read between points on log-log axes, which follows the flicker noise that is still present at a few MHz. The quad's partition noise is taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. At tt these are within 0.04 dB, 1.2%, 0.09 dB, 0.20 dB and 0.12% (`make test` at commit b03b115). It also compares the noise at 1 and 10 MHz at 1, 9 and 16 dB, within 0.06 and 0.08 dB at tt (`signoff sim signoff/vga.toml model --corner tt --schematic` at commit d8315f7).
 
 ## Layout
 

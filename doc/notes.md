@@ -293,3 +293,19 @@ The first crossings run with the new model bench (`make crossings` at 1a236c0) s
 ## The crossings record and a shortened figure line
 
 The crossings run at b03b115 marked the model bench as failed at every crossing, although every one of its rows printed a figure. signoff shortens a long figure line to its first items and " and N more", and the record generator took that line for an error. It now drops the ending before it reads the items, and the record was written again from the same runs (`python3 tools/crossings.py record build/crossings doc/crossings.md`). Every row held at every crossing, and the closest was the transistors' compression spread at ss with low passives, 1.89 V and -20 C (1.97 dB against 2 dB).
+
+## The model's noise against frequency
+
+The model took every block's noise from one .noise point of the output bench at 2 MHz. The cells still carry flicker noise there, so the input noise keeps falling above 2 MHz. At 1 dB on the whole VGA it is 99.0 nV/rtHz at 1 MHz, 91.5 at 2 MHz and 83.9 at 10 MHz. A model held at its 2 MHz figure read 0.53 to 0.64 dB low at 1 MHz and 0.64 to 0.80 dB high at 10 MHz at tt.
+
+The output bench's two .noise runs (VC = 1.55 V and VC = VCM) now sweep 100 kHz to 20 MHz at ten points a decade and keep every device's density at each point. The node's admittance is taken from the same run as 2 inoise/onoise, because the run's input is the current source on the node, so the two AC points at 2 MHz are gone. The model stores each block's current density against frequency and reads it between points as a straight line on log-log axes. A white plus 1/f form fitted to the same spectra misses those of Gm12 and Gm34 by up to 0.38 dB over the sweep, because the kit's flicker noise falls more slowly than 1/f (fitted exponents of 0.84 to 0.89 for the cells and 1.2 for the quad, on the spectra of the run below). The table is exact at its points, and dropping every other point moves the reading between them by at most 0.02 dB. A parameter file of the old form, with noise_hz and one density a block, is refused.
+
+The model bench runs one .noise sweep of the whole VGA a VC, 1 to 10 MHz in 1 MHz steps, and compares the model at 1, 2 and 10 MHz. The row model_noise keeps its 2 MHz comparison at 1 and 9 dB. The new rows model_noise_1mhz and model_noise_10mhz take the largest difference over 1, 9 and 16 dB and hold it to 0.5 dB at tt. The bench took 2 min 19 s at tt both before and after.
+
+| Gain | Transistors at 1, 2 and 10 MHz | Before at 1 MHz | Before at 10 MHz | Now at 1 MHz | Now at 2 MHz | Now at 10 MHz |
+|---|---|---|---|---|---|---|
+| 1 dB | 99.0, 91.5, 83.9 nV/rtHz | -0.64 dB | +0.80 dB | +0.04 dB | +0.04 dB | +0.05 dB |
+| 9 dB | 32.2, 30.2, 28.2 nV/rtHz | -0.53 dB | +0.64 dB | +0.04 dB | +0.04 dB | +0.04 dB |
+| 16 dB | 16.5, 15.3, 14.1 nV/rtHz | -0.59 dB | +0.78 dB | +0.06 dB | +0.07 dB | +0.08 dB |
+
+"Now" is `signoff sim signoff/vga.toml model --corner tt --schematic --out build/h_noise` at commit d8315f7, where model_noise reads 0.043 dB, model_noise_1mhz 0.060 dB and model_noise_10mhz 0.078 dB. "Before" is the model of commit 4cf936f (91.93, 30.32 and 15.42 nV/rtHz at 1, 9 and 16 dB, from the same command there, with model_noise at 0.042 dB) against the transistors' figures at 1 and 10 MHz from the run at d8315f7, which simulates the same circuit. Only tt was run, since the rows hold noise at tt alone. In both runs the rows model_p1db and ocp1db_spread had no figure, because since commit 4cf936f the model finds no 1 dB compression inside its block tables at 1 dB. This change does not touch them.
