@@ -63,7 +63,7 @@ vom4 dm om4 0
 
 * difference current into OUTP and out of OUTM against the input, with VO the outer sweep
 .control
-dc vd -0.8 0.8 0.04 vo -1.2 1.2 0.2
+dc vd -1.2 1.2 0.04 vo -1.2 1.2 0.2
 wrdata transfer_gm12 v(od) i(vom12)-i(vop12)
 wrdata transfer_quad_0 v(od) i(vom0)-i(vop0)
 wrdata transfer_quad_1 v(od) i(vom1)-i(vop1)
