@@ -320,7 +320,7 @@ At the even split each output saw two full drain conductances of the quad, 124 u
 
 With the core drawn and extracted, the ratio at 1, 9 and 16 dB is 1.136 at tt (27.6, 31.3 and 28.8 MHz) and 1.111 to 1.155 over the corners, and 1.22 over the pin range at tt (`signoff sim signoff/vga.toml bw --corner tt,ss_hot,ff_hot,ss_cold,ff_cold` at fb09a8c). The price is swing at 0 dB. There the input is largest and Gm34 runs at Aii near 0.9, and the quad cuts off once Gm34's signal current passes its 200 uA. The 0 dB swing at 1% THD fell from 1023 to 707 mVpp at tt and to 613 mVpp at ff_cold, still above the stretch row's 600 mVpp (thd bench, same run). A larger bleed would flatten the bandwidth further but take the 0 dB swing under 600 mVpp.
 
-The model's compression search at 1 dB then found nothing. Past the quad's clipping the gain first rises, because Gm34's current subtracts at low gain, and the 1 dB point moved beyond the transfer bench's input sweep of 0.8 V. The sweep now runs to 1.2 V, and the model's 1 dB point at 1 dB is 0.40 dB from the p1db bench's (1652 against 1577 mVpp, `signoff sim signoff/vga.toml model --corner tt` at 0e2d7a2).
+The model's compression search at 1 dB then found nothing. Past the quad's clipping the gain first rises, because Gm34's current subtracts at low gain, and the 1 dB point moved beyond the transfer bench's input sweep of 0.8 V. The sweep now runs to 1.2 V, and the model's 1 dB point at 1 dB is 0.40 dB from the p1db bench's (1652 against 1577 mVpp, `signoff sim signoff/vga.toml model --corner tt` at 49be0a6).
 
 ## Less power
 
