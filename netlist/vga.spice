@@ -10,9 +10,9 @@
 xgm12 INP INM OUTP OUTM VBN VSS vga_gm12
 xcore INP INM VCTRLP VCTRLM OUTP OUTM VSENSE VCMFB VBN VBP VDD VSS vga_core
 xcmfb VSENSE VCM VCMFB VBN VBP VDD VSS vga_cmfb
-xbias IREF VCM PD PDB VBN VBP VQ VDD VSS vga_bias
+xbias IREF VCM PD HOLD VBN VBP VQ VDD VSS vga_bias
 xctrl VC VCM VCTRLP VCTRLM VQ VBN VSS vga_ctrl
-xbank OUTP OUTM B0 B1 PD VSS vga_capbank
+xbank OUTP OUTM B0 B1 HOLD VSS vga_capbank
 
 * wire loads
 cwbn VBN VSS 20f

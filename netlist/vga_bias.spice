@@ -1,5 +1,5 @@
 * vga_bias: cascoded mirror from IREF, and the quad gate reference VQ
-.subckt vga_bias IREF VCM PD PDB VBN VBP VQ VDD VSS
+.subckt vga_bias IREF VCM PD HOLD VBN VBP VQ VDD VSS
 * reference branch, wide-swing cascode; 20 uA through 15 kohm holds MN0 at about 0.3 V,
 * the drain level of the mirrors below
 xrc IREF VR VSS sky130_fd_pr__res_high_po w=1 l=45
@@ -43,15 +43,38 @@ xmpi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmni PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * power-down switches: IREF shunted to VSS at a few mV and VBN held there, so every tail is off;
-* VBP, VBQ and VBT pulled to VDD, so the loads, the VQ source and the VBN source are off
+* VBQ and VBT pulled to VDD, so the VQ source and the VBN source are off. The VBN pull-down is
+* weak, so at entry VBN falls after the loads are off and the outputs never rise toward VDD.
 xsref IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsbq VBQ PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt VBT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* loads: VBP is held at VDD while ENABLE is low. PD clears ENABLE at once, and at wake-up a
+* 0.6 uA copy of the VBT current charges it to 1 V in about 0.3 us, so VBN has settled before
+* the loads come on.
+xsbp VBP ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsen ENABLE PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmen ENABLE VBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcen VSS ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* HOLD, to vga_capbank: high while ENABLE is low, then discharged by a copy of the tail current,
+* so the bank's plates stay at VSS until the outputs have settled, about 1 us after PD falls
+xmhp HOLD ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhn HOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xchd VSS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+
+* cascode nodes; without these, IREF's fall at entry kicked them to -0.34 V, where they floated
+xsc0 C0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc1 C1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc2 C2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc3 C3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xscn CN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * wire loads
 cwpd PDB VSS 5f
+cwen ENABLE VSS 5f
+cwh HOLD VSS 5f
 cwc C0 VSS 5f
 cwr VR VSS 5f
 cwn DN VSS 5f

@@ -1,5 +1,5 @@
 * vga_capbank: two-bit bandwidth bank on each output, B1 B0 = 00 is the widest
-.subckt vga_capbank OUTP OUTM B0 B1 PD VSS
+.subckt vga_capbank OUTP OUTM B0 B1 HOLD VSS
 * B0, one 0.95 pF unit a side, a little under half the output node with the core drawn, so the
 * codes step by about 0.69, 0.50 and 0.41 of the widest bandwidth. The switch sits at the bottom
 * plate to keep its junction off the output.
@@ -16,9 +16,18 @@ xc1m1 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 xc1m2 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 xs1m N1M B1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* power-down pull-downs, so neither output floats; minimum size keeps each under 1 fF
-xspdp OUTP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xspdm OUTM PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* output pull-downs, so neither output floats. HOLD comes from vga_bias and stays high for
+* about 1 us after PD falls, so at L = 1 um each sinks at most 35 uA then. Each adds 0.5 fF.
+xspdp OUTP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspdm OUTM HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* plate holds. An open switch's plate follows its output to VSS and below at power-down entry
+* and back up at wake-up. Held through both, every plate sits at VSS when HOLD falls, as it does
+* after start-up, so the first code change does not kick the outputs.
+xsh0p N0P HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh0m N0M HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh1p N1P HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsh1m N1M HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 cw0p N0P VSS 5f
