@@ -62,29 +62,124 @@ def test_settle_known_answer(tmp_path):
     assert found["vout_after_mv"] == pytest.approx(190, abs=0.01)
 
 
-# Wake-up after PD falls at 5 us, 25 mV in
+# Wake-up after PD falls at 5 us, 25 mV in, then the excursions and the code change at 12 us
 
-def wake_record(final, tau, delay=0.0):
-    time = np.linspace(0, 12e-6, 6001)
+PD_RUNS = ("code00_fast", "code00_slow", "code11_fast", "code11_slow")
+
+
+def wake_record(final, tau, delay=0.0, end=12e-6):
+    time = np.linspace(0, end, int(round(end / 2e-9)) + 1)
     elapsed = np.clip(time - 5e-6 - delay, 0, None)
     awake = np.where(time < 1e-6, final, 0.0)
     differential = np.where(time < 5e-6, awake, final * (1 - np.exp(-elapsed / tau)))
     return time, 1.15 + differential / 2, 1.15 - differential / 2
 
 
+def envelope_record(vdd=1.8, dip=0.0, peak=0.0, gate=1.8, output=1.2, well=0.0, step=0.0, end=13e-6):
+    """A run's envelopes: each check's extreme sits in a short pulse at 2 us, and the
+    common mode moves by ``step`` at 12 us, holds for 100 ns and decays."""
+    time = np.linspace(0, end, int(round(end / 2e-9)) + 1)
+    pulse = np.exp(-(((time - 2e-6) / 20e-9) ** 2))
+    elapsed = np.clip(time - 12.1e-6, 0, None)
+    common = 1.15 + np.where(time > 12e-6, step * np.exp(-elapsed / 50e-9), 0.0)
+    columns = [common + (output - 1.15) * pulse, common, np.full_like(time, vdd), dip * pulse,
+               vdd + (peak - vdd) * pulse, gate * pulse, well * pulse]
+    return time, columns
+
+
+def write_envelope(path, time, columns):
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]), fmt="% .10e")
+
+
+def write_pd_runs(folder, **changes):
+    for run in PD_RUNS:
+        write_envelope(folder / f"pd_{run}", *envelope_record(**changes.get(run, {})))
+
+
 @pytest.mark.parametrize("final, tau, delay", [(0.076, 0.2e-6, 0.0), (-0.05, 0.1e-6, 0.6e-6)])
 def test_wake_known_answer(tmp_path, final, tau, delay):
     write_wrdata(tmp_path / "pd.dat", *wake_record(final, tau, delay))
+    write_pd_runs(tmp_path)
     found = figures(post("pd_post", tmp_path))
     assert found["wake_us"] == pytest.approx((delay + tau * math.log(100)) * 1e6, rel=0.01)
     assert found["vod_on_mv"] == pytest.approx(final * 1e3, rel=1e-3)
     assert found["wake_gain"] == pytest.approx(final / 0.025, rel=1e-3)
 
 
+def test_wake_ignores_the_code_change(tmp_path):
+    # After 12 us the output moves with the code, which must not count against the wake-up
+    time, outp, outm = wake_record(0.076, 0.2e-6, end=13e-6)
+    outp = np.where(time > 12e-6, outp + 0.01, outp)
+    write_wrdata(tmp_path / "pd.dat", time, outp, outm)
+    write_pd_runs(tmp_path)
+    found = figures(post("pd_post", tmp_path))
+    assert found["wake_us"] == pytest.approx(0.2 * math.log(100), rel=0.01)
+    assert found["vod_on_mv"] == pytest.approx(76, rel=1e-3)
+
+
 def test_wake_never_settles(tmp_path):
     time, outp, outm = wake_record(0.076, 4e-6)
     write_wrdata(tmp_path / "pd.dat", time, outp, outm)
+    write_pd_runs(tmp_path)
     assert_clean_failure(post("pd_post", tmp_path), "pd_post", "does not settle")
+
+
+def test_excursion_known_answer(tmp_path):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path, code00_fast={"dip": -0.22, "output": 1.5},
+                  code00_slow={"gate": 1.91, "step": -0.03},
+                  code11_fast={"vdd": 1.71, "peak": 1.81, "well": 0.6},
+                  code11_slow={"step": 0.02})
+    found = figures(post("pd_post", tmp_path))
+    assert found["diffusion_margin_v"] == pytest.approx(0.08, abs=1e-3)
+    assert found["gate_margin_v"] == pytest.approx(0.04, abs=1e-3)
+    assert found["output_margin_v"] == pytest.approx(0.1, abs=1e-3)
+    assert found["well_margin_v"] == pytest.approx(-0.3, abs=1e-3)
+
+    # The well is printed apart, and code 11 has no code change to measure
+    assert found["excursion_v"] == pytest.approx(0.04, abs=1e-3)
+    assert found["code_change_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_excursion_high_side(tmp_path):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path, code11_slow={"peak": 2.2, "output": 1.7})
+    found = figures(post("pd_post", tmp_path))
+    assert found["diffusion_margin_v"] == pytest.approx(-0.1, abs=1e-3)
+    assert found["output_margin_v"] == pytest.approx(-0.1, abs=1e-3)
+    assert found["excursion_v"] == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("run", PD_RUNS)
+def test_pd_run_missing(tmp_path, run):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path)
+    (tmp_path / f"pd_{run}").unlink()
+    assert_clean_failure(post("pd_post", tmp_path), "pd_post", f"pd_{run}", "not found")
+
+
+@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "ragged.dat", "nan.dat"])
+def test_pd_run_garbled(tmp_path, case):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path)
+    shutil.copy(CASES / case, tmp_path / "pd_code00_slow")
+    assert_clean_failure(post("pd_post", tmp_path), "pd_post", "pd_code00_slow")
+
+
+def test_pd_run_too_few_columns(tmp_path):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path)
+    time, columns = envelope_record()
+    write_envelope(tmp_path / "pd_code11_fast", time, columns[:4])
+    assert_clean_failure(post("pd_post", tmp_path), "pd_post", "pd_code11_fast", "column")
+
+
+@pytest.mark.parametrize("end", [11e-6, 12.2e-6])
+def test_pd_run_ends_early(tmp_path, end):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path)
+    write_envelope(tmp_path / "pd_code00_fast", *envelope_record(end=end))
+    assert_clean_failure(post("pd_post", tmp_path), "pd_post", "pd_code00_fast")
 
 
 # Start-up after the supply ramp ends at 1 us
