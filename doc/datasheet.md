@@ -89,18 +89,29 @@ dBV is the rms of one tone's differential voltage. Every row bench and block ben
 
 ## Power-down
 
-PD high switches the VGA off for the receiver's idle slots. One inverter in vga_bias makes PDB. An nfet shunts IREF to VSS and another holds VBN there, so every tail is off, and pfets pull the bias lines of the loads, of the VQ source and of the VBN turnaround to VDD. Two minimum nfets in vga_capbank pull OUTP and OUTM to VSS, so neither output floats. Each adds 0.5 fF to its output. With every tail off the common-mode loop carries no current, so VCMFB needs no switch of its own. No node leaves the supply range in power-down. The pd bench holds PD high for 4 us and then drops it, with 25 mV at the input and VC = VCM.
+PD high switches the VGA off for the receiver's idle slots. One inverter in vga_bias makes PDB. An nfet shunts IREF to VSS and another holds VBN there, so every tail is off, and pfets pull the bias lines of the VQ source and of the VBN turnaround to VDD. The loads' bias line VBP is pulled to VDD while a node ENABLE is low. PD clears ENABLE at once, and at wake-up a 0.6 uA copy of the turnaround's current charges it, so the loads come on about 0.3 us after PD falls, once VBN has settled. The VBN pull-down is weak, so at entry the tails follow the loads off and the outputs fall rather than rise. With every tail off the common-mode loop carries no current, so VCMFB needs no switch of its own.
+
+A second node, HOLD, is high while ENABLE is low and is then discharged by a copy of the tail current, about 1 us after PD falls. HOLD drives the two output pull-downs in vga_capbank, so neither output floats, and four nfets that hold the bank's bottom plates at VSS. An open bank switch would otherwise leave its plate to follow the output below VSS at entry and back up at wake-up, and the first code change would then kick the outputs by about 550 mV. With the plates held until the outputs have settled, they sit at VSS as after start-up. Each output pull-down adds 0.5 fF to its output, and the plate holds add 1.8 and 3.3 fF through the B0 and B1 capacitors at code 00.
+
+Five more nfets hold the bias cascode nodes (C0 to C3 and CN) at VSS, because the fall of the cascodes' gates at entry otherwise kicks them below VSS, where they float. At entry and exit every junction then stays within 0.3 V of the supplies, no gate rises above 1.95 V and neither output rises above VDD - 0.2 V. The lowest junctions are the Gm56 sources, which drift to -0.225 V at ss_cold after the tail bias has fallen, and the highest gate is VBT, which the 1 ns PD edge lifts 28 mV above VDD at ff_cold.
+
+One junction is forward biased in power-down. The error amplifier's pair has its well on its tail node, which rests one threshold above VSENSE and so near VSS, while VCMFB, a drain of the pair, rests one threshold below VDD to keep the common-mode loads off. The well sits 0.52 to 0.63 V below VCMFB at every corner, in each of the four runs. Clearing this needs a change in vga_cmfb, and no row judges it.
+
+The pd bench holds PD high for 4 us and then drops it, with 25 mV at the input and VC = VCM. It runs four times, at codes 00 and 11 with 1 ns and 1 us PD edges, and the code-00 runs step the code to 11 at 12 us, 7 us after PD falls. The wake-up and the levels in power-down come from the code-00 run with 1 ns edges. Figures are from `signoff sim signoff/vga.toml pd --schematic` at commit aab9e14, at the five corners.
 
 | Parameter | Conditions | Limit | Typical | Worst corner | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down | 3 to 4 us after PD rises, reference excluded | at most 1 uA at tt, 10 uA at every corner | 0.15 uA | 1.86 uA (ff_hot) | extracted |
-| Differential output in power-down | | within 10 mV | below 1e-7 mV | below 1e-7 mV | extracted |
-| Output levels in power-down | | | 0.2 mV | 1.8 mV (ff_hot) | extracted |
-| IREF pin in power-down | 20 uA into the pin | | 7.8 mV | 10.9 mV (ss_hot) | extracted |
-| Wake-up | PD falling until the differential output stays within 1% of its final value | at most 2 us | 0.33 us | 0.34 us (ss_cold) | extracted |
-| Gain at VC = VCM after a power-down cycle | 25 mV in, as a ratio | 2.24 to 3.98 | 3.03 | 2.88 (ss_hot) | extracted |
+| Supply current in power-down | 3 to 4 us after PD rises, reference excluded | at most 1 uA at tt, 10 uA at every corner | 0.36 uA | 2.06 uA (ff_hot) | schematic |
+| Differential output in power-down | | within 10 mV | below 1e-7 mV | below 1e-6 mV | schematic |
+| Output levels in power-down | | | 1.5 mV | 10.1 mV (ff_hot) | schematic |
+| IREF pin in power-down | 20 uA into the pin | | 7.8 mV | 10.9 mV (ss_hot) | schematic |
+| Wake-up | PD falling until the differential output stays within 1% of its final value | at most 2 us | 0.68 us | 0.69 us (ss_hot) | schematic |
+| Gain at VC = VCM after a power-down cycle | 25 mV in, as a ratio | 2.24 to 3.98 | 3.56 | 3.64 (ff_cold) | schematic |
+| Node excursions at entry and exit | smallest margin to the three limits above, codes 00 and 11, 1 ns and 1 us edges | at least 0 V | 0.117 V | 0.032 V (ff_cold) | schematic |
+| Output common-mode move at the first code change | 00 to 11, 7 us after PD falls | at most 50 mV | 3.8 mV | 3.9 mV (ss_cold) | schematic |
+| Error amplifier's well below its drains | in power-down | | 0.57 V | 0.63 V (ss_cold) | schematic |
 
-The wake-up is paced by the bias lines. IREF first charges the reference branch, whose gates are small, and the 100 uA diodes then bring VBN and VBP to their levels across about 20 pF of tail gates and of load gates. The output offset moves the final level, so over 10 mismatch samples the wake-up time spreads more than across the corners.
+The wake-up is paced by the bias lines. IREF first charges the reference branch, whose gates are small, and the 100 uA turnaround brings VBN to its level across about 20 pF of tail gates. ENABLE then releases VBP, and its 100 uA branch pulls it down across about 20 pF of load gates. The outputs rise once both lines are set and peak at 1.18 to 1.21 V, so the quad gates stay below VDD. HOLD falls 0.2 to 0.4 us after the output common mode has settled within 10 mV.
 
 ## Recovery from overload and gain steps
 

@@ -293,3 +293,37 @@ The first crossings run with the new model bench (`make crossings` at 1a236c0) s
 ## The crossings record and a shortened figure line
 
 The crossings run at b03b115 marked the model bench as failed at every crossing, although every one of its rows printed a figure. signoff shortens a long figure line to its first items and " and N more", and the record generator took that line for an error. It now drops the ending before it reads the items, and the record was written again from the same runs (`python3 tools/crossings.py record build/crossings doc/crossings.md`). Every row held at every crossing, and the closest was the transistors' compression spread at ss with low passives, 1.89 V and -20 C (1.97 dB against 2 dB).
+
+## Power-down entry and exit
+
+The pd bench now runs power-down entry and exit four times (codes 00 and 11, 1 ns and 1 us PD edges), takes the extremes of every node that carries a junction and of every gate that the bias or the outputs drive, and steps the code from 00 to 11 at 12 us. On the netlists of 4cf936f the same bench gave the figures on the left, and the power-down changes below give those on the right (`signoff sim signoff/vga.toml pd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --schematic`, the second at aab9e14). The excursion margin is the smallest of the three limits: junctions at most 0.3 V outside the supplies, gates at most 1.95 V, outputs at most VDD - 0.2 V.
+
+| Corner | Excursion margin | Code change 00 to 11 | Wake-up | Supply current in power-down |
+|---|---|---|---|---|
+| tt | -0.355 / 0.117 V | 553 / 3.8 mV | 0.38 / 0.68 us | 0.20 / 0.36 uA |
+| ss_cold | -0.285 / 0.075 V | 535 / 3.9 mV | 0.39 / 0.60 us | 0.03 / 0.03 uA |
+| ss_hot | -0.288 / 0.194 V | 593 / 3.8 mV | 0.38 / 0.69 us | 0.50 / 1.29 uA |
+| ff_cold | -0.425 / 0.032 V | 521 / 3.6 mV | 0.37 / 0.63 us | 0.13 / 0.17 uA |
+| ff_hot | -0.204 / 0.199 V | 554 / 3.6 mV | 0.35 / 0.68 us | 1.92 / 2.06 uA |
+
+### Bank plates followed the outputs
+
+With a bank switch open, its bottom plate is tied to the output by 0.95 or 1.9 pF and to VSS only by its junction. When the output pull-downs took the outputs to VSS, the plates went to -0.5 V at tt and clamped on their drain junctions, and at wake-up they rose with the outputs to +1.5 V. Closing the switches afterwards dumped that charge into the outputs. HOLD, a node in vga_bias that is high through power-down and until about 1 us after PD falls, now drives the output pull-downs and four new pull-downs on the plates. The first cut used minimum plate pull-downs, and at ss_hot the plates still reached -0.43 V at entry, because the outputs fall fast once the loads are off and the tails are still on. At 2 um (B0) and 4 um (B1) the plates stay within 50 mV of VSS at every corner, and the pull-downs add 1.8 and 3.3 fF to each output at code 00 through the capacitors (capbank bench, 30.5 to 36.0 fF in all). The code-00 bandwidth falls by 0.3% and the bank rows' ratios rise by at most 0.0015 (bw bench, five corners, 4cf936f against aab9e14).
+
+### Loads came on before the tails
+
+At wake-up VBN is built in two steps (the VBT turnaround, then 100 uA into 20 pF of tail gates) and VBP in one, so VBP had settled while VBN stood at 0.48 V. The outputs overshot to 1.79 V at tt and the quad's gate-drain capacitance lifted VCTRLP and VCTRLM to 2.3 V. The VBP pull-up now takes its gate from ENABLE, which PD clears through a 2 um nfet and which a 0.6 uA copy of the turnaround current recharges across 0.2 pF of MOS capacitance. VBN is within 3% of its final value when VBP is halfway down at every corner but ss_cold (84%), the outputs peak at 1.18 to 1.21 V, and the control lines at 1.86 V at ff_cold, below VDD.
+
+Entry needed the opposite order. With the old 1 um VBP pull-up the 1 ns edge took the tails off first and the outputs rose to 1.66 V at tt, and a 4 um pull-up cured that. With the 1 us edge at ss_cold the inverter pulled VBT up, and so cut the VBN source, before ENABLE fell, and the outputs rose to 1.53 V against 1.51 V. ENABLE's pull-down grew to 2 um and the VBN pull-down shrank to 0.42 by 2 um, so the tails now follow the loads off at both edges. At 8 um long the VBN pull-down left VBN at 0.07 V 3.5 us into power-down at ss_hot. The weak pull-down costs supply current in power-down measured 3 to 4 us after entry (0.36 against 0.16 uA at tt, 2.06 against 1.51 uA at ff_hot), but it leaves the lowest junction at ss_cold 50 mV further from the limit (-0.225 against -0.275 V). That junction is at the Gm56 sources, which drift below VSS once the tails are off.
+
+### Cascode nodes below VSS
+
+The IREF shunt discharges the cascode gates in a few ns at entry, and their gate-source capacitance pushed C0 to C3 to -0.24 V at tt, where they floated through power-down (-0.15 V after 4 us). CN followed DN the same way. Minimum pull-downs on the five nodes, driven by PD, keep them at -0.10 V or above.
+
+### The error amplifier's well in power-down
+
+The error amplifier's pair sits in a well tied to its tail node. In power-down the tail floats one threshold above VSENSE, which follows the outputs to VSS, while VCMFB rests one threshold below VDD on its diode so that the common-mode loads stay off. VCMFB, a drain of the pair, is then 0.52 to 0.63 V above the well at every corner with either edge (0.54 to 0.67 V before the changes above). This is not cleared. The tail node, VCMFB and VSENSE have no device outside vga_cmfb and the core, so only a change there can clear it. The bench prints the figure as well_margin_v and no row reads it. The same node sets most of the supply current in power-down: the diode at VCMFB carries 53 nA at tt, and the common-mode loads mirror it 3:1 into the output pull-downs, 0.30 of the 0.36 uA.
+
+### A planted fault on a power-down current path
+
+The fault pd_load_pullup_missing leaves out the VBP pull-up. VBP then rests on its diode near 0.9 V and the loads push current into the output pull-downs, 3.8 uA at tt against the 1 uA of pd_current_tt (pd bench at tt on a patched copy). Leaving out the VBQ or the VBT pull-up instead raised the current by only 0.06 and 0.01 uA, so neither made a useful fault. The polarity fault now crosses the gate of the VBP pull-up from ENABLE to PD and is still caught by pd_wake_gain (gain 0 at tt).
