@@ -22,8 +22,8 @@ clm outm 0 1p
 * the top level, wired as in vga but with VSENSE split into a return and an injection side, as in cmloop
 xgm12 inp inm outp outm vbn 0 vga_gm12
 xcore inp inm vctrlp vctrlm outp outm vret vcmfb vbn vbp vdd 0 vga_core
-xcmfb vinj vcm vcmfb vbn vbp vdd 0 vga_cmfb
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xcmfb vinj vcm vcmfb vbn vbp 0 pdb vdd 0 vga_cmfb
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xctrl vc vcm vctrlp vctrlm vq vbn 0 vga_ctrl
 xbank outp outm b0 b1 0 0 vga_capbank
 cwbn vbn 0 20f

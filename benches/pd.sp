@@ -39,10 +39,10 @@ bvod vod 0 v={(v(outp)-v(outm))*1e3}
 
 * every node with a junction, and the gates that the bias or the outputs drive
 .save v(outp) v(outm) v(idd) v(irefs) v(vod) v(iref) v(vdd)
-+ v(xdut.xbias.pdb) v(xdut.vctrlp) v(xdut.vctrlm) v(xdut.vsense) v(xdut.vcmfb) v(xdut.vbn) v(xdut.vbp) v(xdut.vq)
++ v(xdut.pdb) v(xdut.vctrlp) v(xdut.vctrlm) v(xdut.vsense) v(xdut.vcmfb) v(xdut.vbn) v(xdut.vbp) v(xdut.vq)
 + v(xdut.hold) v(xdut.xgm12.s1) v(xdut.xgm12.s2) v(xdut.xcore.sa) v(xdut.xcore.sb)
 + v(xdut.xcore.xgm34.s3) v(xdut.xcore.xgm34.s4) v(xdut.xcore.xgm56.s5) v(xdut.xcore.xgm56.s6)
-+ v(xdut.xcmfb.vref) v(xdut.xcmfb.tail) v(xdut.xcmfb.x) v(xdut.xbias.vr) v(xdut.xbias.c0) v(xdut.xbias.c1)
++ v(xdut.xcmfb.vref) v(xdut.xcmfb.tail) v(xdut.xcmfb.well) v(xdut.xcmfb.x) v(xdut.xbias.vr) v(xdut.xbias.c0) v(xdut.xbias.c1)
 + v(xdut.xbias.c2) v(xdut.xbias.c3) v(xdut.xbias.cn) v(xdut.xbias.vbt) v(xdut.xbias.dn) v(xdut.xbias.vbq)
 + v(xdut.xbias.y) v(xdut.xbias.x) v(xdut.xbias.enable) v(xdut.xctrl.sc1) v(xdut.xctrl.sc2)
 + v(xdut.xbank.n0p) v(xdut.xbank.n0m) v(xdut.xbank.n1p) v(xdut.xbank.n1m)
@@ -50,13 +50,13 @@ bvod vod 0 v={(v(outp)-v(outm))*1e3}
 
 * benches/pd_post.py reads pd.dat for the wake-up and one envelope file a run for the excursions
 .control
-set diffusion = ( outp outm iref xdut.xbias.pdb xdut.vctrlp xdut.vctrlm xdut.vcmfb xdut.vbn xdut.vbp xdut.vq xdut.hold
+set diffusion = ( outp outm iref xdut.pdb xdut.vctrlp xdut.vctrlm xdut.vcmfb xdut.vbn xdut.vbp xdut.vq xdut.hold
 + xdut.xgm12.s1 xdut.xgm12.s2 xdut.xcore.sa xdut.xcore.sb xdut.xcore.xgm34.s3 xdut.xcore.xgm34.s4
-+ xdut.xcore.xgm56.s5 xdut.xcore.xgm56.s6 xdut.xcmfb.vref xdut.xcmfb.tail xdut.xcmfb.x xdut.xbias.vr
++ xdut.xcore.xgm56.s5 xdut.xcore.xgm56.s6 xdut.xcmfb.vref xdut.xcmfb.tail xdut.xcmfb.well xdut.xcmfb.x xdut.xbias.vr
 + xdut.xbias.c0 xdut.xbias.c1 xdut.xbias.c2 xdut.xbias.c3 xdut.xbias.cn xdut.xbias.vbt xdut.xbias.dn
 + xdut.xbias.vbq xdut.xbias.y xdut.xbias.x xdut.xbias.enable xdut.xctrl.sc1 xdut.xctrl.sc2
 + xdut.xbank.n0p xdut.xbank.n0m xdut.xbank.n1p xdut.xbank.n1m )
-set gates = ( outp outm iref xdut.xbias.pdb xdut.vctrlp xdut.vctrlm xdut.vsense xdut.vcmfb xdut.vbn xdut.vbp xdut.vq
+set gates = ( outp outm iref xdut.pdb xdut.vctrlp xdut.vctrlm xdut.vsense xdut.vcmfb xdut.vbn xdut.vbp xdut.vq
 + xdut.hold xdut.xcmfb.vref xdut.xcmfb.x xdut.xbias.vr xdut.xbias.vbt xdut.xbias.dn xdut.xbias.vbq
 + xdut.xbias.enable )
 
@@ -87,7 +87,7 @@ foreach slow 0 1
     wrdata pd.dat v(outp) v(outm)
   end
 
-  * lowest and highest junction, highest gate, and the error amplifier's drains over its well
+  * lowest and highest junction, highest gate, and the error amplifier's pair over its well
   let low = v(outp)
   let high = v(outp)
   foreach node $diffusion
@@ -99,7 +99,8 @@ foreach slow 0 1
     let gate = (gate + v($node) + abs(gate - v($node))) / 2
   end
   let drain = (v(xdut.xcmfb.x) + v(xdut.vcmfb) + abs(v(xdut.xcmfb.x) - v(xdut.vcmfb))) / 2
-  let well = drain - v(xdut.xcmfb.tail)
+  let drain = (drain + v(xdut.xcmfb.tail) + abs(drain - v(xdut.xcmfb.tail))) / 2
+  let well = drain - v(xdut.xcmfb.well)
   wrdata pd_{$bits}_{$edge} v(outp) v(outm) v(vdd) low high gate well
 end
 end

@@ -20,13 +20,12 @@ INPUT = 0.025
 # The final value is the mean over the last microsecond before the code change
 FINAL_WINDOW = 1e-6
 
-# Limits of the excursion figures, in volts. The error amplifier's well is printed apart and no
-# row reads it: in power-down it sits up to 0.64 V below that amplifier's drains, which nothing
-# outside vga_cmfb can change.
+# Limits of the excursion figures, in volts. The well check is the error amplifier's pair against
+# its own well.
 JUNCTION = 0.3
 GATE = 1.95
 HEADROOM = 0.2
-EXCURSION = ("diffusion", "gate", "output")
+EXCURSION = ("diffusion", "gate", "output", "well")
 
 # The common mode before the code change is the mean over its last 100 ns, and the step is
 # the largest move from it in the next 500 ns at least

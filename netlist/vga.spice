@@ -9,8 +9,8 @@
 .subckt vga INP INM OUTP OUTM VC VCM IREF B1 B0 PD VDD VSS
 xgm12 INP INM OUTP OUTM VBN VSS vga_gm12
 xcore INP INM VCTRLP VCTRLM OUTP OUTM VSENSE VCMFB VBN VBP VDD VSS vga_core
-xcmfb VSENSE VCM VCMFB VBN VBP VDD VSS vga_cmfb
-xbias IREF VCM PD HOLD VBN VBP VQ VDD VSS vga_bias
+xcmfb VSENSE VCM VCMFB VBN VBP HOLD PDB VDD VSS vga_cmfb
+xbias IREF VCM PD PDB HOLD VBN VBP VQ VDD VSS vga_bias
 xctrl VC VCM VCTRLP VCTRLM VQ VBN VSS vga_ctrl
 xbank OUTP OUTM B0 B1 HOLD VSS vga_capbank
 

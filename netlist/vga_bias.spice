@@ -1,5 +1,5 @@
 * vga_bias: cascoded mirror from IREF, and the quad gate reference VQ
-.subckt vga_bias IREF VCM PD HOLD VBN VBP VQ VDD VSS
+.subckt vga_bias IREF VCM PD PDB HOLD VBN VBP VQ VDD VSS
 * reference branch, wide-swing cascode; 20 uA through 15 kohm holds MN0 at about 0.3 V,
 * the drain level of the mirrors below
 xrc IREF VR VSS sky130_fd_pr__res_high_po w=1 l=45

@@ -128,17 +128,25 @@ def test_excursion_known_answer(tmp_path):
     write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
     write_pd_runs(tmp_path, code00_fast={"dip": -0.22, "output": 1.5},
                   code00_slow={"gate": 1.91, "step": -0.03},
-                  code11_fast={"vdd": 1.71, "peak": 1.81, "well": 0.6},
+                  code11_fast={"vdd": 1.71, "peak": 1.81, "well": 0.25},
                   code11_slow={"step": 0.02})
     found = figures(post("pd_post", tmp_path))
     assert found["diffusion_margin_v"] == pytest.approx(0.08, abs=1e-3)
     assert found["gate_margin_v"] == pytest.approx(0.04, abs=1e-3)
     assert found["output_margin_v"] == pytest.approx(0.1, abs=1e-3)
-    assert found["well_margin_v"] == pytest.approx(-0.3, abs=1e-3)
+    assert found["well_margin_v"] == pytest.approx(0.05, abs=1e-3)
 
-    # The well is printed apart, and code 11 has no code change to measure
+    # code 11 has no code change to measure
     assert found["excursion_v"] == pytest.approx(0.04, abs=1e-3)
     assert found["code_change_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_excursion_set_by_the_well(tmp_path):
+    write_wrdata(tmp_path / "pd.dat", *wake_record(0.076, 0.2e-6))
+    write_pd_runs(tmp_path, code00_slow={"well": 0.45}, code11_fast={"gate": 1.91})
+    found = figures(post("pd_post", tmp_path))
+    assert found["well_margin_v"] == pytest.approx(-0.15, abs=1e-3)
+    assert found["excursion_v"] == pytest.approx(-0.15, abs=1e-3)
 
 
 def test_excursion_high_side(tmp_path):

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 20u
 vcm vcm 0 1.15
-xdut iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xdut iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xctrl vcm vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 
 bidd idd 0 v={-i(vdd)*1e6}

@@ -12,10 +12,10 @@
 vdd vdd 0 {vdd}
 vcm vcm 0 1.15
 iref vdd iref 20u
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 
 * VSENSE swept around the replica level, read inside the cell
-xdut vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
+xdut vsense vcm vcmfb vbn vbp 0 pdb vdd 0 vga_cmfb
 esen ref 0 xdut.vref 0 1
 vsw vsense ref 0
 

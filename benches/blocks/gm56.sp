@@ -12,9 +12,9 @@
 
 * the cell, its loop and bias, and the other cells on the outputs (NP, NM) with inputs at VCM
 .subckt stage outp outm np nm vc vdd vcm iref
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xdut outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
-xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
+xcmfb vsense vcm vcmfb vbn vbp 0 pdb vdd 0 vga_cmfb
 clp outp 0 1p
 clm outm 0 1p
 xgm12 vcm vcm np nm vbn 0 vga_gm12
@@ -42,9 +42,9 @@ ibd outmb outpb dc 0 ac 1
 
 * copy c: the same node with the core as drawn where it is extracted, for the output capacitance
 .subckt drawn outp outm vc vdd vcm iref
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xcore vcm vcm ctrlp ctrlm outp outm vsense vcmfb vbn vbp vdd 0 vga_core
-xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
+xcmfb vsense vcm vcmfb vbn vbp 0 pdb vdd 0 vga_cmfb
 clp outp 0 1p
 clm outm 0 1p
 xgm12 vcm vcm outp outm vbn 0 vga_gm12

@@ -15,9 +15,9 @@ vdd vdd 0 {vdd}
 vcm vcm 0 1.15
 vc vc 0 1.15
 iref vdd iref 20u
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xgm56 outp outm vsense vcmfb vbn vbp vdd 0 vga_gm56
-xcmfb vsense vcm vcmfb vbn vbp vdd 0 vga_cmfb
+xcmfb vsense vcm vcmfb vbn vbp 0 pdb vdd 0 vga_cmfb
 xgm12 vcm vcm outp outm vbn 0 vga_gm12
 xgm34 vcm vcm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad

@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 vcm vcm 0 1.15
 iref vdd iref 20u
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xctrl vcm vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 
 * one sweep: VCTRLP - VCTRLM for the steering copies, the Gm34 input for the tail copy

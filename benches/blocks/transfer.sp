@@ -10,7 +10,7 @@
 * one copy of Gm34, the quad and their bias at one VC; its drains come out to be held
 .subckt steer inp inm outp outm vc vdd vcm
 iref vdd iref 20u
-xbias iref vcm 0 pdb vbn vbp vq vdd 0 vga_bias
+xbias iref vcm 0 pdb hold vbn vbp vq vdd 0 vga_bias
 xctrl vc vcm ctrlp ctrlm vq vbn 0 vga_ctrl
 xgm34 inp inm sa sb vbn vbp vdd 0 vga_gm34
 xquad sa sb ctrlp ctrlm outp outm 0 vga_quad
@@ -33,7 +33,7 @@ edm dm vcm od 0 -0.5
 
 * Gm12 with its own bias
 iref12 vdd iref12 20u
-xbias12 iref12 vcm 0 pdb12 vbn12 vbp12 vq12 vdd 0 vga_bias
+xbias12 iref12 vcm 0 pdb12 hold12 vbn12 vbp12 vq12 vdd 0 vga_bias
 xctrl12 vcm vcm ctrlp12 ctrlm12 vq12 vbn12 0 vga_ctrl
 xgm12 inp inm op12 om12 vbn12 0 vga_gm12
 vop12 dp op12 0
