@@ -35,13 +35,13 @@ AFTER_WINDOW = 500e-9
 RUNS = ("code00_fast", "code00_slow", "code11_fast", "code11_slow")
 
 
-def wake(folder):
+def wake_record(folder):
+    """Time and differential output from PD falling up to the code change."""
     time, outp, outm = read_wrdata(folder / "pd.dat", [0, 1, 3])
     keep = time <= CODE_CHANGE
     if not keep.any() or time[keep][-1] < CODE_CHANGE - FINAL_WINDOW / 2:
         raise ValueError(f"{folder / 'pd.dat'}: the record ends before the code change at {CODE_CHANGE:g} s")
-    time, differential = time[keep], (outp - outm)[keep]
-    return recovery_time(time, differential, PD_FALL, TOLERANCE, FINAL_WINDOW), differential[-1]
+    return time[keep], (outp - outm)[keep]
 
 
 def margins(path):
@@ -78,13 +78,19 @@ def main():
         sys.exit("pd_post: SIGNOFF_DIR is not set")
     folder = Path(folder)
     try:
-        wake_time, vod = wake(folder)
+        time, differential = wake_record(folder)
         found = {run: margins(folder / f"pd_{run}") for run in RUNS}
         step = max(code_step(folder / f"pd_{run}") for run in RUNS if run.startswith("code00"))
     except ValueError as error:
         sys.exit(f"pd_post: {error}")
 
-    print(f"wake_us = {wake_time * 1e6:.4f}")
+    # A VGA that never wakes has no wake-up time, but its gain and excursions are still figures,
+    # so the wake-up row alone goes without a value
+    try:
+        print(f"wake_us = {recovery_time(time, differential, PD_FALL, TOLERANCE, FINAL_WINDOW) * 1e6:.4f}")
+    except ValueError as error:
+        print(f"pd_post: {error}; wake_us is not printed", file=sys.stderr)
+    vod = differential[-1]
     print(f"vod_on_mv = {vod * 1e3:.3f}")
     print(f"wake_gain = {vod / INPUT:.4f}")
     for check in ("diffusion", "gate", "output", "well"):

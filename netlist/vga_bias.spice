@@ -6,14 +6,14 @@ xrc IREF VR VSS sky130_fd_pr__res_high_po w=1 l=45
 xmnc VR IREF C0 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn0 C0 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* PMOS bias, 100 uA into a diode at the loads' 3 uA/sq. Five times the reference current,
-* so the 20 pF of load gates recovers in about 40 ns after an overload.
+* PMOS bias, 70 uA into a diode at the loads' 3 uA/sq, so the 17 pF of load and bleed gates
+* recovers within the output pole's time after an overload.
 xmn1 C1 VR VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xmn1c VBP IREF C1 VSS sky130_fd_pr__nfet_01v8 w=70 l=2 nf=7 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xmp0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=46.67 l=2 nf=7 ad=7.734 as=7.734 pd=55.3 ps=55.3
 
-* tail bias VBN, 100 uA into a cascoded diode like the reference, through its own 20 uA
-* PMOS turnaround. The tails' 20 pF of gates then settles in about 20 ns after an overload,
+* tail bias VBN, 60 uA into a cascoded diode like the reference, through its own 20 uA
+* PMOS turnaround. The tails' 18 pF of gates then settles in about 30 ns after an overload,
 * and neither the reference nor VBP sees their kick. Fed from VBP instead, the loads' 2 MHz
 * ripple reached the tails and cut the 0 dB swing by 15%.
 xmn3 C3 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -24,7 +24,7 @@ xrn DN VBN VSS sky130_fd_pr__res_high_po w=1.41 l=19.7
 xmnnc VBN DN CN VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=62.9 ps=83.9
 xmnn CN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=62.9 ps=83.9
 
-* VQ source, 150 uA: 100 uA for the vga_ctrl loads and 50 uA down the replica stack.
+* VQ source, 100 uA: 50 uA for the vga_ctrl loads and 50 uA down the replica stack.
 * It has its own diode at 0.25 uA/sq, because VQ sits within 0.2 V of VDD at ss and -20 C.
 xmn2 C2 VR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmn2c VBQ IREF C2 VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

@@ -1,13 +1,14 @@
 * vga_cmfb: output common-mode error amplifier
 .subckt vga_cmfb VSENSE VCM VCMFB VBN VBP HOLD PDB VDD VSS
-* reference, a quarter-size replica of M5 at a quarter of its current
+* reference, an eighth-size replica of M5 at an eighth of its current
 xmr VDD VCM VREF VSS sky130_fd_pr__nfet_01v8 w=8.75 l=1 nf=1 ad=2.537 as=2.537 pd=18.08 ps=18.08
 xmtr VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 
-* PMOS pair with its well on the tail node, for tail headroom at ss and -20 C. At L = 0.15 um
+* PMOS pair on a 30 uA tail, its well on the tail node for tail headroom at ss and -20 C. At L = 0.15 um
 * its drain-induced offset left the loop 75 mV short at ff, 1.71 V, -20 C, so it is 0.25 um long.
 xm7 X VSENSE TAIL WELL sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xm8 VCMFB VREF TAIL WELL sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xmtp TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20.7 l=2 nf=3 ad=4 as=4 pd=28.8 ps=28.8
 
 * The pair's well follows the tail through a switch, and sits at VDD from power-down until HOLD
 * falls about 1 us after wake-up. In power-down the tail floats a threshold above VSENSE while
@@ -18,9 +19,8 @@ xswp WELL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 * Between PD falling and HOLD falling the well floats, and the tail's rise at wake-up would couple
 * it 0.34 V above VDD at ss and -20 C; 0.1 pF to VSS holds it near VDD.
 xcwl VSS WELL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmtp TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20.7 l=2 nf=3 ad=4 as=4 pd=28.8 ps=28.8
 
-* mirror 1:2.15, so the diode below carries 23 uA when the inputs balance and the output
+* mirror 1:2.3, so the diode below carries about 20 uA when the inputs balance and the output
 * common mode sits near VCM over the supply range
 xm9 X X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm10 VCMFB X VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=1 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98

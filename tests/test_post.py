@@ -118,10 +118,17 @@ def test_wake_ignores_the_code_change(tmp_path):
 
 
 def test_wake_never_settles(tmp_path):
+    # The wake-up row loses its figure, and the gain and excursions are still printed
     time, outp, outm = wake_record(0.076, 4e-6)
     write_wrdata(tmp_path / "pd.dat", time, outp, outm)
     write_pd_runs(tmp_path)
-    assert_clean_failure(post("pd_post", tmp_path), "pd_post", "does not settle")
+    done = post("pd_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "does not settle" in done.stderr and "wake_us is not printed" in done.stderr
+    found = figures(done)
+    assert "wake_us" not in found
+    assert found["wake_gain"] < 3.04 and "excursion_v" in found
+
 
 
 def test_excursion_known_answer(tmp_path):
