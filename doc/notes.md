@@ -333,7 +333,7 @@ The faster overload recovery had raised the power from 4.10 to 4.56 mW. With the
 | VBP diode | 100 uA | 70 uA | recovery after overload is set by the output pole now, not the bias lines |
 | VBN branch | 100 uA | 60 uA | DN's resistor scaled to keep VBN |
 | Converter and VQ source | 145 uA | 97 uA | 25 uA a side with 7 kohm loads and 11.2 kohm degeneration, same swing and pole, since the quad's gate capacitance halved |
-| Error amplifier and replica | 92 uA | 62 uA | replica of M5 at an eighth of its current, tail at 30 uA |
+| Error amplifier and replica | 92 uA | 65 uA | replica of M5 at an eighth of its current, tail at 30 uA |
 
 The loads shrink with the cells they feed (W = 456 um). Power is 3.90 mW at tt (power bench, `signoff sim signoff/vga.toml power --corner tt` at a04198f), and every recovery row improved, because the output node lost capacitance: 38.1 ns after 1.0 V of overload at ss_hot against 44.5 ns, and 39.8 ns for the slowest step to mid gain against 39.3 ns (overload and steps benches, fb09a8c).
 
@@ -369,8 +369,14 @@ The IREF shunt discharges the cascode gates in a few ns at entry, and their gate
 
 ### The error amplifier's well in power-down
 
-The error amplifier's pair sits in a well tied to its tail node. In power-down the tail floats one threshold above VSENSE, which follows the outputs to VSS, while VCMFB rests one threshold below VDD on its diode so that the common-mode loads stay off. VCMFB, a drain of the pair, is then 0.52 to 0.63 V above the well at every corner with either edge (0.54 to 0.67 V before the changes above). This is not cleared. The tail node, VCMFB and VSENSE have no device outside vga_cmfb and the core, so only a change there can clear it. The bench prints the figure as well_margin_v and no row reads it. The same node sets most of the supply current in power-down: the diode at VCMFB carries 53 nA at tt, and the common-mode loads mirror it 3:1 into the output pull-downs, 0.30 of the 0.36 uA.
+The error amplifier's pair had its well on its tail node. In power-down the tail floats one threshold above VSENSE, which follows the outputs to VSS, while VCMFB rests one threshold below VDD on its diode so that the common-mode loads stay off. VCMFB, a drain of the pair, was then 0.52 to 0.63 V above the well at every corner with either edge (pd bench at aab9e14), and the same path through the pair carried most of the supply current in power-down (53 nA in the VCMFB diode at tt, mirrored 3:1 into the common-mode loads).
+
+Three fixes were tried on the five corners. A well tied to VDD, with lvt pairs and an lvt mirror for headroom, cleared the junction but let the supply into the loop through the body, so the supply rejection of the output common mode fell to 11.0 dB at ff_hot (row at 15 dB) and the output common mode rose to 1.218 V at ff_hot and 1.89 V (row at 1.20 V). Pulling the tail and VSENSE to VDD in power-down turned the pair off, but VSENSE and the Gm56 sources then floated at VDD after PD fell, and the outputs' rise coupled them to 2.15 V at tt. What is built gives the pair a well node of its own. A pfet ties it to VDD while PDB is low, a pfet switch joins it to the tail once HOLD has fallen, and 0.1 pF to VSS keeps it near VDD in the 1 us between the two, where the tail's rise at wake-up had coupled it 0.34 V above VDD at ss_cold. The pair's drains now stay at least 0.30 V below the 0.3 V limit over their well in every run, pd_excursion counts that check, and the supply current in power-down fell to 0.030 uA at tt and 0.081 uA at ff_hot, because the loop's path through the pair is gone. The loop's phase margin, the output common mode and its supply rejection are unchanged (`signoff run signoff/vga.toml` at 100a0ec).
+
+The pd bench probes the Gm34 and Gm56 sources inside the core. The extraction named them xgm34_s3 and so on, so the deck's schematic names failed on the drawn core. tools/merge_fingers.py now renames a child's nets to their schematic paths (xgm34.s3), which ngspice expands to the same names as the schematic.
 
 ### A planted fault on a power-down current path
 
 The fault pd_load_pullup_missing leaves out the VBP pull-up. VBP then rests on its diode near 0.9 V and the loads push current into the output pull-downs, 3.8 uA at tt against the 1 uA of pd_current_tt (pd bench at tt on a patched copy). Leaving out the VBQ or the VBT pull-up instead raised the current by only 0.06 and 0.01 uA, so neither made a useful fault. The polarity fault now crosses the gate of the VBP pull-up from ENABLE to PD and is still caught by pd_wake_gain (gain 0 at tt).
+
+Once the pd bench judged excursions and the code change, pd_switch_polarity went uncaught at 008fa3b (`signoff run signoff/vga.toml`, faults). Under that fault the VGA never wakes, and at ss_cold its output of about 1e-9 V never stays inside a 1% band, so pd_post stopped before printing anything and signoff counts a crash as no catch. The post now leaves out only wake_us when the output does not settle, says so, and still prints the gain, the excursions and the code change, so pd_wake_gain fails at every corner and the fault is caught again (the same run at 100a0ec).
