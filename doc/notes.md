@@ -335,7 +335,7 @@ The faster overload recovery had raised the power from 4.10 to 4.56 mW. With the
 | Converter and VQ source | 145 uA | 97 uA | 25 uA a side with 7 kohm loads and 11.2 kohm degeneration, same swing and pole, since the quad's gate capacitance halved |
 | Error amplifier and replica | 92 uA | 65 uA | replica of M5 at an eighth of its current, tail at 30 uA |
 
-The loads shrink with the cells they feed (W = 456 um). Power is 3.90 mW at tt (power bench, `signoff sim signoff/vga.toml power --corner tt` at a04198f), and every recovery row improved, because the output node lost capacitance: 38.1 ns after 1.0 V of overload at ss_hot against 44.5 ns, and 39.8 ns for the slowest step to mid gain against 39.3 ns (overload and steps benches, fb09a8c).
+The loads shrink with the cells they feed (W = 456 um). Power is 3.90 mW at tt (power bench, `signoff sim signoff/vga.toml power --corner tt` at a04198f), and the overload recovery improved, because the output node lost capacitance: 38.1 ns after 1.0 V of overload at ss_hot against 44.5 ns. The slowest step to mid gain stayed where it was, 39.8 ns against 39.3 ns (overload and steps benches, fb09a8c).
 
 ## Common-mode loop margin with the lighter outputs
 
