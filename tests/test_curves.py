@@ -3,6 +3,7 @@ import json
 import math
 import shutil
 import struct
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -310,3 +311,23 @@ def test_thd_point(monkeypatch):
     assert row["status"] == "ok"
     assert row["output_mvpp"] == pytest.approx(400, abs=0.01)
     assert row["thd_pct"] == pytest.approx(0.11)
+
+
+def test_design_label_ignores_generated_docs(tmp_path, monkeypatch):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "curves.md").write_text("old\n")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("add", "-A")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-qm", "first")
+    monkeypatch.setattr(tool, "ROOT", tmp_path)
+
+    clean = tool.design_label()
+    assert clean and not clean.endswith("-dirty")
+    (tmp_path / "doc" / "curves.md").write_text("new\n")
+    assert tool.design_label() == clean
+    (tmp_path / "deck.sp").write_text("* changed\n")
+    assert tool.design_label() == clean + "-dirty"

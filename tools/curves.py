@@ -249,13 +249,23 @@ def limit(row, key):
 
 # Running the benches
 
+def design_label():
+    """The commit, with -dirty only for changes outside doc/, whose generated files a record rewrites
+    (the Makefile's DESCRIBE)."""
+    described = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True)
+    if described.returncode != 0:
+        raise CurvesError(f"git describe failed: {described.stderr.strip()}")
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":(exclude)doc"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if changed.returncode not in (0, 1):
+        raise CurvesError(f"git diff failed: {changed.stderr.strip()}")
+    return described.stdout.strip() + ("-dirty" if changed.returncode else "")
+
+
 def run_benches(build):
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
-    design = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if design.returncode != 0:
-        raise CurvesError(f"git describe failed: {design.stderr.strip()}")
-    runs = {"design": design.stdout.strip(), "benches": {}}
+    runs = {"design": design_label(), "benches": {}}
     for bench in BENCHES:
         command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "-j", "2"]
         print(" ".join(command), flush=True)
