@@ -91,3 +91,15 @@ def test_failed_twotone_run_fails(tmp_path):
     twotone = twotone_run(tmp_path / "twotone", "sweeps_twotone.log", status=1)
     with pytest.raises(RecordError, match="status 1"):
         intermod.transistor_point(twotone)
+
+
+def test_linearity_record_names_the_missed_rows(tmp_path):
+    folder = model_runs(tmp_path / "model", linearity.CORNERS)
+    (folder / "status.txt").write_text("1\n")
+    (folder / "sim.log").write_text("row model_gain, met on the schematic: 0.08 dB (at most 0.5) at tt\n"
+                                    "row model_p1db, missed on the schematic: 0.79 dB (at most 0.5) at ff_hot\n"
+                                    "Not a sign-off.\n")
+    record = tmp_path / "linearity.md"
+    assert linearity.write(folder, record, tmp_path / "linearity.png") == 1
+    text = record.read_text()
+    assert "row model_p1db, missed" in text and "row model_gain" not in text

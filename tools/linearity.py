@@ -97,8 +97,14 @@ def write(folder, record, image):
               "flattens near both ends of the pin range, and the gain in dB bends further at the low end, where "
               "G12 - Aii G34 approaches its smallest value.", ""]
     if run["status"]:
-        lines += [f"The sim exited with status {run['status']}. Its log ends:", "", "```",
-                  *run["log"].splitlines()[-5:], "```", ""]
+        misses = [line for line in run["log"].splitlines()
+                  if line.startswith("row ") and (" missed " in line or " not measured" in line)]
+        if misses:
+            lines += [f"The sim exited with status {run['status']}, because these rows missed or had no figure at a "
+                      "corner it ran, which may lie outside the row's own corners:", "", "```", *misses, "```", ""]
+        else:
+            lines += [f"The sim exited with status {run['status']}. Its log ends:", "", "```",
+                      *run["log"].splitlines()[-5:], "```", ""]
     lines += ["![Gain against VC from the model at three corners](img/linearity.png)", ""]
     record.write_text("\n".join(lines))
     if results:
