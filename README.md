@@ -80,15 +80,15 @@ The project adds rows of its own, all met in the same run:
 
 The figure of merit, gain range in dB times the lowest of the three bandwidths in MHz over the power in mW, is 22.9 dB x 27.5 MHz / 3.90 mW = 161 at tt (the same run). The designs of the reference papers give 151 ("Novel voltage-controlled amplifiers for multistandard integrated radio receivers", the first VGA in Section V and its Table 1: 18 dB, 31 MHz, 3.7 mW) and 198 ("Compact variable gain amplifier for a multistandard WLAN/WiMAX/LTE receiver", abstract: 25 dB, 60 MHz, 4.2 mA at 1.8 V).
 
-RECORDS_PARAGRAPH
+The output offset at the highest gain over the same 10 samples lies between 2.6 and 10.8 mV (sigma 6.0 mV, 0.74 mV at the input). Over 30 samples at every corner the worst supply rejection is 42.0 dB and the worst CMRR 39.6 dB at 0 dB, and the offset sigma is at most 7.6 mV (`signoff sim signoff/vga.toml rejection --samples 30` at 100a0ec, recorded in the datasheet). The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit 100a0ec, 34.4 minutes). Every row held at every crossing except the stretch row on swing, which missed at ss with low passives and -20 C at both supply ends and at ff with low passives, 1.71 V and -20 C (587, 598.5 and 599.7 mVpp against 600 mVpp). There the quad's 200 uA clips the 0 dB swing, and more quad current would take back the flatness that the rows bw_ratio_flat and bw_ratio_pins hold. The specification's swing row at 400 mVpp held everywhere. doc/crossings.md records every figure.
 
 Seven planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, the VBP pull-up driven from PD instead of ENABLE by pd_wake_gain, the VBP pull-up left out by pd_current_tt, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
 
-The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit ab2ce4f). They are generated files, drawn by tools/report.py.
+The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit 7ccde9a, the design of 100a0ec). They are generated files, drawn by tools/report.py.
 
 ![Gain against VC](doc/img/gain_vs_vc.png) ![Bandwidth against VC](doc/img/bw_vs_vc.png) ![THD at 400 mVpp against VC](doc/img/thd_vs_vc.png)
 
-The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, a slope of 53.0 dB/V over 1 to 16 dB at tt), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IIP3 at 9 dB of +0.22 dBV from the model and +0.23 dBV from the transistors), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.50 dB at tt, every sample in range).
+The frequency response at 1, 9 and 16 dB, the settling after the gain step, the input-referred noise spectrum and THD against output level are drawn at tt by `make curves` (tools/curves.py) and listed in doc/curves.md with the run that made each one. The long sweeps are recorded the same way: the model's dB-linearity at three corners (doc/linearity.md, a slope of 55.0 dB/V over 1 to 16 dB at tt), its intermodulation across gain beside the transistors at 9 dB (doc/intermod.md, IIP3 at 9 dB of +2.34 dBV from the model and +2.26 dBV from the transistors), and the gain range over 100 mismatch samples at tt and ff_hot (doc/montecarlo.md, sigma of the lowest gain 0.48 dB at tt, every sample in range). The records of the curves, the dB-linearity and the intermodulation were made at 7ccde9a and those of the mismatch and the crossings at 100a0ec, which hold the same design. The model bench's sim in the linearity record exited with status 1, because the model's compression row, held at tt only, reads 0.79 dB at ff_hot.
 
 ## The model
 

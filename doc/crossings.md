@@ -2,9 +2,9 @@
 
 # Crossings of the corner ranges
 
-The design at commit `b03b115` was run at the twelve crossings of the specification's ranges that are not already locked corners: process ss or ff, passives (res and cap together) low or high, supply 1.71 or 1.89 V and temperature -20 or 85 C. The locked corners are tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The design at commit `100a0ec` was run at the twelve crossings of the specification's ranges that are not already locked corners: process ss or ff, passives (res and cap together) low or high, supply 1.71 or 1.89 V and temperature -20 or 85 C. The locked corners are tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
-`make crossings` writes a configuration into build/crossings/ from the project's own configuration and the locked limits, with the same cells, benches and rows but these twelve corners, and checks it with `signoff validate`. It then runs `signoff sim` once at each crossing, three crossings at a time, on every block bench and on each whole-VGA bench that a row reads (function, gain, bw, thd, margins, noise, settle, power, cmloop, startup, pd, model, p1db, rejection, overload, steps, gm12, gm34, quad, gm56, cmfb, bias, ctrl, capbank), with `--samples 0`, with vga_core extracted from its layout and the other blocks as schematics (the noise and margins benches build the core from its schematics). Each verdict is the one that signoff printed for that crossing. The whole target took 24.3 minutes.
+`make crossings` writes a configuration into build/crossings/ from the project's own configuration and the locked limits, with the same cells, benches and rows but these twelve corners, and checks it with `signoff validate`. It then runs `signoff sim` once at each crossing, three crossings at a time, on every block bench and on each whole-VGA bench that a row reads (function, gain, bw, thd, margins, noise, settle, power, cmloop, startup, pd, model, p1db, rejection, overload, steps, gm12, gm34, quad, gm56, cmfb, bias, ctrl, capbank), with `--samples 0`, with vga_core extracted from its layout and the other blocks as schematics (the noise and margins benches build the core from its schematics). Each verdict is the one that signoff printed for that crossing. The whole target took 34.4 minutes.
 
 ## Crossings
 
@@ -29,99 +29,108 @@ A cell gives the figure and whether it meets the limit. A row that the specifica
 
 | Row | Figure | Limit | Worst | ss_low_171_cold | ss_low_171_hot | ss_low_189_cold | ss_low_189_hot | ss_high_189_cold | ss_high_189_hot | ff_low_171_cold | ff_low_189_hot | ff_high_171_cold | ff_high_171_hot | ff_high_189_cold | ff_high_189_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Gain span from lowest to highest control, 1 MHz transient, typical (held only at tt) | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.06, not held here | 22.13, not held here | 23.1, not held here | 22.21, not held here | 23.25, not held here | 22.79, not held here | 23.21, not held here | 22.41, not held here | 23.35, not held here | 22.86, not held here | 23.4, not held here | 22.95, not held here |
-| Gain span from lowest to highest control, 1 MHz transient, every corner | function.span_db | at least 15 dB | 22.13 (ss_low_171_hot) | 23.06, met | 22.13, met | 23.1, met | 22.21, met | 23.25, met | 22.79, met | 23.21, met | 22.41, met | 23.35, met | 22.86, met | 23.4, met | 22.95, met |
-| Lowest gain at 1 MHz | gain.low_db | at most 1 dB | -4.181 (ss_low_189_hot) | -4.984, met | -4.499, met | -4.766, met | -4.181, met | -4.905, met | -4.704, met | -5.151, met | -4.409, met | -5.361, met | -5.307, met | -5.097, met | -4.91, met |
-| Highest gain at 1 MHz | gain.high_db | at least 16 dB | 17.59 (ff_high_171_hot) | 18.08, met | 17.65, met | 18.33, met | 18.03, met | 18.35, met | 18.09, met | 18.07, met | 18, met | 18.01, met | 17.59, met | 18.3, met | 18.05, met |
+| Gain span from lowest to highest control, 1 MHz transient, typical (held only at tt) | function.span_db | at least 15 dB | 21.84 (ss_low_171_hot) | 22.89, not held here | 21.84, not held here | 22.93, not held here | 21.91, not held here | 23.21, not held here | 22.66, not held here | 23.08, not held here | 22.16, not held here | 23.33, not held here | 22.77, not held here | 23.37, not held here | 22.86, not held here |
+| Gain span from lowest to highest control, 1 MHz transient, every corner | function.span_db | at least 15 dB | 21.84 (ss_low_171_hot) | 22.89, met | 21.84, met | 22.93, met | 21.91, met | 23.21, met | 22.66, met | 23.08, met | 22.16, met | 23.33, met | 22.77, met | 23.37, met | 22.86, met |
+| Lowest gain at 1 MHz | gain.low_db | at most 1 dB | -3.862 (ss_low_189_hot) | -4.763, met | -4.094, met | -4.604, met | -3.862, met | -4.824, met | -4.51, met | -4.972, met | -4.144, met | -5.225, met | -5.036, met | -5.028, met | -4.739, met |
+| Highest gain at 1 MHz | gain.high_db | at least 16 dB | 17.76 (ss_low_171_hot) | 18.13, met | 17.76, met | 18.32, met | 18.04, met | 18.38, met | 18.16, met | 18.11, met | 18.02, met | 18.12, met | 17.77, met | 18.34, met | 18.12, met |
 | Lowest gain at 1 MHz, mismatch (held only over mismatch at typical) | gain.low_db | at most 1 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Highest gain at 1 MHz, mismatch (held only over mismatch at typical) | gain.high_db | at least 16 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| -3 dB bandwidth at 1 dB gain, widest code | bw.bw1_mhz | at least 20 MHz | 23.36 (ss_high_189_hot) | 30.65, met | 28.88, met | 30.17, met | 28.07, met | 25.01, met | 23.36, met | 32.11, met | 29.48, met | 26.92, met | 25.57, met | 26.36, met | 24.66, met |
-| -3 dB bandwidth at 9 dB gain, widest code | bw.bw9_mhz | at least 20 MHz | 29.54 (ss_high_189_hot) | 37.61, met | 34.58, met | 37.34, met | 34, met | 32.43, met | 29.54, met | 39.65, met | 35.96, met | 34.45, met | 31.76, met | 34.31, met | 31.37, met |
-| -3 dB bandwidth at 16 dB gain, widest code | bw.bw16_mhz | at least 20 MHz | 23.42 (ss_high_189_hot) | 31.18, met | 28.84, met | 31.25, met | 28.78, met | 25.32, met | 23.42, met | 32.41, met | 29.95, met | 26.23, met | 24.36, met | 26.3, met | 24.34, met |
-| Highest over lowest bandwidth at 1, 9 and 16 dB gain (held only at tt) | bw.ratio | at most 1.5 | 1.313 (ff_high_171_cold) | 1.227, not held here | 1.199, not held here | 1.238, not held here | 1.211, not held here | 1.297, not held here | 1.265, not held here | 1.235, not held here | 1.22, not held here | 1.313, not held here | 1.304, not held here | 1.305, not held here | 1.289, not held here |
-| Differential output swing at 1% THD, 0 dB gain | thd.swing0_mvpp | at least 400 mVpp | 708.7 (ff_high_171_hot) | 945.6, met | 1065, met | 1058, met | 1311, met | 1007, met | 971.9, met | 1134, met | 1297, met | 850.2, met | 708.7, met | 1010, met | 929.5, met |
-| Differential output swing at 1% THD, 9 dB gain | thd.swing9_mvpp | at least 400 mVpp | 724.6 (ff_high_171_hot) | 1125, met | 867.7, met | 1565, met | 1252, met | 1144, met | 953.5, met | 1143, met | 1153, met | 930.7, met | 724.6, met | 1075, met | 884.2, met |
-| Differential output swing at 1% THD, 16 dB gain | thd.swing16_mvpp | at least 400 mVpp | 737.1 (ff_high_171_hot) | 1141, met | 875.1, met | 1635, met | 1337, met | 1195, met | 1008, met | 1190, met | 1255, met | 940.7, met | 737.1, met | 1137, met | 952.1, met |
+| -3 dB bandwidth at 1 dB gain, widest code | bw.bw1_mhz | at least 20 MHz | 23.49 (ss_high_189_hot) | 31.52, met | 29.75, met | 31.18, met | 29.14, met | 25.04, met | 23.49, met | 32.76, met | 30.34, met | 26.5, met | 25.19, met | 26.09, met | 24.52, met |
+| -3 dB bandwidth at 9 dB gain, widest code | bw.bw9_mhz | at least 20 MHz | 26.94 (ss_high_189_hot) | 35.28, met | 32.85, met | 35, met | 32.33, met | 29.11, met | 26.94, met | 36.86, met | 33.86, met | 30.83, met | 28.87, met | 30.53, met | 28.32, met |
+| -3 dB bandwidth at 16 dB gain, widest code | bw.bw16_mhz | at least 20 MHz | 24.61 (ss_high_189_hot) | 32.85, met | 30.52, met | 32.8, met | 30.33, met | 26.51, met | 24.61, met | 34.05, met | 31.49, met | 27.55, met | 25.71, met | 27.49, met | 25.52, met |
+| Highest over lowest bandwidth at 1, 9 and 16 dB gain (held only at tt) | bw.ratio | at most 1.5 | 1.17 (ff_high_189_cold) | 1.119, not held here | 1.104, not held here | 1.123, not held here | 1.109, not held here | 1.162, not held here | 1.147, not held here | 1.125, not held here | 1.116, not held here | 1.163, not held here | 1.146, not held here | 1.17, not held here | 1.155, not held here |
+| Differential output swing at 1% THD, 0 dB gain | thd.swing0_mvpp | at least 400 mVpp | 587 (ss_low_171_cold) | 587, met | 708.2, met | 598.5, met | 725.3, met | 683, met | 782.7, met | 599.7, met | 747, met | 663.5, met | 658.1, met | 684.5, met | 786, met |
+| Differential output swing at 1% THD, 9 dB gain | thd.swing9_mvpp | at least 400 mVpp | 779.6 (ff_high_171_hot) | 1232, met | 944.9, met | 1670, met | 1392, met | 1301, met | 1066, met | 1283, met | 1282, met | 1013, met | 779.6, met | 1230, met | 981.8, met |
+| Differential output swing at 1% THD, 16 dB gain | thd.swing16_mvpp | at least 400 mVpp | 781 (ff_high_171_hot) | 1245, met | 953.1, met | 1689, met | 1411, met | 1282, met | 1078, met | 1294, met | 1303, met | 1000, met | 781, met | 1225, met | 995.9, met |
 | Swing at 1% THD, 0 dB gain, mismatch (held only over mismatch at typical) | thd.swing0_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Swing at 1% THD, 9 dB gain, mismatch (held only over mismatch at typical) | thd.swing9_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Swing at 1% THD, 16 dB gain, mismatch (held only over mismatch at typical) | thd.swing16_mvpp | at least 400 mVpp | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| Lowest swing at 1% THD over 0, 9 and 16 dB gain (held as a stretch row) | thd.swing_min_mvpp | at least 600 mVpp | 708.7 (ff_high_171_hot) | 945.6, met | 867.7, met | 1058, met | 1252, met | 1007, met | 953.5, met | 1134, met | 1153, met | 850.2, met | 708.7, met | 1010, met | 884.2, met |
-| Input-referred noise at 2 MHz, highest gain, from .noise (held only at tt) | noise.vn_nv | at most 25 nV/rtHz | 17.45 (ff_high_189_hot) | 12.21, not held here | 13.89, not held here | 12.24, not held here | 13.92, not held here | 15.21, not held here | 17.22, not held here | 12.37, not held here | 14.08, not held here | 15.39, not held here | 17.41, not held here | 15.42, not held here | 17.45, not held here |
-| Settling to 1% after a lowest-to-highest gain step, 1 ns control edge | settle.t1pct_ns | at most 60 ns | 41.26 (ss_high_189_hot) | 30.37, met | 31.82, met | 30.93, met | 33.03, met | 38.67, met | 41.26, met | 29.5, met | 32.07, met | 36.61, met | 38.15, met | 37.51, met | 40.1, met |
-| Power from the 1.8 V supply and the reference current (held only at tt) | power.mw | at most 6 mW | 4.862 (ff_low_189_hot) | 4.342, not held here | 4.381, not held here | 4.817, not held here | 4.857, not held here | 4.744, not held here | 4.768, not held here | 4.354, not held here | 4.862, not held here | 4.283, not held here | 4.307, not held here | 4.755, not held here | 4.776, not held here |
-| Phase margin of the output common-mode loop, worst of the four codes | cmloop.pm_deg | at least 55 deg | 61.47 (ss_high_189_cold) | 67.35, met | 72.36, met | 63.59, met | 68.02, met | 61.47, met | 65.76, met | 71.25, met | 72, met | 69.12, met | 74.14, met | 65.72, met | 70, met |
-| Time from the end of the supply ramp until both outputs stay within 10 mV of their final levels | startup.ready_us | at most 5 us | 0.0494 (ss_low_171_cold) | 0.0494, met | 0, met | 0, met | 0, met | 0, met | 0, met | 0.025, met | 0, met | 0.0338, met | 0, met | 0, met | 0, met |
-| Largest gain error of the model against the transistors over the control range (held only at tt) | model.gain_error_db | at most 0.5 dB | 0.232 (ff_low_189_hot) | 0.1543, not held here | 0.2124, not held here | 0.1236, not held here | 0.1616, not held here | 0.2103, not held here | 0.2011, not held here | 0.2122, not held here | 0.232, not held here | 0.1379, not held here | 0.0875, not held here | 0.1726, not held here | 0.1493, not held here |
-| Spread of the output 1 dB compression point across gain, from the model (held as a stretch row) | model.ocp1db_spread_db | at most 2 dB | 2.118 (ss_low_189_cold) | 2.082, missed (stretch) | 0.23, met | 2.118, missed (stretch) | 0.728, met | 0.701, met | 0.221, met | 1.544, met | 0.47, met | 0.531, met | 0.297, met | 0.593, met | 0.329, met |
+| Lowest swing at 1% THD over 0, 9 and 16 dB gain (held as a stretch row) | thd.swing_min_mvpp | at least 600 mVpp | 587 (ss_low_171_cold) | 587, missed (stretch) | 708.2, met | 598.5, missed (stretch) | 725.3, met | 683, met | 782.7, met | 599.7, missed (stretch) | 747, met | 663.5, met | 658.1, met | 684.5, met | 786, met |
+| Input-referred noise at 2 MHz, highest gain, from .noise (held only at tt) | noise.vn_nv | at most 25 nV/rtHz | 16.7 (ff_high_189_hot) | 11.7, not held here | 13.33, not held here | 11.72, not held here | 13.35, not held here | 14.55, not held here | 16.5, not held here | 11.85, not held here | 13.5, not held here | 14.71, not held here | 16.67, not held here | 14.74, not held here | 16.7, not held here |
+| Settling to 1% after a lowest-to-highest gain step, 1 ns control edge | settle.t1pct_ns | at most 60 ns | 38.01 (ss_high_189_hot) | 27.96, met | 29.64, met | 28.3, met | 30.39, met | 35.46, met | 38.01, met | 27.24, met | 29.62, met | 33.93, met | 35.73, met | 34.54, met | 37.08, met |
+| Power from the 1.8 V supply and the reference current (held only at tt) | power.mw | at most 6 mW | 4.167 (ff_low_189_hot) | 3.722, not held here | 3.758, not held here | 4.128, not held here | 4.166, not held here | 4.063, not held here | 4.083, not held here | 3.728, not held here | 4.167, not held here | 3.665, not held here | 3.686, not held here | 4.069, not held here | 4.087, not held here |
+| Phase margin of the output common-mode loop, worst of the four codes | cmloop.pm_deg | at least 55 deg | 58.76 (ss_high_189_cold) | 64.29, met | 69.72, met | 60.97, met | 65.9, met | 58.76, met | 63.36, met | 68.67, met | 70.25, met | 66.32, met | 71.5, met | 63.31, met | 67.89, met |
+| Time from the end of the supply ramp until both outputs stay within 10 mV of their final levels | startup.ready_us | at most 5 us | 0.595 (ss_low_189_hot) | 0.2034, met | 0.4773, met | 0.204, met | 0.595, met | 0.1862, met | 0.5943, met | 0.1794, met | 0.4692, met | 0.158, met | 0.3835, met | 0.1479, met | 0.4687, met |
+| Largest gain error of the model against the transistors over the control range (held only at tt) | model.gain_error_db | at most 0.5 dB | 0.2186 (ff_low_189_hot) | 0.1662, not held here | 0.2015, not held here | 0.1419, not held here | 0.1636, not held here | 0.1915, not held here | 0.1959, not held here | 0.2134, not held here | 0.2186, not held here | 0.1318, not held here | 0.1035, not held here | 0.1586, not held here | 0.1534, not held here |
+| Spread of the output 1 dB compression point across gain, from the model (held as a stretch row) | model.ocp1db_spread_db | at most 2 dB | 1.231 (ss_low_171_hot) | 0.4, met | 1.231, met | 0.192, met | 0.433, met | 0.358, met | 0.474, met | 0.452, met | 0.274, met | 0.616, met | 0.692, met | 0.252, met | 0.418, met |
 | Gain rises with VC from 0.65 to 1.65 V, 0.1 V past each end of the pin range (project) | gain.monotonic | at least 1 | 1 (ss_low_171_cold) | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met | 1, met |
-| Lowest gain at 1 MHz inside the pin range, with 1.5 dB of margin below 0 dB (project) | gain.low_db | at most -1.5 dB | -4.181 (ss_low_189_hot) | -4.984, met | -4.499, met | -4.766, met | -4.181, met | -4.905, met | -4.704, met | -5.151, met | -4.409, met | -5.361, met | -5.307, met | -5.097, met | -4.91, met |
-| Highest gain at 1 MHz inside the pin range, with 1 dB of margin above 16 dB (project) | gain.high_db | at least 17 dB | 17.59 (ff_high_171_hot) | 18.08, met | 17.65, met | 18.33, met | 18.03, met | 18.35, met | 18.09, met | 18.07, met | 18, met | 18.01, met | 17.59, met | 18.3, met | 18.05, met |
+| Lowest gain at 1 MHz inside the pin range, with 1.5 dB of margin below 0 dB (project) | gain.low_db | at most -1.5 dB | -3.862 (ss_low_189_hot) | -4.763, met | -4.094, met | -4.604, met | -3.862, met | -4.824, met | -4.51, met | -4.972, met | -4.144, met | -5.225, met | -5.036, met | -5.028, met | -4.739, met |
+| Highest gain at 1 MHz inside the pin range, with 1 dB of margin above 16 dB (project) | gain.high_db | at least 17 dB | 17.76 (ss_low_171_hot) | 18.13, met | 17.76, met | 18.32, met | 18.04, met | 18.38, met | 18.16, met | 18.11, met | 18.02, met | 18.12, met | 17.77, met | 18.34, met | 18.12, met |
 | 0 dB is reached with VC inside the pin range, mismatch at fast and hot (project) (held only over mismatch at ff_hot) | gain.zero_reached | at least 1 | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| Lowest margin of M3 and M4 at 0, 9 and 16 dB gain (project) | margins.m3_margin_v | at least 0.1 V | 0.1364 (ss_low_171_hot) | 0.1801, met | 0.1364, met | 0.1925, met | 0.1502, met | 0.2817, met | 0.2431, met | 0.1705, met | 0.1428, met | 0.2465, met | 0.2048, met | 0.2696, met | 0.2333, met |
-| Lowest margin of the quad devices at 0, 9 and 16 dB gain (project) | margins.quad_margin_v | at least 0.1 V | 0.2708 (ff_high_189_hot) | 0.4369, met | 0.3691, met | 0.4329, met | 0.3644, met | 0.3565, met | 0.2928, met | 0.4087, met | 0.3393, met | 0.3483, met | 0.2898, met | 0.3339, met | 0.2708, met |
-| Margin of the VQ current source, VC at VCM (project) | bias.vq_source_margin_v | at least 0.05 V | 0.09341 (ff_high_171_hot) | 0.2157, met | 0.2046, met | 0.3813, met | 0.3687, met | 0.2349, met | 0.2151, met | 0.2415, met | 0.3926, met | 0.1094, met | 0.09341, met | 0.2622, met | 0.2403, met |
-| Margin of the control converter's VC-side tail at VC = 0.75 V (project) | ctrl.tail_margin075_v | at least 0.05 V | 0.081 (ss_high_189_cold) | 0.1104, met | 0.1047, met | 0.1097, met | 0.1041, met | 0.081, met | 0.08211, met | 0.148, met | 0.1438, met | 0.1199, met | 0.1224, met | 0.1194, met | 0.1221, met |
-| Output common mode with its loop closed, VCM = 1.15 V, at 1.71 and 1.89 V (project) | gm56.vocm_v | at least 1.1 and at most 1.2 V | 1.179 (ss_high_189_hot) | 1.144, met | 1.146, met | 1.153, met | 1.158, met | 1.167, met | 1.179, met | 1.13, met | 1.148, met | 1.145, met | 1.156, met | 1.156, met | 1.17, met |
-| Bandwidth of code 01 over code 00 (project) | bw.code01_ratio | at least 0.55 and at most 0.83 | 0.6546 (ff_high_189_hot) | 0.7172, met | 0.7181, met | 0.7147, met | 0.7152, met | 0.6629, met | 0.6635, met | 0.7096, met | 0.7067, met | 0.6576, met | 0.6582, met | 0.6549, met | 0.6546, met |
-| Bandwidth of code 10 over code 00 (project) | bw.code10_ratio | at least 0.4 and at most 0.6 | 0.5599 (ss_low_171_hot) | 0.5591, met | 0.5599, met | 0.5559, met | 0.5565, met | 0.4958, met | 0.4965, met | 0.55, met | 0.5467, met | 0.49, met | 0.4908, met | 0.4869, met | 0.4869, met |
-| Bandwidth of code 11 over code 00 (project) | bw.code11_ratio | at least 0.33 and at most 0.49 | 0.4598 (ss_low_171_hot) | 0.4587, met | 0.4598, met | 0.4554, met | 0.4561, met | 0.3965, met | 0.3973, met | 0.4493, met | 0.4462, met | 0.3908, met | 0.3918, met | 0.3879, met | 0.3881, met |
-| Supply current in power-down, reference current excluded, typical (project) (held only at tt) | pd.idd_pd_ua | at most 1 uA | 6.328 (ff_low_189_hot) | 0.03366, not held here | 0.4961, not held here | 0.03756, not held here | 2.566, not held here | 0.03727, not held here | 2.352, not held here | 0.03433, not held here | 6.328, not held here | 0.03409, not held here | 1.798, not held here | 0.09011, not held here | 6.231, not held here |
-| Supply current in power-down, reference current excluded (project) | pd.idd_pd_ua | at most 10 uA | 6.328 (ff_low_189_hot) | 0.03366, met | 0.4961, met | 0.03756, met | 2.566, met | 0.03727, met | 2.352, met | 0.03433, met | 6.328, met | 0.03409, met | 1.798, met | 0.09011, met | 6.231, met |
-| Differential output in power-down (project) | pd.vod_pd_mv | at least -10 and at most 10 mV | -7.24e-08 (ss_low_171_hot) | 1.298e-08, met | -7.24e-08, met | 1.09e-08, met | -5.357e-08, met | 7.57e-09, met | -4.97e-08, met | 9.3e-09, met | 4.985e-08, met | 9.743e-09, met | 3.111e-08, met | -1.441e-09, met | 3.105e-08, met |
-| Wake-up from PD falling until the differential output stays within 1% of its final value (project) | pd.wake_us | at most 2 us | 0.37 (ss_high_189_hot) | 0.3146, met | 0.3241, met | 0.337, met | 0.3454, met | 0.3639, met | 0.37, met | 0.3082, met | 0.3372, met | 0.325, met | 0.3229, met | 0.3469, met | 0.3572, met |
-| Gain at VC = VCM after a power-down cycle, as a ratio (project) | pd.wake_gain | at least 2.24 and at most 3.98 | 2.81 (ff_high_171_hot) | 3.135, met | 3.122, met | 3.198, met | 3.222, met | 2.942, met | 2.975, met | 3.082, met | 3.156, met | 2.821, met | 2.81, met | 2.871, met | 2.895, met |
+| Lowest margin of M3 and M4 at 0, 9 and 16 dB gain (project) | margins.m3_margin_v | at least 0.1 V | 0.1461 (ss_low_171_hot) | 0.1807, met | 0.1461, met | 0.1898, met | 0.1566, met | 0.2772, met | 0.2488, met | 0.1765, met | 0.1544, met | 0.2541, met | 0.2217, met | 0.2714, met | 0.2449, met |
+| Lowest margin of the quad devices at 0, 9 and 16 dB gain (project) | margins.quad_margin_v | at least 0.1 V | 0.2612 (ff_high_189_hot) | 0.4371, met | 0.3573, met | 0.4365, met | 0.3565, met | 0.3627, met | 0.2878, met | 0.4049, met | 0.3278, met | 0.3428, met | 0.2733, met | 0.3351, met | 0.2612, met |
+| Margin of the VQ current source, VC at VCM (project) | bias.vq_source_margin_v | at least 0.05 V | 0.08159 (ff_high_171_hot) | 0.2203, met | 0.1987, met | 0.3897, met | 0.3667, met | 0.248, met | 0.217, met | 0.2396, met | 0.3844, met | 0.1079, met | 0.08159, met | 0.2676, met | 0.235, met |
+| Margin of the control converter's VC-side tail at VC = 0.75 V (project) | ctrl.tail_margin075_v | at least 0.05 V | 0.07768 (ss_high_189_cold) | 0.108, met | 0.1008, met | 0.1072, met | 0.1001, met | 0.07768, met | 0.07784, met | 0.1461, met | 0.1402, met | 0.117, met | 0.1185, met | 0.1163, met | 0.1181, met |
+| Output common mode with its loop closed, VCM = 1.15 V, at 1.71 and 1.89 V (project) | gm56.vocm_v | at least 1.1 and at most 1.2 V | 1.179 (ss_high_189_hot) | 1.144, met | 1.145, met | 1.154, met | 1.156, met | 1.168, met | 1.179, met | 1.132, met | 1.148, met | 1.148, met | 1.158, met | 1.159, met | 1.172, met |
+| Bandwidth of code 01 over code 00 (project) | bw.code01_ratio | at least 0.55 and at most 0.83 | 0.6316 (ff_high_189_hot) | 0.6953, met | 0.6961, met | 0.6932, met | 0.6935, met | 0.6395, met | 0.6399, met | 0.6882, met | 0.6853, met | 0.6342, met | 0.6341, met | 0.6319, met | 0.6316, met |
+| Bandwidth of code 10 over code 00 (project) | bw.code10_ratio | at least 0.4 and at most 0.6 | 0.4618 (ff_high_189_cold) | 0.5328, met | 0.5336, met | 0.5302, met | 0.5306, met | 0.4701, met | 0.4704, met | 0.5244, met | 0.5214, met | 0.4644, met | 0.4646, met | 0.4618, met | 0.4618, met |
+| Bandwidth of code 11 over code 00 (project) | bw.code11_ratio | at least 0.33 and at most 0.49 | 0.3643 (ff_high_189_cold) | 0.4325, met | 0.4334, met | 0.4299, met | 0.4304, met | 0.3721, met | 0.3726, met | 0.424, met | 0.4213, met | 0.3666, met | 0.3671, met | 0.3643, met | 0.3644, met |
+| Highest over lowest bandwidth at 1, 9 and 16 dB gain, code 00, typical (project) (held only at tt) | bw.ratio | at most 1.15 | 1.17 (ff_high_189_cold) | 1.119, not held here | 1.104, not held here | 1.123, not held here | 1.109, not held here | 1.162, not held here | 1.147, not held here | 1.125, not held here | 1.116, not held here | 1.163, not held here | 1.146, not held here | 1.17, not held here | 1.155, not held here |
+| Highest over lowest bandwidth at 1, 9 and 16 dB gain, code 00 (project) | bw.ratio | at most 1.2 | 1.17 (ff_high_189_cold) | 1.119, met | 1.104, met | 1.123, met | 1.109, met | 1.162, met | 1.147, met | 1.125, met | 1.116, met | 1.163, met | 1.146, met | 1.17, met | 1.155, met |
+| Highest over lowest code-00 bandwidth at nine VC levels from 0.75 to 1.55 V (project) (held only at tt) | bw.ratio_pins | at most 1.25 | 1.284 (ff_high_189_cold) | 1.194, not held here | 1.171, not held here | 1.199, not held here | 1.177, not held here | 1.269, not held here | 1.242, not held here | 1.206, not held here | 1.19, not held here | 1.274, not held here | 1.245, not held here | 1.284, not held here | 1.261, not held here |
+| Supply and reference power at 1.8 V, highest of low, mid and high gain, typical (project) (held only at tt) | power.mw | at most 4 mW | 4.167 (ff_low_189_hot) | 3.722, not held here | 3.758, not held here | 4.128, not held here | 4.166, not held here | 4.063, not held here | 4.083, not held here | 3.728, not held here | 4.167, not held here | 3.665, not held here | 3.686, not held here | 4.069, not held here | 4.087, not held here |
+| Supply current in power-down, reference current excluded, typical (project) (held only at tt) | pd.idd_pd_ua | at most 1 uA | 0.1938 (ff_high_189_hot) | 0.02866, not held here | 0.0377, not held here | 0.03056, not held here | 0.06523, not held here | 0.0306, not held here | 0.06499, not held here | 0.02645, not held here | 0.1927, not held here | 0.02644, not held here | 0.08147, not held here | 0.02706, not held here | 0.1938, not held here |
+| Supply current in power-down, reference current excluded (project) | pd.idd_pd_ua | at most 10 uA | 0.1938 (ff_high_189_hot) | 0.02866, met | 0.0377, met | 0.03056, met | 0.06523, met | 0.0306, met | 0.06499, met | 0.02645, met | 0.1927, met | 0.02644, met | 0.08147, met | 0.02706, met | 0.1938, met |
+| Differential output in power-down (project) | pd.vod_pd_mv | at least -10 and at most 10 mV | 1.87e-06 (ff_high_171_hot) | 6.092e-07, met | 1.036e-06, met | 3.957e-07, met | 9.597e-07, met | 4.632e-07, met | 1.33e-06, met | 5.583e-07, met | 1.343e-06, met | 7.019e-07, met | 1.87e-06, met | 7.054e-07, met | 1.295e-06, met |
+| Wake-up from PD falling until the differential output stays within 1% of its final value (project) | pd.wake_us | at most 2 us | 0.9408 (ss_high_189_hot) | 0.5661, met | 0.6891, met | 0.7042, met | 0.8641, met | 0.7699, met | 0.9408, met | 0.5581, met | 0.8199, met | 0.5828, met | 0.7251, met | 0.678, met | 0.8698, met |
+| Gain at VC = VCM after a power-down cycle, as a ratio (project) | pd.wake_gain | at least 2.24 and at most 3.98 | 3.699 (ss_low_189_cold) | 3.634, met | 3.579, met | 3.699, met | 3.679, met | 3.543, met | 3.534, met | 3.587, met | 3.623, met | 3.414, met | 3.359, met | 3.479, met | 3.462, met |
+| Smallest margin over PD entry and exit: no junction more than 0.3 V outside the supplies, no gate above 1.95 V, no output above VDD - 0.2 V (project) | pd.excursion_v | at least 0 V | 0.0208 (ff_low_189_hot) | 0.0877, met | 0.1956, met | 0.0334, met | 0.0221, met | 0.0337, met | 0.0214, met | 0.0852, met | 0.0208, met | 0.0861, met | 0.2002, met | 0.0324, met | 0.0208, met |
+| Largest move of the output common mode when the code steps from 00 to 11 after a power-down cycle (project) | pd.code_change_mv | at most 50 mV | 3.66 (ss_high_189_cold) | 3.517, met | 3.501, met | 3.637, met | 3.592, met | 3.66, met | 3.639, met | 3.378, met | 3.449, met | 3.399, met | 3.392, met | 3.658, met | 3.504, met |
 | Differential supply rejection at 1 MHz, 0 dB gain, mismatch (project) (held only over mismatch at typical) | rejection.psrr_zero_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Differential supply rejection at 1 MHz, VC = 1.55 V, mismatch (project) (held only over mismatch at typical) | rejection.psrr_high_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Common-mode rejection at 1 MHz, 0 dB gain, mismatch (project) (held only over mismatch at typical) | rejection.cmrr_zero_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
 | Common-mode rejection at 1 MHz, VC = 1.55 V, mismatch (project) (held only over mismatch at typical) | rejection.cmrr_high_db | at least 35 dB | not run | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) | not run (mismatch) |
-| Rejection of a supply ripple at 1 MHz in the output common mode, 0 dB gain (project) | rejection.cm_rejection_zero_db | at least 15 dB | 20.94 (ff_high_171_hot) | 22.44, met | 21.93, met | 25.99, met | 24.04, met | 26.43, met | 24.45, met | 21.9, met | 22, met | 21.8, met | 20.94, met | 24.29, met | 22.35, met |
-| Spread of the output 1 dB compression point across 1, 9 and 16 dB gain, on the transistors (project) | p1db.p1db_spread_db | at most 2 dB | 1.966 (ss_low_189_cold) | 1.913, met | 0.084, met | 1.966, met | 0.542, met | 0.427, met | 0.207, met | 1.305, met | 0.273, met | 0.37, met | 0.099, met | 0.275, met | 0.241, met |
-| Largest difference of the model's output 1 dB compression point from the p1db bench's at 1, 9 and 16 dB (project) (held only at tt) | model.p1db_error_db | at most 0.5 dB | 0.271 (ff_high_189_cold) | 0.1, not held here | 0.048, not held here | 0.11, not held here | 0.132, not held here | 0.229, not held here | 0.225, not held here | 0.177, not held here | 0.144, not held here | 0.12, not held here | 0.175, not held here | 0.271, not held here | 0.241, not held here |
-| Largest difference of the model's input noise at 2 MHz from .noise on the schematic at 1 and 9 dB (project) (held only at tt) | model.noise_error_db | at most 0.5 dB | 0.123 (ss_high_189_hot) | 0.041, not held here | 0.082, not held here | 0.044, not held here | 0.084, not held here | 0.063, not held here | 0.123, not held here | 0.038, not held here | 0.074, not held here | 0.049, not held here | 0.103, not held here | 0.054, not held here | 0.116, not held here |
-| Difference of the model's -3 dB bandwidth at code 11 and 9 dB from an AC run of the whole VGA (project) (held only at tt) | model.bw_code11_error_pct | at most 5 % | 0.377 (ff_high_171_hot) | 0.133, not held here | 0.344, not held here | 0.101, not held here | 0.3, not held here | 0.004, not held here | 0.245, not held here | 0.051, not held here | 0.359, not held here | 0.006, not held here | 0.377, not held here | 0.061, not held here | 0.303, not held here |
-| Recovery to 1% of the final output after 200 ns of 0.5 V differential overload, highest gain (project) | overload.recovery05_ns | at most 60 ns | 49.69 (ss_high_189_hot) | 36.39, met | 38.59, met | 36.36, met | 38.53, met | 46.9, met | 49.69, met | 35.63, met | 37.84, met | 44.92, met | 45.92, met | 46.77, met | 49.57, met |
-| Recovery to 1% of the final output after 200 ns of 1.0 V differential overload, highest gain (project) | overload.recovery10_ns | at most 60 ns | 43.7 (ss_high_189_hot) | 32.3, met | 34.75, met | 31.53, met | 32.54, met | 41.85, met | 43.7, met | 31.54, met | 32.36, met | 40.44, met | 43.61, met | 41.19, met | 43.67, met |
-| Settling to 1% after a gain step from VC = 0.75 V to VCM (project) | steps.t1pct_low_mid_ns | at most 60 ns | 36.96 (ff_high_171_hot) | 29.58, met | 30.17, met | 29.55, met | 30.28, met | 36.53, met | 36.86, met | 29.18, met | 29.62, met | 36.76, met | 36.96, met | 36.01, met | 35.95, met |
-| Settling to 1% after a gain step from VC = 1.55 V to VCM (project) | steps.t1pct_high_mid_ns | at most 60 ns | 40.86 (ff_high_189_hot) | 30.29, met | 31.71, met | 30.4, met | 32.06, met | 38.39, met | 40.61, met | 30.25, met | 31.95, met | 38.11, met | 39.71, met | 38.59, met | 40.86, met |
-| Settling to 1% after a gain step from VCM to VC = 0.75 V (project) | steps.t1pct_mid_low_ns | at most 60 ns | 37.9 (ss_high_189_hot) | 27.83, met | 29.33, met | 28.2, met | 30.02, met | 35.47, met | 37.9, met | 26.73, met | 28.84, met | 33.54, met | 35.43, met | 34.17, met | 36.58, met |
-| Settling to 1% after a gain step from VCM to VC = 1.55 V (project) | steps.t1pct_mid_high_ns | at most 60 ns | 38.56 (ss_high_189_hot) | 28.43, met | 29.82, met | 29, met | 31.07, met | 36.06, met | 38.56, met | 27.43, met | 29.92, met | 33.99, met | 35.45, met | 34.65, met | 36.98, met |
-| Gm12 transconductance at zero input (mS) | gm12.g12_ms | no row | 1.143 to 1.556 | 1.555 | 1.432 | 1.556 | 1.433 | 1.243 | 1.15 | 1.549 | 1.427 | 1.235 | 1.143 | 1.236 | 1.143 |
-| Gm12 tail current (uA) | gm12.itail_ua | no row | 453.8 to 466.3 | 460.8 | 464.8 | 462.5 | 466.3 | 455.6 | 457.8 | 461.3 | 466.2 | 453.8 | 456.2 | 455.9 | 457.9 |
-| Gm12 signal current at 200 mV input (uA) | gm12.idiff200_ua | no row | 227.9 to 309.7 | 309.5 | 284.9 | 309.7 | 285.1 | 247.9 | 229.4 | 308.3 | 283.9 | 246.4 | 227.9 | 246.6 | 228.1 |
-| Gm34 transconductance at zero input (mS) | gm34.g34_ms | no row | 0.9919 to 1.355 | 1.354 | 1.241 | 1.355 | 1.242 | 1.08 | 0.995 | 1.353 | 1.241 | 1.076 | 0.9919 | 1.077 | 0.9924 |
-| Gm34 tail current (uA) | gm34.itail_ua | no row | 403.3 to 414.4 | 409.5 | 413.1 | 411 | 414.4 | 404.8 | 406.8 | 409.9 | 414.4 | 403.3 | 405.5 | 405.2 | 406.9 |
-| Gm34 signal current at 200 mV input (uA) | gm34.idiff200_ua | no row | 197.8 to 269.6 | 269.4 | 246.9 | 269.6 | 247.1 | 215.4 | 198.4 | 269.1 | 246.8 | 214.7 | 197.8 | 214.8 | 197.9 |
-| Quad Aii at 200 mV of VCTRL | quad.aii_p200 | no row | 0.9542 to 0.9871 | 0.9864 | 0.9543 | 0.9864 | 0.9542 | 0.9866 | 0.9547 | 0.9869 | 0.9555 | 0.9871 | 0.956 | 0.987 | 0.956 |
-| Quad Aii at 150 mV of VCTRL | quad.aii_09_ss | no row | 0.8718 to 0.9418 | 0.9393 | 0.872 | 0.9392 | 0.8718 | 0.9397 | 0.8729 | 0.9412 | 0.8748 | 0.9418 | 0.876 | 0.9416 | 0.8758 |
-| Shift of the quad split near Aii = 0.93 for a 27% tail step | quad.aii_09_shift | no row | 0.005399 to 0.008837 | 0.005724 | 0.008813 | 0.005742 | 0.008837 | 0.005679 | 0.008716 | 0.005464 | 0.008421 | 0.005399 | 0.008283 | 0.005419 | 0.008306 |
-| Output common mode, loop closed (V) | gm56.vocm_v | no row | 1.13 to 1.179 | 1.144 | 1.146 | 1.153 | 1.158 | 1.167 | 1.179 | 1.13 | 1.148 | 1.145 | 1.156 | 1.156 | 1.169 |
-| Gm56 and its loads, output conductance (mS) | gm56.g56_ms | no row | 0.2547 to 0.3486 | 0.3486 | 0.3318 | 0.3387 | 0.3177 | 0.2705 | 0.2553 | 0.3474 | 0.3171 | 0.2796 | 0.2689 | 0.2701 | 0.2547 |
-| Output conductance with every cell, VC = VCM (mS) | gm56.gout_ms | no row | 0.3863 to 0.5026 | 0.4959 | 0.4582 | 0.4866 | 0.4445 | 0.4223 | 0.3863 | 0.5026 | 0.4518 | 0.4375 | 0.4062 | 0.4303 | 0.3947 |
-| VSENSE at balance of the loads (V) | cmfb.vsense_bal_v | no row | 0.3437 to 0.4333 | 0.3437 | 0.3853 | 0.3518 | 0.3951 | 0.3644 | 0.4149 | 0.3579 | 0.4132 | 0.3718 | 0.4218 | 0.3812 | 0.4333 |
-| Replica level VREF (V) | cmfb.vref_v | no row | 0.3512 to 0.4193 | 0.3512 | 0.3907 | 0.3517 | 0.3911 | 0.3524 | 0.3923 | 0.3778 | 0.4182 | 0.3786 | 0.4189 | 0.3791 | 0.4193 |
-| Common-mode transconductance into the loads (mS) | cmfb.gcm_ms | no row | 1.809 to 2.565 | 2.449 | 1.935 | 2.565 | 2.004 | 2.514 | 1.95 | 2.312 | 1.891 | 2.304 | 1.809 | 2.393 | 1.856 |
-| VQ at VCM = 1.15 V (V) | bias.vq_v | no row | 1.385 to 1.571 | 1.41 | 1.399 | 1.425 | 1.415 | 1.571 | 1.569 | 1.385 | 1.393 | 1.518 | 1.512 | 1.545 | 1.545 |
-| VBN (V) | bias.vbn_v | no row | 0.6313 to 0.7154 | 0.7152 | 0.6641 | 0.7154 | 0.6643 | 0.7145 | 0.6629 | 0.6843 | 0.633 | 0.6833 | 0.6313 | 0.6835 | 0.6316 |
-| Bias supply current (uA) | bias.idd_ua | no row | 435.7 to 444.1 | 438.1 | 442.1 | 439.4 | 443.3 | 436.3 | 439.5 | 439.4 | 444.1 | 435.7 | 439.1 | 437.4 | 440.3 |
-| VQ tracking of VCM | bias.dvq_dvcm | no row | 0.5631 to 0.7816 | 0.7423 | 0.741 | 0.7733 | 0.7778 | 0.7035 | 0.702 | 0.7497 | 0.7816 | 0.5958 | 0.5631 | 0.7104 | 0.712 |
-| Margin of the VQ source (V) | bias.vq_source_margin_v | no row | 0.09341 to 0.3926 | 0.2157 | 0.2046 | 0.3813 | 0.3687 | 0.2349 | 0.2151 | 0.2415 | 0.3926 | 0.1094 | 0.09341 | 0.2622 | 0.2403 |
-| VCTRL difference at VC = 0.75 V (V) | ctrl.vd075_v | no row | 0.2571 to 0.3086 | 0.2571 | 0.2579 | 0.2578 | 0.2584 | 0.3032 | 0.2976 | 0.2638 | 0.2638 | 0.308 | 0.3017 | 0.3086 | 0.3021 |
-| VCTRL difference at VC = 1.55 V (V) | ctrl.vd155_v | no row | -0.3148 to -0.2629 | -0.2647 | -0.2629 | -0.2654 | -0.2635 | -0.3098 | -0.3019 | -0.2708 | -0.2679 | -0.3141 | -0.3052 | -0.3148 | -0.3059 |
-| Higher quad gate at VC = 0.75 V (V) | ctrl.vgate075_v | no row | 1.387 to 1.568 | 1.419 | 1.397 | 1.434 | 1.413 | 1.568 | 1.547 | 1.391 | 1.387 | 1.505 | 1.479 | 1.536 | 1.516 |
-| Control converter gain at VCM | ctrl.gain_ctrl | no row | -0.8349 to -0.7306 | -0.7635 | -0.7306 | -0.7643 | -0.7313 | -0.8252 | -0.7949 | -0.7742 | -0.7411 | -0.834 | -0.8031 | -0.8349 | -0.804 |
-| Margin of the VC-side tail at VC = 0.75 V (V) | ctrl.tail_margin075_v | no row | 0.081 to 0.148 | 0.1104 | 0.1047 | 0.1097 | 0.1041 | 0.081 | 0.08211 | 0.148 | 0.1438 | 0.1199 | 0.1224 | 0.1194 | 0.1221 |
-| Margin of the VC-side device at VC = 1.55 V (V) | ctrl.pair_margin155_v | no row | 0.0909 to 0.3327 | 0.2432 | 0.1464 | 0.256 | 0.1607 | 0.3327 | 0.245 | 0.1692 | 0.0909 | 0.233 | 0.1435 | 0.256 | 0.1722 |
-| Bank capacitance a side, code 01 (pF) | capbank.c01_pf | no row | 0.8444 to 1.074 | 0.8467 | 0.8468 | 0.8468 | 0.8468 | 1.074 | 1.074 | 0.8444 | 0.8446 | 1.072 | 1.072 | 1.072 | 1.072 |
-| Bank capacitance a side, code 10 (pF) | capbank.c10_pf | no row | 1.665 to 2.122 | 1.667 | 1.667 | 1.667 | 1.667 | 2.121 | 2.122 | 1.665 | 1.666 | 2.12 | 2.121 | 2.12 | 2.121 |
+| Rejection of a supply ripple at 1 MHz in the output common mode, 0 dB gain (project) | rejection.cm_rejection_zero_db | at least 15 dB | 20.9 (ff_high_171_hot) | 22.57, met | 21.73, met | 25.51, met | 23.47, met | 25.9, met | 23.85, met | 21.8, met | 21.66, met | 21.77, met | 20.9, met | 23.83, met | 22.01, met |
+| Spread of the output 1 dB compression point across 1, 9 and 16 dB gain, on the transistors (project) | p1db.p1db_spread_db | at most 2 dB | 1.158 (ss_low_189_cold) | 0.799, met | 0.305, met | 1.158, met | 0.771, met | 0.427, met | 0.108, met | 0.828, met | 0.686, met | 0.162, met | 0.119, met | 0.426, met | 0.277, met |
+| Largest difference of the model's output 1 dB compression point from the p1db bench's at 1, 9 and 16 dB (project) (held only at tt) | model.p1db_error_db | at most 0.5 dB | 1.196 (ss_low_189_cold) | 1.075, not held here | 0.802, not held here | 1.196, not held here | 0.908, not held here | 0.133, not held here | 0.303, not held here | 1.138, not held here | 0.738, not held here | 0.384, not held here | 0.259, not held here | 0.405, not held here | 0.103, not held here |
+| Largest difference of the model's input noise at 2 MHz from .noise on the schematic at 1 and 9 dB (project) (held only at tt) | model.noise_error_db | at most 0.5 dB | 0.072 (ss_high_189_hot) | 0.037, not held here | 0.042, not held here | 0.039, not held here | 0.044, not held here | 0.044, not held here | 0.072, not held here | 0.036, not held here | 0.038, not held here | 0.037, not held here | 0.058, not held here | 0.04, not held here | 0.068, not held here |
+| Largest difference of the model's input noise at 1 MHz from .noise on the schematic at 1, 9 and 16 dB (project) (held only at tt) | model.noise_1mhz_error_db | at most 0.5 dB | 0.076 (ss_high_189_hot) | 0.047, not held here | 0.062, not held here | 0.05, not held here | 0.067, not held here | 0.055, not held here | 0.076, not held here | 0.042, not held here | 0.061, not held here | 0.048, not held here | 0.064, not held here | 0.051, not held here | 0.071, not held here |
+| Largest difference of the model's input noise at 10 MHz from .noise on the schematic at 1, 9 and 16 dB (project) (held only at tt) | model.noise_10mhz_error_db | at most 0.5 dB | 0.092 (ss_high_189_hot) | 0.067, not held here | 0.081, not held here | 0.07, not held here | 0.086, not held here | 0.072, not held here | 0.092, not held here | 0.061, not held here | 0.08, not held here | 0.064, not held here | 0.078, not held here | 0.067, not held here | 0.086, not held here |
+| Difference of the model's -3 dB bandwidth at code 11 and 9 dB from an AC run of the whole VGA (project) (held only at tt) | model.bw_code11_error_pct | at most 5 % | 0.541 (ss_low_171_hot) | 0.415, not held here | 0.541, not held here | 0.383, not held here | 0.485, not held here | 0.26, not held here | 0.392, not held here | 0.318, not held here | 0.474, not held here | 0.202, not held here | 0.456, not held here | 0.18, not held here | 0.398, not held here |
+| Recovery to 1% of the final output after 200 ns of 0.5 V differential overload, highest gain (project) | overload.recovery05_ns | at most 60 ns | 43.22 (ss_high_189_hot) | 32.12, met | 34.41, met | 31.85, met | 33.77, met | 40.39, met | 43.22, met | 31.43, met | 33.13, met | 39.71, met | 41.58, met | 40.13, met | 42.83, met |
+| Recovery to 1% of the final output after 200 ns of 1.0 V differential overload, highest gain (project) | overload.recovery10_ns | at most 60 ns | 38.23 (ff_high_171_hot) | 27.85, met | 29.68, met | 27.21, met | 27.54, met | 34.42, met | 36.54, met | 27.6, met | 27.87, met | 34.58, met | 38.23, met | 34.69, met | 36.93, met |
+| Settling to 1% after a gain step from VC = 0.75 V to VCM (project) | steps.t1pct_low_mid_ns | at most 60 ns | 39.65 (ss_high_189_hot) | 30.53, met | 31.33, met | 30.61, met | 31.54, met | 38.86, met | 39.65, met | 30.3, met | 31.12, met | 38.61, met | 39.2, met | 38.58, met | 39.1, met |
+| Settling to 1% after a gain step from VC = 1.55 V to VCM (project) | steps.t1pct_high_mid_ns | at most 60 ns | 40.49 (ss_high_189_hot) | 30.53, met | 31.59, met | 30.62, met | 31.88, met | 38.98, met | 40.49, met | 30.42, met | 31.66, met | 38.79, met | 39.85, met | 38.92, met | 40.37, met |
+| Settling to 1% after a gain step from VCM to VC = 0.75 V (project) | steps.t1pct_mid_low_ns | at most 60 ns | 35.55 (ss_high_189_hot) | 26.11, met | 27.94, met | 26.36, met | 28.4, met | 33, met | 35.55, met | 25.22, met | 27.45, met | 31.5, met | 33.68, met | 31.92, met | 34.44, met |
+| Settling to 1% after a gain step from VCM to VC = 1.55 V (project) | steps.t1pct_mid_high_ns | at most 60 ns | 35.89 (ss_high_189_hot) | 26.33, met | 28, met | 26.73, met | 28.9, met | 33.34, met | 35.89, met | 25.53, met | 28.02, met | 31.65, met | 33.28, met | 32.27, met | 34.71, met |
+| Gm12 transconductance at zero input (mS) | gm12.g12_ms | no row | 1.123 to 1.529 | 1.528 | 1.405 | 1.529 | 1.406 | 1.222 | 1.13 | 1.522 | 1.4 | 1.215 | 1.123 | 1.216 | 1.123 |
+| Gm12 tail current (uA) | gm12.itail_ua | no row | 384.6 to 396.1 | 391 | 394.8 | 392.5 | 396.1 | 386.4 | 388.3 | 391.1 | 395.6 | 384.6 | 386.8 | 386.4 | 388.1 |
+| Gm12 signal current at 200 mV input (uA) | gm12.idiff200_ua | no row | 223.6 to 303.3 | 303.1 | 278.8 | 303.3 | 279 | 243.5 | 225 | 301.9 | 277.8 | 242 | 223.6 | 242.2 | 223.8 |
+| Gm34 transconductance at zero input (mS) | gm34.g34_ms | no row | 0.9736 to 1.329 | 1.328 | 1.215 | 1.329 | 1.216 | 1.062 | 0.9765 | 1.327 | 1.215 | 1.058 | 0.9736 | 1.059 | 0.9743 |
+| Gm34 tail current (uA) | gm34.itail_ua | no row | 201 to 210.4 | 206 | 209.1 | 206.8 | 209.9 | 201 | 202.6 | 207 | 210.4 | 201 | 202.5 | 202 | 203.3 |
+| Gm34 signal current at 200 mV input (uA) | gm34.idiff200_ua | no row | 193.9 to 263.9 | 263.7 | 241.2 | 263.9 | 241.4 | 211.5 | 194.5 | 263.5 | 241.2 | 210.9 | 193.9 | 211 | 194.1 |
+| Quad Aii at 200 mV of VCTRL | quad.aii_p200 | no row | 0.9539 to 0.9871 | 0.9864 | 0.954 | 0.9863 | 0.9539 | 0.9866 | 0.9548 | 0.9868 | 0.9551 | 0.9871 | 0.9561 | 0.9871 | 0.956 |
+| Quad Aii at 150 mV of VCTRL | quad.aii_09_ss | no row | 0.871 to 0.9419 | 0.9391 | 0.8712 | 0.9389 | 0.871 | 0.94 | 0.8731 | 0.9409 | 0.874 | 0.9419 | 0.8761 | 0.9417 | 0.8759 |
+| Shift of the quad split near Aii = 0.93 for a 27% tail step | quad.aii_09_shift | no row | 0.005376 to 0.008918 | 0.005744 | 0.008891 | 0.005763 | 0.008918 | 0.005636 | 0.008665 | 0.005502 | 0.008518 | 0.005376 | 0.008259 | 0.005398 | 0.008286 |
+| Output common mode, loop closed (V) | gm56.vocm_v | no row | 1.132 to 1.179 | 1.144 | 1.145 | 1.154 | 1.156 | 1.168 | 1.179 | 1.132 | 1.148 | 1.148 | 1.159 | 1.159 | 1.172 |
+| Gm56 and its loads, output conductance (mS) | gm56.g56_ms | no row | 0.2487 to 0.3407 | 0.3407 | 0.3221 | 0.3335 | 0.3118 | 0.2652 | 0.2493 | 0.3396 | 0.3112 | 0.2717 | 0.2592 | 0.2647 | 0.2487 |
+| Output conductance with every cell, VC = VCM (mS) | gm56.gout_ms | no row | 0.3195 to 0.4242 | 0.4205 | 0.3923 | 0.4134 | 0.3821 | 0.3449 | 0.3195 | 0.4242 | 0.3862 | 0.3557 | 0.3338 | 0.3494 | 0.3244 |
+| VSENSE at balance of the loads (V) | cmfb.vsense_bal_v | no row | 0.3442 to 0.4353 | 0.3442 | 0.3838 | 0.352 | 0.3934 | 0.3653 | 0.415 | 0.36 | 0.4133 | 0.3746 | 0.4239 | 0.3838 | 0.4353 |
+| Replica level VREF (V) | cmfb.vref_v | no row | 0.3513 to 0.4195 | 0.3513 | 0.3907 | 0.3518 | 0.3911 | 0.3526 | 0.3924 | 0.378 | 0.4183 | 0.3788 | 0.419 | 0.3793 | 0.4195 |
+| Common-mode transconductance into the loads (mS) | cmfb.gcm_ms | no row | 1.547 to 2.218 | 2.126 | 1.665 | 2.218 | 1.722 | 2.169 | 1.673 | 1.995 | 1.619 | 1.981 | 1.547 | 2.053 | 1.586 |
+| VQ at VCM = 1.15 V (V) | bias.vq_v | no row | 1.387 to 1.567 | 1.406 | 1.405 | 1.416 | 1.417 | 1.558 | 1.567 | 1.387 | 1.401 | 1.519 | 1.524 | 1.539 | 1.55 |
+| VBN (V) | bias.vbn_v | no row | 0.6315 to 0.7156 | 0.7154 | 0.6643 | 0.7156 | 0.6646 | 0.7146 | 0.663 | 0.6844 | 0.6332 | 0.6834 | 0.6315 | 0.6836 | 0.6317 |
+| Bias supply current (uA) | bias.idd_ua | no row | 318.5 to 324.5 | 320.6 | 323.2 | 321.5 | 324 | 319.1 | 320.9 | 321.3 | 324.5 | 318.5 | 320.6 | 319.7 | 321.4 |
+| VQ tracking of VCM | bias.dvq_dvcm | no row | 0.634 to 0.8413 | 0.8149 | 0.8091 | 0.8379 | 0.8388 | 0.7909 | 0.7849 | 0.8192 | 0.8413 | 0.6944 | 0.634 | 0.7944 | 0.7907 |
+| Margin of the VQ source (V) | bias.vq_source_margin_v | no row | 0.08159 to 0.3897 | 0.2203 | 0.1987 | 0.3897 | 0.3667 | 0.248 | 0.217 | 0.2396 | 0.3844 | 0.1079 | 0.08159 | 0.2676 | 0.235 |
+| VCTRL difference at VC = 0.75 V (V) | ctrl.vd075_v | no row | 0.2481 to 0.3005 | 0.2481 | 0.2497 | 0.2487 | 0.2502 | 0.2945 | 0.2892 | 0.2552 | 0.256 | 0.2999 | 0.2939 | 0.3005 | 0.2943 |
+| VCTRL difference at VC = 1.55 V (V) | ctrl.vd155_v | no row | -0.3072 to -0.2551 | -0.2558 | -0.2551 | -0.2565 | -0.2557 | -0.3015 | -0.294 | -0.2626 | -0.2609 | -0.3066 | -0.2983 | -0.3072 | -0.2988 |
+| Higher quad gate at VC = 0.75 V (V) | ctrl.vgate075_v | no row | 1.387 to 1.546 | 1.407 | 1.396 | 1.418 | 1.408 | 1.546 | 1.538 | 1.387 | 1.389 | 1.502 | 1.487 | 1.523 | 1.515 |
+| Control converter gain at VCM | ctrl.gain_ctrl | no row | -0.8176 to -0.7112 | -0.7442 | -0.7112 | -0.7449 | -0.7119 | -0.8063 | -0.7753 | -0.7564 | -0.7234 | -0.8167 | -0.7854 | -0.8176 | -0.7861 |
+| Margin of the VC-side tail at VC = 0.75 V (V) | ctrl.tail_margin075_v | no row | 0.07768 to 0.1461 | 0.108 | 0.1008 | 0.1072 | 0.1001 | 0.07768 | 0.07784 | 0.1461 | 0.1402 | 0.117 | 0.1185 | 0.1163 | 0.1181 |
+| Margin of the VC-side device at VC = 1.55 V (V) | ctrl.pair_margin155_v | no row | 0.1164 to 0.342 | 0.2582 | 0.1706 | 0.2677 | 0.1815 | 0.342 | 0.2646 | 0.1896 | 0.1164 | 0.2541 | 0.1738 | 0.272 | 0.1978 |
+| Bank capacitance a side, code 01 (pF) | capbank.c01_pf | no row | 0.8476 to 1.078 | 0.8506 | 0.8508 | 0.8506 | 0.8508 | 1.078 | 1.078 | 0.8476 | 0.8477 | 1.075 | 1.075 | 1.075 | 1.075 |
+| Bank capacitance a side, code 10 (pF) | capbank.c10_pf | no row | 1.667 to 2.124 | 1.668 | 1.669 | 1.668 | 1.669 | 2.123 | 2.124 | 1.667 | 1.668 | 2.122 | 2.123 | 2.122 | 2.123 |
 | Bank capacitance a side, code 11 (pF) | capbank.c11_pf | no row | 2.481 to 3.164 | 2.481 | 2.481 | 2.481 | 2.481 | 3.164 | 3.163 | 2.481 | 2.481 | 3.164 | 3.163 | 3.164 | 3.163 |
 
 ## Failures and misses
 
 Every bench ran at every crossing.
 
-- Row ocp1db_spread missed (stretch) at ss_low_171_cold: 2.082 dB against at most 2 dB.
-- Row ocp1db_spread missed (stretch) at ss_low_189_cold: 2.118 dB against at most 2 dB.
+- Row swing_600 missed (stretch) at ss_low_171_cold: 587 mVpp against at least 600 mVpp.
+- Row swing_600 missed (stretch) at ss_low_189_cold: 598.5 mVpp against at least 600 mVpp.
+- Row swing_600 missed (stretch) at ff_low_171_cold: 599.7 mVpp against at least 600 mVpp.
 
 ## Not run
 
-The mismatch rows (gain_low_mc, gain_high_mc, swing_0db_mc, swing_9db_mc, swing_16db_mc, gain_zero_mc, psrr_zero_mc, psrr_high_mc, cmrr_zero_mc, cmrr_high_mc) are sampled at typical only and were left out with `--samples 0`. The rows held at typical only (function_tt, bw_ratio, noise, power, model_gain, pd_current_tt, model_p1db, model_noise, model_bw_code11) were run as stretch rows, because signoff refuses a configuration with a row limited to a corner that it lacks ("SIGNOFF ERROR: there is no corner tt; there are ss_low_171_cold, ..."). The cmsupply bench carries no row and was not run. The curves bench carries no row and was not run. The sweep bench carries no row and was not run. The twotone bench carries no row and was not run. The 4 planted faults and the lock check are left to the sign-off in CI.
+The mismatch rows (gain_low_mc, gain_high_mc, swing_0db_mc, swing_9db_mc, swing_16db_mc, gain_zero_mc, psrr_zero_mc, psrr_high_mc, cmrr_zero_mc, cmrr_high_mc) are sampled at typical only and were left out with `--samples 0`. The rows held at typical only (function_tt, bw_ratio, noise, power, model_gain, bw_ratio_flat, bw_ratio_pins, power_target, pd_current_tt, model_p1db, model_noise, model_noise_1mhz, model_noise_10mhz, model_bw_code11) were run as stretch rows, because signoff refuses a configuration with a row limited to a corner that it lacks ("SIGNOFF ERROR: there is no corner tt; there are ss_low_171_cold, ..."). The cmsupply bench carries no row and was not run. The curves bench carries no row and was not run. The sweep bench carries no row and was not run. The twotone bench carries no row and was not run. The 5 planted faults and the lock check are left to the sign-off in CI.

@@ -2,16 +2,16 @@
 
 # Datasheet curves
 
-These curves show the design at `b03b115-dirty` at the typical corner. `make curves` runs the bw, settle and curves benches one after another through `signoff sim`, each ngspice run on one thread and at most two runs at a time, and draws each curve from the files that its bench left in its run folder. The bandwidth and settling time are measured again from those files and agree with what the benches printed. The noise spectrum is taken with vga_core built from its schematics, as the specification asks, and every other curve with vga_core extracted from its layout.
+These curves show the design at `7ccde9a` at the typical corner. `make curves` runs the bw, settle and curves benches one after another through `signoff sim`, each ngspice run on one thread and at most two runs at a time, and draws each curve from the files that its bench left in its run folder. The bandwidth and settling time are measured again from those files and agree with what the benches printed. The noise spectrum is taken with vga_core built from its schematics, as the specification asks, and every other curve with vga_core extracted from its layout.
 
 | Figure | Curve | Run | Key figures | Wall time |
 |---|---|---|---|---|
-| [response.png](img/response.png) | Differential gain against frequency, code 00 | `signoff sim signoff/vga.toml bw --corner tt -j 2` at b03b115-dirty, tt, 1.8 V, 27 C, vga_core extracted | -3 dB bandwidth 27.1 MHz at 1 dB, 33.9 MHz at 9 dB, 27.3 MHz at 16 dB | 12.6 s (bw) |
-| [settling.png](img/settling.png) | Differential output after the lowest-to-highest gain step | `signoff sim signoff/vga.toml settle --corner tt -j 2` at b03b115-dirty, tt, 1.8 V, 27 C, vga_core extracted | settles to 1% in 35.1 ns, final value 201.0 mV | 5.8 s (settle) |
-| [noise_spectrum.png](img/noise_spectrum.png) | Input-referred noise density at VC = 1.55 V, from .noise | `signoff sim signoff/vga.toml curves --corner tt -j 2` at b03b115-dirty, tt, 1.8 V, 27 C, vga_core schematic | 14.6 nV/rtHz at 2 MHz | 0.6 s of the curves bench's 94.9 s |
-| [thd_vs_level.png](img/thd_vs_level.png) | THD at 1 MHz against differential output level | `signoff sim signoff/vga.toml curves --corner tt -j 2` at b03b115-dirty, tt, 1.8 V, 27 C, vga_core extracted | THD at 400 mVpp 0.126% at 0 dB, 0.083% at 9 dB, 0.066% at 16 dB | 88.4 s of the curves bench's 94.9 s |
+| [response.png](img/response.png) | Differential gain against frequency, code 00 | `signoff sim signoff/vga.toml bw --corner tt -j 2` at 7ccde9a, tt, 1.8 V, 27 C, vga_core extracted | -3 dB bandwidth 27.5 MHz at 1 dB, 31.2 MHz at 9 dB, 28.7 MHz at 16 dB | 26.2 s (bw) |
+| [settling.png](img/settling.png) | Differential output after the lowest-to-highest gain step | `signoff sim signoff/vga.toml settle --corner tt -j 2` at 7ccde9a, tt, 1.8 V, 27 C, vga_core extracted | settles to 1% in 32.4 ns, final value 202.4 mV | 4.8 s (settle) |
+| [noise_spectrum.png](img/noise_spectrum.png) | Input-referred noise density at VC = 1.55 V, from .noise | `signoff sim signoff/vga.toml curves --corner tt -j 2` at 7ccde9a, tt, 1.8 V, 27 C, vga_core schematic | 14.0 nV/rtHz at 2 MHz | 0.6 s of the curves bench's 100.0 s |
+| [thd_vs_level.png](img/thd_vs_level.png) | THD at 1 MHz against differential output level | `signoff sim signoff/vga.toml curves --corner tt -j 2` at 7ccde9a, tt, 1.8 V, 27 C, vga_core extracted | THD at 400 mVpp 0.264% at 0 dB, 0.052% at 9 dB, 0.048% at 16 dB | 95.9 s of the curves bench's 100.0 s |
 
-Drawing the four figures took 1.0 s.
+Drawing the four figures took 0.9 s.
 
 ## Failed runs
 

@@ -82,15 +82,15 @@ The design adds these characteristics, also from the run at 100a0ec unless a run
 | Power | 1.8 V, typical only | at most 4.0 mW | 3.90 mW | | extracted |
 | Bandwidth of codes 01, 10 and 11 over code 00 | 9 dB gain | within 20% of 0.69, 0.50, 0.41 | 0.66, 0.50, 0.40 | 0.64, 0.47, 0.37 (ss_cold) | extracted |
 | Output 1 dB compression | 1 MHz, at 1 / 9 / 16 dB | spread at most 2 dB | 1577 / 1641 / 1648 mVpp, spread 0.38 dB | 1358 / 1243 / 1232 mVpp (ss_hot), spread 1.17 dB (ff_cold) | extracted (p1db bench) |
-| Lowest and highest gain over 100 mismatch samples | `make montecarlo` at ab2ce4f | | sigma 0.50 and 0.04 dB at tt | sigma 0.45 and 0.04 dB at ff_hot, every sample in range | extracted |
-| Gain slope over 1 to 16 dB | `make linearity` at b03b115 | | 53.0 dB/V | 46.2 (ss_hot), 44.2 dB/V (ff_hot) | model |
-| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at b03b115 | | 0.80 dB | 1.06 dB (ff_hot) | model |
-| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at b03b115 (the transistors' run at 8c0ff2b, a later commit of the same design) | | 76.5 dBc | | extracted |
-| IIP3 and OIP3 | the same | | +0.23 and +9.23 dBV | model: +0.22 and +9.24 dBV | extracted and model |
-| THD at 400 mVpp | 0 / 9 / 16 dB, `make curves` at 57386f2 | | 0.126 / 0.083 / 0.066% | model: 0.128 / 0.083 / 0.065% (model bench) | extracted and model |
+| Lowest and highest gain over 100 mismatch samples | `make montecarlo` at 100a0ec | | sigma 0.48 and 0.04 dB at tt | sigma 0.42 and 0.04 dB at ff_hot, every sample in range | extracted |
+| Gain slope over 1 to 16 dB | `make linearity` at 7ccde9a | | 55.0 dB/V | 47.7 (ss_hot), 45.3 dB/V (ff_hot) | model |
+| Deviation from a straight line in dB over 1 to 16 dB | `make linearity` at 7ccde9a | | 1.04 dB | 1.21 dB (ff_hot) | model |
+| IM3, two tones of 100 mVpp at the output | 1.0 and 1.1 MHz, 9 dB, `make intermod` at 7ccde9a | | 80.6 dBc | | extracted |
+| IIP3 and OIP3 | the same | | +2.26 and +11.25 dBV | model: +2.34 and +11.33 dBV | extracted and model |
+| THD at 400 mVpp | 0 / 9 / 16 dB, `make curves` at 7ccde9a | | 0.264 / 0.052 / 0.048% | model: 0.241 / 0.052 / 0.045% (model bench at 100a0ec) | extracted and model |
 | Output capacitance of each output | with 1 pF load, code 00 / 01 / 10 / 11 | | 1.83 / 2.76 / 3.68 / 4.61 pF | | extracted (model bench) |
 
-dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at b03b115, recorded in [Crossings of the corner ranges](crossings.md)). Every row held at every crossing. The model's stretch row ocp1db_spread missed at ss with low passives and -20 C at both supply ends (2.08 and 2.12 dB against 2 dB), and there the transistors' own spread came closest to the project's row p1db_spread (1.97 dB against 2 dB).
+dBV is the rms of one tone's differential voltage. Every row bench and block bench was also run at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at 100a0ec, recorded in [Crossings of the corner ranges](crossings.md)). Every row held at every crossing except the stretch row on swing at 600 mVpp, which missed at ss with low passives and -20 C at 1.71 and 1.89 V and at ff with low passives, 1.71 V and -20 C (587, 598.5 and 599.7 mVpp). The 0 dB swing there is set by the quad's 200 uA, which the flatness rows hold down.
 
 ## Power-down
 
@@ -136,13 +136,13 @@ The rejection bench runs at 1 MHz at 0 dB (VC from the gain curve, 0.99 V at tt)
 
 | Parameter | Conditions | Limit | 10 samples at tt | 30 samples, worst corner | Source |
 |---|---|---|---|---|---|
-| Supply rejection, differential | 1 MHz, 0 dB / highest gain | at least 35 dB | 49.8 / 65.4 dB worst | 37.1 dB (ss_cold) / 54.4 dB (ss_cold) | extracted |
-| CMRR | 1 MHz, 0 dB / highest gain | at least 35 dB | 41.7 / 58.9 dB worst | 39.1 dB (ss_hot) / 55.1 dB (ss_hot) | extracted |
-| Supply to output common mode | 1 MHz, as a rejection, every corner | at least 15 dB | 24.0 dB (tt) | 20.6 dB (ff_hot) | extracted |
-| Output offset | highest gain, inputs at VCM | | 2.2 to 21.0 mV, sigma 6.4 mV | sigma 11.8 mV (ss_cold) | extracted |
-| Input-referred offset | the same, over the gain | | sigma 0.80 mV | sigma 1.48 mV (ss_cold) | extracted |
+| Supply rejection, differential | 1 MHz, 0 dB / highest gain | at least 35 dB | 51.3 / 72.5 dB worst | 42.0 / 60.1 dB (ss_hot) | extracted |
+| CMRR | 1 MHz, 0 dB / highest gain | at least 35 dB | 44.4 / 62.8 dB worst | 39.6 / 57.5 dB (ss_cold) | extracted |
+| Supply to output common mode | 1 MHz, as a rejection, every corner | at least 15 dB | 23.6 dB (tt) | 20.2 dB (ff_hot) | extracted |
+| Output offset | highest gain, inputs at VCM | | 2.6 to 10.8 mV, sigma 6.0 mV | sigma 7.6 mV, largest 20.1 mV (ss_cold) | extracted |
+| Input-referred offset | the same, over the gain | | sigma 0.74 mV | sigma 0.94 mV (ss_cold) | extracted |
 
-The 30-sample column was run once, outside CI, before the bias lines were made stiffer (`signoff sim signoff/vga.toml rejection --samples 30` at 6e01f78). It shows that the 10 samples at tt miss the worst draw, whose output offset is about 30 mV. The design notes (What sets the supply to output common mode) explain the common-mode figure and what 10 dB more would cost.
+The 10-sample column comes from `signoff run signoff/vga.toml` at 100a0ec. The 30-sample column was run once, outside CI, on the same design (`signoff sim signoff/vga.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2` at 100a0ec, 12 min 4 s); its supply-to-common-mode figure is the lowest of the nominal run and the 30 samples. The worst of the 30 draws sits 8 to 10 dB under the worst of the 10 at tt, and none comes near 35 dB. The design notes (What sets the supply to output common mode) explain the common-mode figure and what 10 dB more would cost.
 
 ## The model against the transistors
 
@@ -171,11 +171,11 @@ Frequency response at 1, 9 and 16 dB, code 00, core extracted (`make curves`):
 
 ![Frequency response](img/response.png)
 
-THD at 1 MHz against the differential output level at 0, 9 and 16 dB (`make curves`). No curve reaches 1% below 1000 mVpp at tt. The swing rows find the 1% level itself, which is 667 mVpp at ss_hot and 0 dB.
+THD at 1 MHz against the differential output level at 0, 9 and 16 dB (`make curves`). At 0 dB the THD rises steeply near 700 mVpp, where Gm34's signal current reaches the quad's 200 uA, while the curves at 9 and 16 dB stay low past 1000 mVpp. The swing rows find the 1% level itself, which is 708 mVpp at tt and 613 mVpp at ff_cold, at 0 dB.
 
 ![THD against output level](img/thd_vs_level.png)
 
-Input-referred noise at the highest gain, from .noise on the schematic (`make curves`). The flicker noise of the inputs and tails rises to about 68 nV/rtHz at 10 kHz.
+Input-referred noise at the highest gain, from .noise on the schematic (`make curves`), 14.0 nV/rtHz at 2 MHz. Flicker noise raises it to about 65 nV/rtHz at 10 kHz.
 
 ![Input-referred noise spectrum](img/noise_spectrum.png)
 
@@ -189,7 +189,7 @@ Differential output after the gain step from VC = 0.75 V to 1.55 V with 25 mV at
 
 ## Setting the VGA up
 
-**VC.** The gain rises with VC. At tt, 1 dB is reached near VC = 0.99 V, 9 dB near 1.11 V and 16 dB near 1.27 V, and VC = VCM gives about 11.1 dB. Over 1 to 16 dB the slope is about SLOPE_TT dB/V at tt, and the gain flattens outside that span, so a gain loop should expect the slope to fall towards both ends of the pin range. VC drives one gate of the converter's pair and draws no DC current. The settling row assumes VC comes through 1 kohm with a 1 ns edge. The low end of the gain range moves most with mismatch (sigma 0.48 dB at tt), because it is the difference of two nearly equal currents.
+**VC.** The gain rises with VC. At tt, 1 dB is reached near VC = 0.99 V, 9 dB near 1.11 V and 16 dB near 1.27 V, and VC = VCM gives about 11.1 dB. Over 1 to 16 dB the slope is about 55 dB/V at tt, and the gain flattens outside that span, so a gain loop should expect the slope to fall towards both ends of the pin range. VC drives one gate of the converter's pair and draws no DC current. The settling row assumes VC comes through 1 kohm with a 1 ns edge. The low end of the gain range moves most with mismatch (sigma 0.48 dB at tt), because it is the difference of two nearly equal currents.
 
 **VCM.** VCM sets the input and output common mode and the quad's gate level (VQ follows it). It drives gates only, so any clean 1.15 V reference will do. The inputs must sit at VCM, as the channel filter's output does.
 
@@ -209,6 +209,6 @@ Earlier the model compressed 0.3 to 0.9 dB early at low gain, because it took Gm
 
 - Only vga_core is drawn, with Gm34's bleed in its load rows. Gm12, the common-mode loop, the bias, the converter and the bank are schematics, and there is no top-level layout, so the output capacitance of the routing to the ADC is not included.
 - No check covers electromigration. The core's supplies reach the devices through the guard rings, and the review of the third release found up to 0.37 mA in one via1 against the kit's 0.29 mA at 90 C. The output drains carry up to about 30 uA a strip in local interconnect. Both belong to the drawing of the whole VGA.
-- The model is held to the transistors at typical only. At the other four corners the model bench prints the same differences (gain error, compression, noise and code 11 bandwidth), which nothing gates.
+- The model is held to the transistors at typical only. At the other four corners the model bench prints the same differences (gain error, compression, noise and code 11 bandwidth), which nothing gates. Its 1 dB compression point at 1 dB of gain, where the quad clips first, is 0.79 dB late at ff_hot (`make linearity` at 7ccde9a) and 1.20 dB late at ss with low passives, 1.89 V and -20 C (`make crossings` at 100a0ec).
 - Mismatch covers the gain range over 100 samples, and the swing, rejection and offset over 10. Noise over mismatch was not run.
 - THD and intermodulation are taken at 1 MHz only. Rejection is taken at 1 MHz only.

@@ -380,3 +380,21 @@ The pd bench probes the Gm34 and Gm56 sources inside the core. The extraction na
 The fault pd_load_pullup_missing leaves out the VBP pull-up. VBP then rests on its diode near 0.9 V and the loads push current into the output pull-downs, 3.8 uA at tt against the 1 uA of pd_current_tt (pd bench at tt on a patched copy). Leaving out the VBQ or the VBT pull-up instead raised the current by only 0.06 and 0.01 uA, so neither made a useful fault. The polarity fault now crosses the gate of the VBP pull-up from ENABLE to PD and is still caught by pd_wake_gain (gain 0 at tt).
 
 Once the pd bench judged excursions and the code change, pd_switch_polarity went uncaught at 008fa3b (`signoff run signoff/vga.toml`, faults). Under that fault the VGA never wakes, and at ss_cold its output of about 1e-9 V never stays inside a 1% band, so pd_post stopped before printing anything and signoff counts a crash as no catch. The post now leaves out only wake_us when the output does not settle, says so, and still prints the gain, the excursions and the code change, so pd_wake_gain fails at every corner and the fault is caught again (the same run at 100a0ec).
+
+## Rejection over 30 samples on this release
+
+The 30-sample rejection run was repeated on the design with the bleed, the lower currents and the power-down changes (`signoff sim signoff/vga.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2` at 100a0ec, 12 min 4 s). The lowest of the 30 samples at each corner:
+
+| Corner | Supply rejection, 0 dB / highest gain | CMRR, 0 dB / highest gain | Supply to output common mode | Output offset, sigma (largest) | Input offset, sigma |
+|---|---|---|---|---|---|
+| tt | 50.1 / 68.3 dB | 42.1 / 60.2 dB | 23.3 dB | 6.97 (19.0) mV | 0.86 mV |
+| ss_cold | 44.6 / 63.3 dB | 39.6 / 57.5 dB | 22.1 dB | 7.55 (20.1) mV | 0.94 mV |
+| ss_hot | 42.0 / 60.1 dB | 41.1 / 58.5 dB | 21.5 dB | 6.69 (18.3) mV | 0.87 mV |
+| ff_cold | 55.3 / 73.1 dB | 43.2 / 61.5 dB | 23.2 dB | 6.96 (19.0) mV | 0.85 mV |
+| ff_hot | 46.3 / 64.3 dB | 45.3 / 63.1 dB | 20.2 dB | 6.17 (17.0) mV | 0.80 mV |
+
+Against the run at 6e01f78 the worst supply rejection at 0 dB rose from 37.1 to 42.0 dB and the worst CMRR from 39.1 to 39.6 dB, and the output offset sigma fell from 11.8 to 7.6 mV at its worst corner. The bleed's two sources put their mismatch straight into the quad's current, like Gm34's tails. Their share of the offset was not run apart, so it is not known, but the offset over all the devices fell.
+
+## The swing stretch row at three crossings
+
+The crossings at 100a0ec (`make crossings`, 34.4 minutes) held every row but the stretch row on swing, which missed at ss with low passives and -20 C at 1.71 and 1.89 V and at ff with low passives, 1.71 V and -20 C: 587, 598.5 and 599.7 mVpp at 0 dB against 600 mVpp. At the locked corners its lowest is 613 mVpp (ff_cold). The cause is the bleed. The quad carries 200 uA a side and cuts off once Gm34's signal current passes that, and at 0 dB the input is as large as the output. Raising the quad's current by a tenth would bring the swing back over 600 mVpp but raise its drain conductance by the same tenth, which takes the tt ratio at 1, 9 and 16 dB from 1.136 to about 1.15, the project's row. The swing row at 400 mVpp held at every crossing (587 mVpp at worst), the stretch row gates nothing, and the case is listed here and in the README rather than mended.
