@@ -12,7 +12,7 @@ MONTECARLO_SAMPLES = 100
 # The design a record was made from; its own generated files in doc/ don't make it dirty
 DESCRIBE = { git describe --always; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
 
-.PHONY: all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo clean
+.PHONY: blocks all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo clean
 
 all: sweep
 
@@ -63,9 +63,14 @@ curves: build/.deps layout
 # vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
 layout: build/extracted/vga_core.merged.spice
 
-build/layout/vga_core.gds: layout/vga_core.py build/.deps
+# Every drawn block: its own script, which imports the drawing primitives
+BLOCKS = vga_gm12 vga_cmfb vga_bias vga_ctrl vga_capbank
+
+build/layout/%.gds: layout/%.py layout/draw.py build/.deps
 	mkdir -p build/layout
-	$(PYTHON) layout/vga_core.py $@
+	$(PYTHON) layout/$*.py $@
+
+blocks: $(BLOCKS:%=build/layout/%.gds)
 
 build/extracted/vga_core.merged.spice: build/layout/vga_core.gds layout/extract.toml netlist/vga_core.spice netlist/vga_gm34.spice \
 		netlist/vga_quad.spice netlist/vga_gm56.spice tools/merge_fingers.py
