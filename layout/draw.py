@@ -314,3 +314,19 @@ def drop(sheet, x, y):
     sheet.via1(x, y)
     sheet.box("m2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     sheet.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def drop2(sheet, x, y):
+    """Two vias a level from m1 up to a trunk on m3, one above the other."""
+    for dy in (-0.2, 0.2):
+        sheet.via1(x, y + dy)
+        sheet.box("via2", x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
+    sheet.box("m2", x - 0.25, y - 0.45, x + 0.25, y + 0.45)
+
+
+def tap_up(sheet, x, y):
+    """A supply drop from an m2 track up to a strap on m4: two via2 and two via3 on an m3 pad."""
+    sheet.box("m3", x - 0.5, y - 0.25, x + 0.5, y + 0.25)
+    for dx in (-0.2, 0.2):
+        sheet.box("via2", x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1)
+        sheet.box("via3", x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1)

@@ -4,8 +4,8 @@ import sys
 
 import klayout.db as db
 
-from draw import (GAP, HEAD, OUTSIDE, RING, SD, TRUNK, Sheet, common, drop, dummy, half_row, mirror_names,
-                  pairs, resistor, ring)
+from draw import (GAP, HEAD, RING, TRUNK, Sheet, common, drop2, dummy, half_row, mirror_names, pairs, resistor,
+                  ring, tap_up)
 
 # Device sizes from vga_gm34, vga_quad and vga_gm56 (W and L in um)
 SIZES = {
@@ -13,28 +13,33 @@ SIZES = {
     "mt34": dict(w=360, l=2, nf=36),      # xmt3, xmt4
     "mb34": dict(w=110, l=2, nf=16),      # xmb3, xmb4
     "quad": dict(w=120, l=0.5, nf=12, lvt=True),   # xqa1, xqa2, xqb1, xqb2
-    "m56": dict(w=70, l=1, nf=7),         # xm5, xm6
+    "m56": dict(w=70, l=1, nf=8),         # xm5, xm6
     "mt56": dict(w=120, l=2, nf=12),      # xmt5, xmt6
     "mpf": dict(w=456, l=2, nf=48),       # xmpf1, xmpf2
     "mpc": dict(w=12.75, l=0.5, nf=2),    # xmpc1, xmpc2
-    "r34": dict(w=2.85, l=9.27),          # xr34
-    "r56": dict(w=2.85, l=23.16),         # xr56a, xr56b
+    "unit": dict(w=2.85, l=2.24),         # every unit of R34 and R56
 }
-
-# m1 over the output drains covers only the end of each finger next to the tracks, to trim their
-# fringe capacitance. Local interconnect carries the rest of the drain current, and the loads keep
-# a longer stub for their larger current.
-OUTPUT_STUBS = {"OUTP": 2.0, "OUTM": 2.0}
-LOAD_STUBS = {"OUTP": 5.0, "OUTM": 5.0}
+R34_UNITS, R56_UNITS = 3, 7
 
 # The second row of a pair is the first one mirrored, with these nets exchanged
 SWAP = mirror_names(("OUTP", "OUTM"), ("SA", "SB"), ("S3", "S4"), ("S5", "S6"), ("INP", "INM"))
+
+# Quad chain of one row, source and drain strips from left to right (A = SA, B = SB, P = OUTP,
+# M = OUTM). Its two end fingers are one VCTRLP and one VCTRLM device, so over the mirrored pair
+# each of the four devices sits once at a diffusion end, and every device has the same centroid.
+QUAD_STRIPS = "APAMAMBMAPBPBPAPBMBMBPAMA"
+STRIP_NETS = {"A": "SA", "B": "SB", "P": "OUTP", "M": "OUTM"}
+
+# m3 trunks left of the quad, from its ring's centre line outwards
+GATE_TRUNKS = {"INP": 0.9, "VCTRLP": 1.7, "INM": 2.5, "VCTRLM": 3.3}
+BAND_GAP = 3.0      # ring centre lines of the quad and of a Gm56 half
+STRAP = 0.5         # m4 width of a pin stub
 
 
 def quad_row(layout):
     """Gm34's pair in two groups either side of the steering quad, with a dummy at each end of each."""
     pair, quad = SIZES["m34"], SIZES["quad"]
-    assert pair["nf"] % 4 == 0 and quad["nf"] % 4 == 0
+    assert pair["nf"] % 4 == 0 and quad["nf"] * 2 == len(QUAD_STRIPS) - 1
     wf, l = max(pair["w"] / pair["nf"], quad["w"] / quad["nf"]), pair["l"]
     a = dict(kind="n", wf=pair["w"] / pair["nf"], l=l, nets=["S3", "SA", "S3"], gates=[("INP", "o")] * 2)
     b = dict(a, nets=["S4", "SB", "S4"], gates=[("INM", "o")] * 2)
@@ -42,45 +47,40 @@ def quad_row(layout):
     left = [(a, b)[k % 2] for k in range(groups)]
     right = [(b, a)[k % 2] for k in range(groups)]
 
-    # a1 a2 b1 b2 to the middle, then the mirror image
-    periods = quad["nf"] // 4
-    nets = ["OUTP"] + ["SA", "OUTM", "SB", "OUTP"] * periods
-    gates = [("VCTRLP", "o"), ("VCTRLM", "i")] * 2 * periods
+    # the quad chain, with a dummy gate at each end of its own diffusion, shorted to the end strip
+    nets = [STRIP_NETS[strip] for strip in QUAD_STRIPS]
+    gates = []
+    for source, drain in zip(nets, nets[1:]):
+        pair_net = {source, drain}
+        on_p = pair_net in ({"OUTP", "SA"}, {"OUTM", "SB"})
+        gates.append(("VCTRLP", "o") if on_p else ("VCTRLM", "i"))
     chain = dict(kind="lvt" if quad["lvt"] else "n", wf=quad["w"] / quad["nf"], l=quad["l"],
-                 nets=nets + nets[-2::-1], gates=gates + gates[::-1])
+                 nets=[nets[0]] + nets + [nets[-1]], gates=[(nets[0], "i")] + gates + [(nets[-1], "i")])
     end = dummy("n", l, "VSS")
     islands = [end, *left, end, chain, end, *right, end]
-    near, far = OUTSIDE[0] + 0.4, OUTSIDE[1] + 0.4
+    reach = max(GATE_TRUNKS.values()) + 0.4
     return half_row(layout, "vga_core_quad", wf, islands, {"VCTRLP": 0, "INP": 1, "INM": 2}, "VCTRLM",
                     {"SA": 0, "OUTP": 1, "SB": 2, "OUTM": 3, "S3": 4, "S4": 5}, "VSS",
-                    lambda x0, x1: {"INP": (x0 - near, x1 + near), "INM": (x0 - near, x1 + near),
-                                    "VCTRLP": (x0 - far, None), "VCTRLM": (None, x1 + far)},
-                    stubs=OUTPUT_STUBS)
+                    lambda x0, x1: {net: (x0 - reach, None) for net in GATE_TRUNKS})
 
 
 def gm56_row(layout):
-    """Gm56's pair, each gate tied to its drain on the bar above, drains shared between two fingers."""
+    """One half of Gm56's pair, each gate tied to its drain on the bar above, two fingers an island.
+    The two halves sit either side of the quad, so every device's centroid lies on the quad's axis."""
     pair = SIZES["m56"]
+    assert pair["nf"] == 8
     wf, l = pair["w"] / pair["nf"], pair["l"]
-    counts = {"A": (pair["nf"] + 1) // 2, "B": pair["nf"] // 2}
-    # A and B take turns, two fingers an island
-    islands, turn = [], "A"
-    while counts["A"] + counts["B"]:
-        fingers = min(2, counts[turn])
-        counts[turn] -= fingers
-        drain, source = ("OUTP", "S5") if turn == "A" else ("OUTM", "S6")
-        nets = [source, drain, source][:fingers + 1]
-        islands.append(dict(kind="n", l=l, nets=nets, gates=[(drain, "i")] * fingers))
-        turn = "B" if turn == "A" and counts["B"] else "A" if counts["A"] else "B"
+    a = dict(kind="n", l=l, nets=["S5", "OUTP", "S5"], gates=[("OUTP", "i")] * 2)
+    b = dict(kind="n", l=l, nets=["S6", "OUTM", "S6"], gates=[("OUTM", "i")] * 2)
     end = dummy("n", l, "VSS")
-    return half_row(layout, "vga_core_gm56", wf, [end, *islands, end], {}, None,
+    return half_row(layout, "vga_core_gm56", wf, [end, a, b, end], {}, None,
                     {"OUTP": 0, "S5": 1, "OUTM": 2, "S6": 3}, "VSS",
-                    lambda x0, x1: {net: (x0 + 0.9, x1 - 0.9) for net in ("OUTP", "OUTM", "S5", "S6")},
-                    stubs=OUTPUT_STUBS)
+                    lambda x0, x1: {net: (x0 + 0.9, x1 - 0.9) for net in ("OUTP", "OUTM", "S5", "S6")})
 
 
-def tail_row(layout):
-    """All four tails with every source on VSS, Gm56's units in one chain and Gm34's in another."""
+def tail_row(layout, reach):
+    """All four tails with every source on VSS, Gm56's units in one chain and Gm34's in another.
+    Every source track runs the whole row, so that the trunks can stand where the resistors are."""
     big, small = SIZES["mt34"], SIZES["mt56"]
     assert big["nf"] % 4 == 0 and small["nf"] % 4 == 0
     chains = []
@@ -91,17 +91,13 @@ def tail_row(layout):
         nets, gates = (["VSS"] + nets, [("VSS", "o")] + gates) if first else (nets + ["VSS"], gates + [("VSS", "o")])
         chains.append(dict(kind="n", wf=size["w"] / size["nf"], l=size["l"], nets=nets, gates=gates))
     wf = max(chain["wf"] for chain in chains)
-
-    # Gm34's source tracks start together at their chain, so that both reach R34's heads
-    start = len(chains[0]["nets"]) * SD + len(chains[0]["gates"]) * small["l"] + GAP
     return half_row(layout, "vga_core_tails", wf, chains, {"VBN": 0}, None,
-                    {"VSS": 0, "S5": 1, "S3": 1, "S6": 2, "S4": 2}, "VSS",
-                    lambda x0, x1: {"VBN": (x0 - OUTSIDE[0] - 0.4, None),
-                                    "S5": (x0 - 6.5, None), "S6": (x0 - 6.5, None),
-                                    "S3": (start, None), "S4": (start, None)})
+                    {"VSS": 0, "S5": 1, "S6": 2, "S3": 3, "S4": 4}, "VSS",
+                    lambda x0, x1: dict({net: (x0 - 0.5, x1 + 0.5) for net in ("S3", "S4", "S5", "S6")},
+                                        VBN=(x0 - reach, None)))
 
 
-def load_row(layout):
+def load_row(layout, reach):
     """The PMOS loads, fixed ones in two chains either side of the common-mode ones, and Gm34's bleed
     at the right end."""
     fixed, controlled, bleed = SIZES["mpf"], SIZES["mpc"], SIZES["mb34"]
@@ -124,76 +120,189 @@ def load_row(layout):
     wf = max(left["wf"], middle["wf"], side["wf"])
     return half_row(layout, "vga_core_loads", wf, [left, middle, right, side], {"VBP": 0, "VCMFB": 1},
                     None, {"OUTP": 0, "VDD": 1, "OUTM": 2, "SA": 3, "SB": 4}, "VDD",
-                    lambda x0, x1: {"VBP": (x0 - OUTSIDE[0] - 0.4, x1 + OUTSIDE[0] + 0.4),
-                                    "VCMFB": (x0 - OUTSIDE[0] - 0.4, x1 + OUTSIDE[0] + 0.4),
-                                    "OUTP": (x0 + 0.6, x1 - 0.6), "OUTM": (x0 + 0.6, x1 - 0.6),
-                                    "SA": (x0 + 0.6, x1 - 0.6), "SB": (x0 + 0.6, x1 - 0.6)},
-                    shield=True, stubs=LOAD_STUBS)
+                    lambda x0, x1: dict({net: (x0 - reach, x1 + reach) for net in ("VBP", "VCMFB")},
+                                        **{net: (x0 + 0.6, x1 - 0.6) for net in ("OUTP", "OUTM", "SA", "SB")}),
+                    shield=True)
+
+
+def resistors(top, axis, y, pitch):
+    """R56a, R34 and R56b as one row of equal units in one orientation, a dummy at each end, joined
+    head to head on m1. Returns the heads that the trunks and VSENSE meet."""
+    unit = SIZES["unit"]
+    count = 2 * R56_UNITS + R34_UNITS + 2
+    heads = []
+    for k in range(count):
+        x = round((axis + (k - (count - 1) / 2) * pitch - unit["w"] / 2) * 200) / 200
+        heads.append(resistor(top, x, y + HEAD, unit["w"], unit["l"]))
+
+    # one implant window over the whole row, since the units stand closer than the rpm spacing
+    first, last = heads[0][0][0] - unit["w"] / 2, heads[-1][0][0] + unit["w"] / 2
+    top.box("rpm", first - 0.2, y - 0.2, last + 0.2, y + unit["l"] + 2 * HEAD + 0.2)
+
+    def join(k, end):
+        (xa, ya), (xb, _) = heads[k][end], heads[k + 1][end]
+        top.box("m1", xa, ya - 0.885, xb, ya + 0.885)
+
+    # serpentines: R56a from S5 (bottom) to VSENSE (top), R34 from S3 (bottom) to S4 (top), R56b mirrored
+    groups = [(1, R56_UNITS), (1 + R56_UNITS, R34_UNITS), (1 + R56_UNITS + R34_UNITS, R56_UNITS)]
+    for number, (first, length) in enumerate(groups):
+        last = first + length - 1
+        for k in range(first, last):
+            # R56b is R56a mirrored, so its joins count from its far end
+            steps = (last - 1 - k) if number == 2 else (k - first)
+            join(k, 1 if steps % 2 == 0 else 0)
+    a, r34, b = groups
+    return dict(S5=heads[1][0], S3=heads[r34[0]][0], S4=heads[r34[0] + R34_UNITS - 1][1], S6=heads[count - 2][0],
+                VSENSE=(heads[a[0] + R56_UNITS - 1][1], heads[b[0]][1]), dummies=(heads[0], heads[count - 1]))
 
 
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = Sheet(layout, "vga_core", SWAP)
-    tails, core, gm56, loads = tail_row(layout), quad_row(layout), gm56_row(layout), load_row(layout)
-    r34, r56 = SIZES["r34"], SIZES["r56"]
+    side = 1.4
+    tails, core, gm56, loads = tail_row(layout, side), quad_row(layout), gm56_row(layout), load_row(layout, side)
+    unit = SIZES["unit"]
 
-    # tails at the bottom, Gm56 and the core above them, the loads on top
-    gm56_x = 0
-    axis56 = gm56_x - gm56.ring_x[0] + sum(common(gm56, "S5", "S6")) / 2
-    tails_x = axis56 + r56["w"] + 1.75
-    tails_box = pairs(top, tails, tails_x, 0, "p", count=2)
-    core_y = tails_box[3] + r34["w"] + 2.4
-    core_x = gm56_x + gm56.ring_x[1] - gm56.ring_x[0] + 3.2
+    # the loads on top set the width; the quad and its axis are centred under them
+    loads_w = loads.ring_x[1] - loads.ring_x[0]
+    core_w = core.ring_x[1] - core.ring_x[0]
+    gm56_w = gm56.ring_x[1] - gm56.ring_x[0]
+    axis = loads_w / 2
+    core_x = axis - core_w / 2
+
+    # R56's end heads stand on the Gm56 halves' S5 and S6 trunks, 0.5 um inside their centres
+    offset = core_w / 2 + BAND_GAP + gm56_w / 2
+    pitch = (offset - 0.5) / (R56_UNITS + (R34_UNITS - 1) / 2)
+    tails_w = tails.ring_x[1] - tails.ring_x[0]
+    print(f"loads {loads_w:.2f} quad {core_w:.2f} gm56 {gm56_w:.2f} tails {tails_w:.2f} offset {offset:.2f} pitch {pitch:.3f}")
+    tails_box = pairs(top, tails, axis - tails_w / 2, 0, "p", count=2)
+
+    # resistor row over the tails, in a ring of its own
+    count = 2 * R56_UNITS + R34_UNITS + 2
+    band = (axis - count * pitch / 2 - 0.8, tails_box[3], axis + count * pitch / 2 + 0.8)
+    r_y = tails_box[3] + 1.3
+    core_y = r_y + unit["l"] + 2 * HEAD + 1.3
+    ring(top, band[0], band[1], band[2], core_y, "p")
+    heads = resistors(top, axis, r_y, pitch)
+
+    # quad in the middle, a Gm56 half either side
     core_box = pairs(top, core, core_x, core_y, "p")
-    gm56_y = core_box[3] - 2 * (gm56.mid - gm56.ring_y)
-    pairs(top, gm56, gm56_x, gm56_y, "p")
-    loads_box = pairs(top, loads, 0.25, core_box[3] + 2.0, "n", count=2)
+    gm56_h = 2 * (gm56.mid - gm56.ring_y)
+    halves = [axis - offset, axis + offset]
+    for centre in halves:
+        pairs(top, gm56, centre - gm56_w / 2, core_y, "p")
+    middle_top = max(core_box[3], core_y + gm56_h)
+    loads_box = pairs(top, loads, 0, middle_top + 2.0, "n", count=2)
+    every = tails_box[1] - 1, loads_box[3] + 1
 
-    # R56 halves side by side under Gm56, VSENSE joining their lower heads
-    r56_y = gm56_y - 1.2 - r56["l"] - 2 * HEAD
-    ring(top, axis56 - r56["w"] - 1.75, r56_y - 1.2, tails_x, gm56_y, "p")
-    heads_a = resistor(top, axis56 - r56["w"] - 0.3, r56_y + HEAD, r56["w"], r56["l"])
-    heads_b = resistor(top, axis56 + 0.3, r56_y + HEAD, r56["w"], r56["l"])
-    top.box("rpm", axis56 - 0.4, r56_y - 0.2, axis56 + 0.4, r56_y + r56["l"] + 2 * HEAD + 0.2)
-    (xa, ya), (xb, _) = heads_a[0], heads_b[0]
-    top.box("m1", xa, ya - 0.885, xb, ya + 0.885)
-    top.label("m1", "VSENSE", axis56 - 0.3, ya - 0.3, axis56 + 0.3, ya + 0.3)
+    # dummy resistors shorted to the ring
+    for dummy_heads in heads["dummies"]:
+        for x, y in dummy_heads:
+            top.box("m1", x - 1.08, y - 0.885, x + 1.08, y + 0.885)
+    for dummy_heads, edge in zip(heads["dummies"], (band[0], band[2])):
+        for x, y in dummy_heads:
+            top.box("m1", min(x, edge), y - 0.3, max(x, edge), y + 0.3)
 
-    # R34 across the gap between the tails and the core, centred on the quad
-    axis34 = core_x - core.ring_x[0] + sum(common(core, "OUTP", "OUTM")) / 2
-    ring(top, axis34 - r34["l"] / 2 - 3.3, tails_box[3], axis34 + r34["l"] / 2 + 3.3, core_y, "p")
-    heads34 = resistor(top, axis34 - r34["l"] / 2, tails_box[3] + 1.2, r34["w"], r34["l"], horizontal=True)
+    # VSENSE across the top of R34, on m2, and down the axis to the bottom edge
+    (xa, ya), (xb, _) = heads["VSENSE"]
+    bottom = tails_box[1] - RING / 2 - 1.5
+    for x in (xa, xb):
+        for dx in (-0.3, 0.3):
+            top.via1(x + dx, ya + 0.5)
+    top.box("m2", xa - 0.6, ya + 0.25, xb + 0.6, ya + 0.75)
+    for dx in (-0.2, 0.2):
+        top.box("via2", axis + dx - 0.1, ya + 0.4, axis + dx + 0.1, ya + 0.6)
+    top.box("m3", axis - 0.5, ya + 0.25, axis + 0.5, ya + 0.75)
+    top.box("m3", axis - TRUNK / 2, bottom, axis + TRUNK / 2, ya + 0.75)
+    ports = {"VSENSE": ("m3", axis - TRUNK / 2, bottom, axis + TRUNK / 2, bottom + 0.5)}
 
-    # trunks in mirror pairs
-    ports = {}
-    every = tails_box[1], loads_box[3]
-    for (x, y), net in zip(heads34, ("S3", "S4")):
-        drop(top, x, y)
+    # degeneration nodes
+    for net in ("S3", "S4"):
+        x, y = heads[net]
+        drop2(top, x, y - 0.4 if net == "S4" else y)
         top.trunk(net, x, *every, 6)
-    for (x, y), net, side in ((heads_a[1], "S5", -1), (heads_b[1], "S6", 1)):
-        drop(top, axis56 + side, y)
-        top.trunk(net, axis56 + side, *every, 6)
-    for net, side in (("SA", -1), ("SB", 1)):
-        top.trunk(net, axis34 + side, *every, 6)
-    for net, side in (("OUTP", -1), ("OUTM", 1)):
-        ports[net] = top.trunk(net, axis34 + 2 * side, *every, 6)[1] - 0.6, axis34 + 2 * side
-        top.trunk(net, axis56 + 2 * side, gm56_y, (loads_box[1] + loads_box[3]) / 2, 4)
-    for net, x in (("VCTRLP", core_box[0] - OUTSIDE[1]), ("INP", core_box[0] - OUTSIDE[0]),
-                   ("INM", core_box[2] + OUTSIDE[0]), ("VCTRLM", core_box[2] + OUTSIDE[1]),
-                   ("VBN", tails_x - OUTSIDE[0]), ("VBP", loads_box[0] - OUTSIDE[0]),
-                   ("VCMFB", loads_box[2] + OUTSIDE[0])):
-        ports[net] = top.trunk(net, x, *every, 4 if net in ("VBN", "VBP", "VCMFB") else 2)[0], x
+    for centre, (outer, inner) in zip(halves, (("S5", "S6"), ("S6", "S5"))):
+        sign = 1 if outer == "S5" else -1
+        x, y = heads[outer]
+        assert abs(x - (centre + sign * 0.5)) < 0.01, "R56's end heads must meet the Gm56 source trunks"
+        drop2(top, x, y)
+        top.trunk(outer, x, *every, 6)
+        top.trunk(inner, centre - sign * 0.5, *every, 6)
+        for net, dx in (("OUTP", -1.5), ("OUTM", 1.5)):
+            top.trunk(net, centre + dx, core_y, every[1], 6)
 
-    # ports
-    for net, (y, x) in ports.items():
-        top.label("m3", net, x - TRUNK / 2, y + 0.1, x + TRUNK / 2, y + 0.6)
-    top.label("m1", "VDD", loads_box[0] - RING / 2, loads_box[3] - 3, loads_box[0] + RING / 2, loads_box[3] - 2.5)
-    top.label("m1", "VSS", tails_box[0] - RING / 2, 3, tails_box[0] + RING / 2, 3.5)
+    # quad sources and outputs; the outputs run on to the bottom edge for Gm12
+    for net, dx in (("SA", -1), ("SB", 1)):
+        top.trunk(net, axis + dx, *every, 6)
+    for net, dx in (("OUTP", -2), ("OUTM", 2)):
+        low, high = top.trunk(net, axis + dx, *every, 6)
+        top.box("m3", axis + dx - TRUNK / 2, bottom, axis + dx + TRUNK / 2, low)
+
+    # gate trunks left of the quad, each with an m4 stub to the left edge
+    left_edge, right_edge = loads_box[0] - side - 0.6, loads_box[2] + side + 0.6
+    mid = (core_box[1] + core_box[3]) / 2
+    for k, (net, dx) in enumerate(GATE_TRUNKS.items()):
+        x = core_box[0] - dx
+        low, high = top.trunk(net, x, *every, 2)
+        y = mid + (k - 1.5) * 0.8
+        assert low + 0.3 < y < high - 0.3
+        stub(top, net, x, y, left_edge, ports)
+
+    # output stubs to the right edge, 4 um apart to keep their coupling down
+    for net, dx, dy in (("OUTP", -2, -2.0), ("OUTM", 2, 2.0)):
+        stub(top, net, axis + dx, mid + dy, right_edge, ports)
+
+    # bias trunks down the sides to the bottom edge
+    for net, x, count in (("VBN", tails_box[0] - 1.0, 4), ("VBP", loads_box[0] - 1.0, 4),
+                          ("VCMFB", loads_box[2] + 1.0, 4)):
+        low, high = top.trunk(net, x, *every, count)
+        top.box("m3", x - TRUNK / 2, bottom, x + TRUNK / 2, low)
+        ports[net] = ("m3", x - TRUNK / 2, bottom, x + TRUNK / 2, bottom + 0.5)
+
+    # supplies: an m4 strap over each pair of rows, fed from every rail track between the trunks
+    metal3 = m3_boxes(top)
+    for rail, box, pitch_rows in (("VSS", tails_box, 2), ("VDD", loads_box, 2)):
+        height = (box[3] - box[1]) / pitch_rows
+        for k in range(pitch_rows):
+            y0, y1 = box[1] + k * height, box[1] + (k + 1) * height
+            tracks = [(y, x0, x1) for net, y, x0, x1 in top.tracks if net == rail and y0 < y < y1]
+            low, high = min(y for y, *_ in tracks) - 0.4, max(y for y, *_ in tracks) + 0.4
+            top.box("m4", left_edge, low, right_edge, high)
+            for y, x0, x1 in tracks:
+                x = x0 + 0.8
+                while x < x1 - 0.8:
+                    if all(x + 0.8 < left or x - 0.8 > right or y + 0.55 < bottom_y or y - 0.55 > top_y
+                           for left, bottom_y, right, top_y in metal3):
+                        tap_up(top, x, y)
+                        x += 4.0
+                    else:
+                        x += 0.2
+            if k == 0:
+                ports[rail] = ("m4", left_edge, low, left_edge + 1.0, high)
+
+    for net, (layer, x0, y0, x1, y1) in ports.items():
+        top.label(layer, net, x0, y0, x1, y1)
 
     bound = top.cell.dbbox()
     print(f"vga_core: {bound.width():.2f} x {bound.height():.2f} um, {bound.width() * bound.height():.0f} um2")
     layout.write(path)
+
+
+def stub(top, net, x, y, edge, ports):
+    """A pin of the core on m4, from its trunk to the core's edge."""
+    top.box("m3", x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
+    top.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.box("m4", min(x - 0.25, edge), y - STRAP / 2, max(x + 0.25, edge), y + STRAP / 2)
+    end = min(x, edge) if edge < x else max(x, edge) - 0.5
+    ports[net] = ("m4", end, y - STRAP / 2, end + 0.5, y + STRAP / 2)
+
+
+def m3_boxes(top):
+    """Every m3 shape drawn in the cell so far, in um."""
+    layer = top.layout.layer(70, 20)
+    return [(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+            for box in (shape.box for shape in top.cell.shapes(layer).each())]
 
 
 if __name__ == "__main__":
