@@ -60,11 +60,14 @@ def listed(cell):
 
 
 def upper_levels(schematic_core=False):
-    """The levels above the leaf cells, less their .include lines.
+    """The levels above the leaf cells, less their .include lines, and the name of the top subcircuit.
 
-    vga_core comes from the listed cells once it is drawn. With schematic_core the core is built
-    from the schematics of its children instead, so that device probes such as @m...[vdsat] exist.
+    Once the whole VGA is drawn it comes extracted from the listed cells. With schematic_core the
+    VGA is built from its schematics instead, under its own name so that it cannot meet a listed
+    extraction, and device probes such as @m...[vdsat] exist.
     """
+    if not schematic_core and listed("vga"):
+        return "", "vga"
     text = ""
     if schematic_core:
         if listed("vga_core"):
@@ -72,7 +75,9 @@ def upper_levels(schematic_core=False):
         text += "".join(without_includes(name) for name in ("vga_gm34", "vga_quad", "vga_gm56"))
     if schematic_core or not listed("vga_core"):
         text += without_includes("vga_core")
-    return text + without_includes("vga")
+    top = "vga_schematic" if schematic_core else "vga"
+    vga = re.sub(r"^(\.subckt|\.ends)\s+vga\b", rf"\1 {top}", without_includes("vga"), flags=re.I | re.M)
+    return text + vga, top
 
 
 def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False, schematic_core=False, noise=False,
@@ -97,10 +102,11 @@ def testbench(vc, amplitude=0.0, frequency=1e6, b1=0, b0=0, ac=False, schematic_
         inputs = (f"vinp inpa 0 sin({VCM} {half} {frequency})\nvinm inma 0 sin({VCM} {-half} {frequency})\n"
                   f"vinp2 inps inpa sin(0 {half} {second})\nvinm2 inms inma sin(0 {-half} {second})\n"
                   "rinp inps inp 100\nrinm inms inm 100\n")
+    levels, top = upper_levels(schematic_core)
     return f"""
 .include {environment('SIGNOFF_HEADER')}
 .include {environment('SIGNOFF_NETLIST')}
-{upper_levels(schematic_core)}
+{levels}
 vdd vdd 0 {vdd}
 vcm vcm 0 {VCM}
 iref vdd iref 20u
@@ -111,7 +117,7 @@ vcs vcs 0 {vc}
 rc vcs vc 1k
 {inputs}clp outp 0 1p
 clm outm 0 1p
-xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 vga
+xdut inp inm outp outm vc vcm iref b1 b0 pd vdd 0 {top}
 """
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Layout of vga_core (Gm34, steering quad, Gm56 and its loads) in SKY130, drawn with klayout.db
+import json
 import sys
 
 import klayout.db as db
@@ -21,6 +22,10 @@ SIZES = {
 }
 R34_UNITS, R56_UNITS = 3, 7
 
+# Devices that feed the supply straps, as paths below vga_core
+TAILS = ["xgm34.xmt3", "xgm34.xmt4", "xgm56.xmt5", "xgm56.xmt6"]
+LOADS = ["xgm56.xmpf1", "xgm56.xmpf2", "xgm56.xmpc1", "xgm56.xmpc2", "xgm34.xmb3", "xgm34.xmb4"]
+
 # The second row of a pair is the first one mirrored, with these nets exchanged
 SWAP = mirror_names(("OUTP", "OUTM"), ("SA", "SB"), ("S3", "S4"), ("S5", "S6"), ("INP", "INM"))
 
@@ -30,8 +35,9 @@ SWAP = mirror_names(("OUTP", "OUTM"), ("SA", "SB"), ("S3", "S4"), ("S5", "S6"), 
 QUAD_STRIPS = "APAMAMBMAPBPBPAPBMBMBPAMA"
 STRIP_NETS = {"A": "SA", "B": "SB", "P": "OUTP", "M": "OUTM"}
 
-# m3 trunks left of the quad, from its ring's centre line outwards
-GATE_TRUNKS = {"INP": 0.9, "VCTRLP": 1.7, "INM": 2.5, "VCTRLM": 3.3}
+# m3 trunks beside the quad, from its ring's centre line outwards: the inputs on the left, the
+# quad gates on the right
+GATE_TRUNKS = {"INP": -0.9, "INM": -1.7, "VCTRLP": 0.9, "VCTRLM": 1.7}
 BAND_GAP = 3.0      # ring centre lines of the quad and of a Gm56 half
 STRAP = 0.5         # m4 width of a pin stub
 
@@ -58,10 +64,11 @@ def quad_row(layout):
                  nets=[nets[0]] + nets + [nets[-1]], gates=[(nets[0], "i")] + gates + [(nets[-1], "i")])
     end = dummy("n", l, "VSS")
     islands = [end, *left, end, chain, end, *right, end]
-    reach = max(GATE_TRUNKS.values()) + 0.4
+    reach = max(abs(offset) for offset in GATE_TRUNKS.values()) + 0.4
     return half_row(layout, "vga_core_quad", wf, islands, {"VCTRLP": 0, "INP": 1, "INM": 2}, "VCTRLM",
                     {"SA": 0, "OUTP": 1, "SB": 2, "OUTM": 3, "S3": 4, "S4": 5}, "VSS",
-                    lambda x0, x1: {net: (x0 - reach, None) for net in GATE_TRUNKS})
+                    lambda x0, x1: {net: (x0 - reach, None) if offset < 0 else (None, x1 + reach)
+                                    for net, offset in GATE_TRUNKS.items()})
 
 
 def gm56_row(layout):
@@ -175,7 +182,6 @@ def build(path):
     offset = core_w / 2 + BAND_GAP + gm56_w / 2
     pitch = (offset - 0.5) / (R56_UNITS + (R34_UNITS - 1) / 2)
     tails_w = tails.ring_x[1] - tails.ring_x[0]
-    print(f"loads {loads_w:.2f} quad {core_w:.2f} gm56 {gm56_w:.2f} tails {tails_w:.2f} offset {offset:.2f} pitch {pitch:.3f}")
     tails_box = pairs(top, tails, axis - tails_w / 2, 0, "p", count=2)
 
     # resistor row over the tails, in a ring of its own
@@ -204,9 +210,10 @@ def build(path):
         for x, y in dummy_heads:
             top.box("m1", min(x, edge), y - 0.3, max(x, edge), y + 0.3)
 
-    # VSENSE across the top of R34, on m2, and down the axis to the bottom edge
+    # VSENSE across the top of R34 on m2, then on m4 to the right edge
     (xa, ya), (xb, _) = heads["VSENSE"]
     bottom = tails_box[1] - RING / 2 - 1.5
+    left_edge, right_edge = loads_box[0] - side - 0.6, loads_box[2] + side + 0.6
     for x in (xa, xb):
         for dx in (-0.3, 0.3):
             top.via1(x + dx, ya + 0.5)
@@ -214,8 +221,8 @@ def build(path):
     for dx in (-0.2, 0.2):
         top.box("via2", axis + dx - 0.1, ya + 0.4, axis + dx + 0.1, ya + 0.6)
     top.box("m3", axis - 0.5, ya + 0.25, axis + 0.5, ya + 0.75)
-    top.box("m3", axis - TRUNK / 2, bottom, axis + TRUNK / 2, ya + 0.75)
-    ports = {"VSENSE": ("m3", axis - TRUNK / 2, bottom, axis + TRUNK / 2, bottom + 0.5)}
+    ports = {}
+    stub(top, "VSENSE", axis, ya + 0.5, right_edge, ports, pair=True)
 
     # degeneration nodes
     for net in ("S3", "S4"):
@@ -239,15 +246,15 @@ def build(path):
         low, high = top.trunk(net, axis + dx, *every, 6)
         top.box("m3", axis + dx - TRUNK / 2, bottom, axis + dx + TRUNK / 2, low)
 
-    # gate trunks left of the quad, each with an m4 stub to the left edge
-    left_edge, right_edge = loads_box[0] - side - 0.6, loads_box[2] + side + 0.6
+    # gate trunks beside the quad, each with an m4 stub to its own edge, the inputs side by side
+    # on the left and the quad gates on the right
     mid = (core_box[1] + core_box[3]) / 2
-    for k, (net, dx) in enumerate(GATE_TRUNKS.items()):
-        x = core_box[0] - dx
+    for k, (net, offset) in enumerate(GATE_TRUNKS.items()):
+        x = core_box[0] + offset if offset < 0 else core_box[2] + offset
         low, high = top.trunk(net, x, *every, 2)
-        y = mid + (k - 1.5) * 0.8
+        y = mid + (-0.4 if k % 2 == 0 else 0.4)
         assert low + 0.3 < y < high - 0.3
-        stub(top, net, x, y, left_edge, ports)
+        stub(top, net, x, y, left_edge if offset < 0 else right_edge, ports)
 
     # output stubs to the right edge, 4 um apart to keep their coupling down
     for net, dx, dy in (("OUTP", -2, -2.0), ("OUTM", 2, 2.0)):
@@ -262,38 +269,72 @@ def build(path):
 
     # supplies: an m4 strap over each pair of rows, fed from every rail track between the trunks
     metal3 = m3_boxes(top)
-    for rail, box, pitch_rows in (("VSS", tails_box, 2), ("VDD", loads_box, 2)):
-        height = (box[3] - box[1]) / pitch_rows
-        for k in range(pitch_rows):
+    em = []
+    for rail, box, devices in (("VSS", tails_box, TAILS), ("VDD", loads_box, LOADS)):
+        height = (box[3] - box[1]) / 2
+        for k in range(2):
             y0, y1 = box[1] + k * height, box[1] + (k + 1) * height
             tracks = [(y, x0, x1) for net, y, x0, x1 in top.tracks if net == rail and y0 < y < y1]
             low, high = min(y for y, *_ in tracks) - 0.4, max(y for y, *_ in tracks) + 0.4
             top.box("m4", left_edge, low, right_edge, high)
+            counts = []
             for y, x0, x1 in tracks:
-                x = x0 + 0.8
+                x, count = x0 + 0.8, 0
                 while x < x1 - 0.8:
                     if all(x + 0.8 < left or x - 0.8 > right or y + 0.55 < bottom_y or y - 0.55 > top_y
                            for left, bottom_y, right, top_y in metal3):
                         tap_up(top, x, y)
+                        count += 1
                         x += 4.0
                     else:
                         x += 0.2
+                counts.append(count)
             if k == 0:
                 ports[rail] = ("m4", left_edge, low, left_edge + 1.0, high)
 
+            # a pair of rows carries half of its devices' current; each row a quarter, shared by its taps
+            half = {device: 0.5 for device in devices}
+            quarter = {device: 0.25 for device in devices}
+            em.append(dict(item=f"core {rail} strap {k + 1}", layer="m4", width=round(high - low, 3), current=half))
+            em.append(dict(item=f"core {rail} rail track, row pair {k + 1}", layer="m2", width=0.5, current=quarter))
+            share = {device: 0.25 / min(counts) for device in devices}
+            em.append(dict(item=f"core {rail} tap via2, row pair {k + 1}", layer="via2", count=2, current=share))
+            em.append(dict(item=f"core {rail} tap via3, row pair {k + 1}", layer="via3", count=2, current=share))
+
+    # strips and output tracks: a shared strip carries two fingers
+    for item, devices in (("load source strip", {"xgm56.xmpf1": 1 / 48, "xgm56.xmpf2": 1 / 48}),
+                          ("load drain strip", {"xgm56.xmpf1": 2 / 48}),
+                          ("Gm34 tail source strip", {"xgm34.xmt3": 2 / 36}),
+                          ("Gm56 tail source strip", {"xgm56.xmt5": 1 / 12, "xgm56.xmt6": 1 / 12}),
+                          ("Gm34 pair drain strip", {"xgm34.xm3": 2 / 12}),
+                          ("quad drain strip", {"xquad.xqa1": 1 / 12, "xquad.xqb2": 1 / 12}),
+                          ("bleed drain strip", {"xgm34.xmb3": 1 / 16})):
+        em.append(dict(item=f"core {item}", layer="via", count=1, current=devices))
+        em.append(dict(item=f"core {item}", layer="m1", width=0.23, current=devices))
+    output = {"xgm56.xmpf1": 1, "xgm56.xmpc1": 1}
+    em.append(dict(item="core OUTP load track, one row", layer="m2", width=0.5,
+                   current={device: 0.25 for device in output}))
+    em.append(dict(item="core OUTP trunk landing on a load row", layer="via2", count=1,
+                   current={device: 0.25 for device in output}))
+    em.append(dict(item="core OUTP trunk", layer="m3", width=TRUNK, current=output))
     for net, (layer, x0, y0, x1, y1) in ports.items():
         top.label(layer, net, x0, y0, x1, y1)
 
     bound = top.cell.dbbox()
     print(f"vga_core: {bound.width():.2f} x {bound.height():.2f} um, {bound.width() * bound.height():.0f} um2")
     layout.write(path)
+    with open(path.rsplit(".", 1)[0] + ".em.json", "w") as out:
+        json.dump(em, out, indent=1)
 
 
-def stub(top, net, x, y, edge, ports):
-    """A pin of the core on m4, from its trunk to the core's edge."""
+def stub(top, net, x, y, edge, ports, pair=False):
+    """A pin of the core on m4, from its trunk to the core's edge, on two via3 side by side where the
+    m3 below is wide enough."""
     top.box("m3", x - TRUNK / 2, y - 0.25, x + TRUNK / 2, y + 0.25)
-    top.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.box("m4", min(x - 0.25, edge), y - STRAP / 2, max(x + 0.25, edge), y + STRAP / 2)
+    for dx in (-0.2, 0.2) if pair else (0,):
+        top.box("via3", x + dx - 0.1, y - 0.1, x + dx + 0.1, y + 0.1)
+    reach = 0.45 if pair else 0.25
+    top.box("m4", min(x - reach, edge), y - STRAP / 2, max(x + reach, edge), y + STRAP / 2)
     end = min(x, edge) if edge < x else max(x, edge) - 0.5
     ports[net] = ("m4", end, y - STRAP / 2, end + 0.5, y + STRAP / 2)
 

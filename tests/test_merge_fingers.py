@@ -96,3 +96,13 @@ def test_child_nets_take_the_schematic_path():
     assert lines[3].split()[1:5] == ["xgm56.s5", "B", "xgm34.s3", "VSS"]
     # top-level nets and model names are left alone
     assert "sky130_fd_pr__nfet_01v8" in lines[3] and " A " in lines[1]
+
+
+def test_nets_two_levels_down_take_the_schematic_path():
+    text = (".subckt vga A\n"
+            "C1 xcore_xgm34_s3 xbias_x 1f\n"
+            "C2 net_7 x_2 1f\n"
+            ".ends\n")
+    lines = merge(text).splitlines()
+    assert lines[1] == "C1 xcore.xgm34.s3 xbias.x 1f"
+    assert lines[2] == "C2 net_7 x_2 1f"

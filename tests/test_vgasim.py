@@ -146,7 +146,23 @@ def test_drawn_core_comes_from_the_listed_cells(canned, tmp_path):
 def test_schematic_core_brings_its_children(canned):
     decks = canned(log_text(LEVELS, linear_gain(LEVELS)))
     gain_curve(schematic_core=True)
-    assert subcircuits(decks[0]) == ["vga_gm34", "vga_quad", "vga_gm56", "vga_core", "vga"]
+    assert subcircuits(decks[0]) == ["vga_gm34", "vga_quad", "vga_gm56", "vga_core", "vga_schematic"]
+    assert " vga_schematic\n" in decks[0]
+
+
+def test_listed_whole_vga_brings_no_levels(canned, tmp_path):
+    (tmp_path / "cells.spice").write_text(LEAVES + ".subckt vga INP INM\n.ends\n")
+    decks = canned(log_text(LEVELS, linear_gain(LEVELS)))
+    gain_curve()
+    assert subcircuits(decks[0]) == []
+    assert " vga\n" in decks[0]
+
+
+def test_schematic_beside_a_listed_whole_vga(canned, tmp_path):
+    (tmp_path / "cells.spice").write_text(LEAVES + ".subckt vga INP INM\n.ends\n")
+    decks = canned(log_text(LEVELS, linear_gain(LEVELS)))
+    gain_curve(schematic_core=True)
+    assert subcircuits(decks[0])[-1] == "vga_schematic"
 
 
 def test_schematic_core_refused_when_the_core_is_listed(canned, tmp_path):

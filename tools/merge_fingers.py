@@ -5,8 +5,9 @@ Magic extracts every gate finger as a device of its own, which makes the whole-V
 about 20 times slower than the schematic. Fingers of one model, length and finger width whose
 terminals join the same nets (drain and source either way round) become one device with the
 summed width, nf and junction geometry, as a schematic writes it. Every other line is kept.
-A net inside a child cell comes back as CHILD_net and is renamed CHILD.net, so that a bench probes
-v(xdut.xcore.xgm34.s3) on the extraction as on the schematic.
+A net inside a child cell comes back as CHILD_net (CHILD_GRANDCHILD_net two levels down) and is
+renamed CHILD.net (CHILD.GRANDCHILD.net), so that a bench probes v(xdut.xcore.xgm34.s3) on the
+extraction as on the schematic.
 
     python3 tools/merge_fingers.py build/extracted/vga_core.spice build/extracted/vga_core.merged.spice
 """
@@ -20,7 +21,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|t|g|k|m|u|n|p|f|a)?$", re.I)
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
-CHILD_NET = re.compile(r"^(x[a-z0-9]+)_(\w+)$", re.I)
+CHILD_NET = re.compile(r"^((?:x[a-z0-9]+_)+)(\w+)$", re.I)
 
 
 class NetlistError(ValueError):
@@ -89,7 +90,8 @@ def merge(text):
 
     for line_number, line in logical_lines(text):
         where = f"line {line_number}"
-        tokens = [CHILD_NET.sub(r"\1.\2", token) for token in line.split()]
+        tokens = [CHILD_NET.sub(lambda match: match.group(1).replace("_", ".") + match.group(2), token)
+                  for token in line.split()]
         if tokens and not tokens[0].startswith("*"):
             line = " ".join(tokens)
         if tokens and tokens[0].lower() == ".ends":
