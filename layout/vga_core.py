@@ -245,6 +245,7 @@ def build(path):
     for net, dx in (("OUTP", -2), ("OUTM", 2)):
         low, high = top.trunk(net, axis + dx, *every, 6)
         top.box("m3", axis + dx - TRUNK / 2, bottom, axis + dx + TRUNK / 2, low)
+        top.label("m3", net, axis + dx - TRUNK / 2, bottom, axis + dx + TRUNK / 2, bottom + 0.5)
 
     # gate trunks beside the quad, each with an m4 stub to its own edge, the inputs side by side
     # on the left and the quad gates on the right
@@ -260,12 +261,15 @@ def build(path):
     for net, dx, dy in (("OUTP", -2, -2.0), ("OUTM", 2, 2.0)):
         stub(top, net, axis + dx, mid + dy, right_edge, ports)
 
-    # bias trunks down the sides to the bottom edge
-    for net, x, count in (("VBN", tails_box[0] - 1.0, 4), ("VBP", loads_box[0] - 1.0, 4),
-                          ("VCMFB", loads_box[2] + 1.0, 4)):
+    # bias trunks down the sides to the bottom edge, and VCMFB down to a stub on the right edge
+    for net, x, count in (("VBN", tails_box[0] - 1.0, 4), ("VBP", loads_box[0] - 1.0, 4)):
         low, high = top.trunk(net, x, *every, count)
         top.box("m3", x - TRUNK / 2, bottom, x + TRUNK / 2, low)
         ports[net] = ("m3", x - TRUNK / 2, bottom, x + TRUNK / 2, bottom + 0.5)
+    x = loads_box[2] + 1.0
+    low, high = top.trunk("VCMFB", x, *every, 4)
+    top.box("m3", x - TRUNK / 2, mid + 3.0, x + TRUNK / 2, low)
+    stub(top, "VCMFB", x, mid + 3.2, right_edge, ports)
 
     # supplies: an m4 strap over each pair of rows, fed from every rail track between the trunks
     metal3 = m3_boxes(top)
