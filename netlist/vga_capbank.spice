@@ -3,17 +3,25 @@
 * B0, one 0.95 pF unit a side, a little under half the output node with the core drawn, so the
 * codes step by about 0.69, 0.50 and 0.41 of the widest bandwidth. The switch sits at the bottom
 * plate to keep its junction off the output.
-xc0p OUTP N0P sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+* Each unit is drawn as two 15.15 um squares, so that both codes of both sides share the array's
+* centre; the pair has the capacitance of one 21.5 um square within 0.03%.
+xc0p1 OUTP N0P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc0p2 OUTP N0P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 xs0p N0P B0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xc0m OUTM N0M sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc0m1 OUTM N0M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc0m2 OUTM N0M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 xs0m N0M B0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * B1, two units a side
-xc1p1 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xc1p2 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc1p1 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1p2 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1p3 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1p4 OUTP N1P sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 xs1p N1P B1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xc1m1 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xc1m2 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xc1m1 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1m2 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1m3 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
+xc1m4 OUTM N1M sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 xs1m N1M B1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * output pull-downs, so neither output floats. HOLD comes from vga_bias and stays high for
@@ -29,9 +37,4 @@ xsh0m N0M HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xsh1p N1P HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh1m N1M HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cw0p N0P VSS 5f
-cw0m N0M VSS 5f
-cw1p N1P VSS 5f
-cw1m N1M VSS 5f
 .ends vga_capbank
