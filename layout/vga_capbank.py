@@ -187,6 +187,9 @@ def build(path):
     for net, (x, y) in pins.items():
         top.label("m3", net, x, y - 0.3, x + 0.5, y + 0.3)
 
+    # origin at the lower left corner, for the top cell
+    corner = top.cell.bbox()
+    top.cell.transform(db.Trans(db.Vector(-corner.left, -corner.bottom)))
     bound = top.cell.dbbox()
     print(f"vga_capbank: {bound.width():.2f} x {bound.height():.2f} um, {bound.width() * bound.height():.0f} um2")
     layout.write(path)

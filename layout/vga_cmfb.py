@@ -22,6 +22,10 @@ SIZES = {
     "well_cap": dict(w=3.5, l=3.5),       # xcwl
 }
 
+# Trunk x of each net, shared by both rows; the pins of the edges sit on them
+TRUNKS = {"PDB": 0.4, "VBN": 1.6, "VBP": 3.0, "VCM": 4.4, "VDD": 7.5, "VREF": 10.0, "VCMFB": 12.0,
+          "VSENSE": 14.0, "X": 18.6, "HOLD": 20.0, "WELL": 21.4}
+
 # The mirror is one chain of 23 fingers that share drains in pairs. xm9 takes pairs 1, 4 and 8 and
 # the last single finger, so both devices have their centroid on finger 11.
 DIODE_PAIRS = (1, 4, 8)
@@ -31,6 +35,22 @@ def slots_for(wf, gates, drains):
     slots = {net: -0.52 - TRACK_PITCH * k for k, net in enumerate(gates)}
     slots.update({net: wf + 0.52 + TRACK_PITCH * k for k, net in enumerate(drains)})
     return slots
+
+
+def reach(sheet, rings):
+    """Each track over its own landings and out to its trunk, rail tracks out to their rings."""
+    spans = {}
+    for net, y, x0, x1 in sheet.landings:
+        low, high = spans.get(net, (x0, x1))
+        spans[net] = (min(low, x0), max(high, x1))
+    for net, x in TRUNKS.items():
+        if net in spans:
+            low, high = spans[net]
+            spans[net] = (min(low, x - 0.35), max(high, x + 0.35))
+    for net, (left, right) in rings.items():
+        low, high = spans[net]
+        spans[net] = (min(low, left - RING / 2), max(high, right + RING / 2))
+    return spans
 
 
 def edges(slots):
@@ -49,7 +69,7 @@ def pmos_row(layout):
     """Tail, diode and well switch in a VDD well; the pair (ABBA) and its well switch in a well of its own."""
     pair, tail, diode, switch = SIZES["pair"], SIZES["tail"], SIZES["diode"], SIZES["switch"]
     wf = pair["w"] / pair["nf"]
-    slots = slots_for(wf, ["VSENSE", "VREF", "VBP", "PDB", "HOLD"], ["TAIL", "X", "VCMFB", "VDD", "WELL"])
+    slots = slots_for(wf, ["VSENSE", "VREF", "VBP", "PDB", "HOLD"], ["X", "VDD", "VCMFB", "TAIL", "WELL"])
     bottom, top = edges(slots)
     sheet = Sheet(layout, "vga_cmfb_pmos")
 
@@ -72,7 +92,7 @@ def pmos_row(layout):
     well_span = (start - 0.9, right + 0.9)
 
     span = (vdd_span[0] - RING / 2, well_span[1] + RING / 2)
-    sheet.draw_tracks({net: span for net in slots})
+    sheet.draw_tracks(reach(sheet, {"VDD": vdd_span, "WELL": well_span}))
     for net, spots in (("VDD", vdd_span), ("WELL", well_span)):
         for x in spots:
             sheet.via1(x, slots[net])
@@ -85,7 +105,7 @@ def nmos_row(layout):
     """Replica and its tail, the mirror chain between dummies, and the well capacitor, in one p-tap ring."""
     replica, replica_tail, mirror, cap = SIZES["replica"], SIZES["replica_tail"], SIZES["mirror"], SIZES["well_cap"]
     wf = replica["w"]
-    slots = slots_for(wf, ["VBN", "VCM", "WELL"], ["VSS", "VREF", "VDD", "X", "VCMFB"])
+    slots = slots_for(wf, ["VBN", "VCM", "WELL"], ["X", "VSS", "VCMFB", "VREF", "VDD"])
     bottom, top = edges(slots)
     sheet = Sheet(layout, "vga_cmfb_nmos")
 
@@ -104,7 +124,7 @@ def nmos_row(layout):
     right = place_islands(sheet, 0, items, wf, slots, "VSS", bottom)
     ring(sheet, -0.9, bottom, right + 0.9, top, "p")
     span = (-0.9 - RING / 2, right + 0.9 + RING / 2)
-    sheet.draw_tracks({net: span for net in slots})
+    sheet.draw_tracks(reach(sheet, {"VSS": (-0.9, right + 0.9)}))
     for x in (-0.9, right + 0.9):
         sheet.via1(x, slots["VSS"])
     sheet.slots, sheet.span, sheet.bottom, sheet.top = slots, span, bottom, top
@@ -164,7 +184,6 @@ def build(path):
         top.box("m3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
 
     # trunks between the rows and out to the pins
-    x = 1.0
     runs = [("VBP", [p_level("VBP")], True, False), ("PDB", [p_level("PDB")], True, False),
             ("HOLD", [p_level("HOLD")], True, False), ("VDD", [p_level("VDD"), n_level("VDD")], False, False),
             ("VREF", [p_level("VREF"), n_level("VREF")], False, False),
@@ -175,9 +194,8 @@ def build(path):
             ("VCM", [n_level("VCM")], True, False), ("VBN", [n_level("VBN")], True, False)]
     trunks = []
     for net, levels, down, up in runs:
-        trunk(x, levels, down, up, net)
-        trunks.append(x)
-        x += 1.6
+        trunk(TRUNKS[net], levels, down, up, net)
+        trunks.append(TRUNKS[net])
 
     # supply straps over the outer sides of the rings, with stacks down to the taps
     left, right = nmos.span[0] - 0.3, nmos.span[1] + 0.3
@@ -191,6 +209,9 @@ def build(path):
     top.label("m3", "VSS", right - 0.5, vss_y - STRAP / 2, right, vss_y + STRAP / 2)
     top.label("m3", "VDD", right - 0.5, vdd_y - STRAP / 2, right, vdd_y + STRAP / 2)
 
+    # origin at the lower left corner, for the top cell
+    corner = top.cell.bbox()
+    top.cell.transform(db.Trans(db.Vector(-corner.left, -corner.bottom)))
     bound = top.cell.dbbox()
     print(f"vga_cmfb: {bound.width():.2f} x {bound.height():.2f} um, {bound.width() * bound.height():.0f} um2")
     layout.write(path)

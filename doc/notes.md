@@ -402,3 +402,17 @@ The crossings at 100a0ec (`make crossings`, 34.4 minutes) held every row but the
 ## A dirty label on the datasheet curves
 
 The curves of the fourth release carried the label b03b115-dirty, and the first `make curves` of this release again wrote df77eff-dirty, although nothing outside doc/ had changed. tools/curves.py labelled its runs with `git describe --dirty`, which counts the generated files in doc/ that other records had just rewritten, while the Makefile's records ignore doc/. It now takes the label the Makefile's way, with a test that a change in doc/ leaves it clean and a change elsewhere marks it dirty, and the curves were drawn again at 7ccde9a (`make curves`).
+
+## Drawing the bank and the error amplifier
+
+### Bottom plates of the bank unequal
+
+The bank's twelve half units sit in a cross-quad, and each side's upper or lower stack reaches its switch row through four long met2 lanes in the right margin. In the first drawing those lanes sat side by side, so N0M had N0P and N1P as neighbours while N0P had a bottom plate and N0M, and the extraction gave N0P 81.5 fF against N0M 84.3 fF (3.4%). The lanes now go in pairs between VSS shields, so each net of a pair has the same neighbours as its twin. The nets are now 84.7 against 84.8 fF (N0P, N0M), 146.4 against 146.9 fF (N1P, N1M) and 147.8 against 148.1 fF (OUTP, OUTM). Figures are the sums of each net's capacitors in the netlist from `signoff extract signoff/blocks.toml vga_capbank`, added up with net_capacitance in measure/capacitance.py.
+
+### Extracted bank above the schematic
+
+The extracted bank adds 2.961 pF to an output at code 11 and tt against 2.809 pF on the schematic, and 0.142 pF at code 00 against 0.026 pF (`signoff sim signoff/blocks.toml capbank`, with and without `--schematic`). The codes keep their steps (0.943, 0.949 and 0.927 pF at tt). About 21 fF of each half unit's excess is a capacitor between the top plate and the bottom plate. Magic counts the met4 over the top plate as coupled to the met3 bottom plate, although the capm plate between them belongs to the top plate's net. Covering only about two thirds of each unit with met4 took that capacitor from 86.5 to 67.5 fF for the four N1P units, so it follows the met4 area. The kit's own MIM drawing has met4 over the whole plate, and so has ours. The rest of code 00's excess is the floating bottom plates' capacitance to the substrate and the lanes, in series with the units. With the bank and the error amplifier extracted in the whole VGA, the bandwidth at tt falls from 27.6, 31.4 and 28.9 MHz to 25.9, 29.5 and 27.1 MHz at 1, 9 and 16 dB (`signoff sim` of the bw bench at tt on a copy of signoff/vga.toml that gives both blocks their layout).
+
+### Output common mode after the mirror's new fingers
+
+The error amplifier's mirror (xm9 and xm10) was one finger of 4 um and one of 9.2 um. It is now 7 and 16 fingers of 0.575 um in one common-centroid chain, a ratio of 2.29 for 2.3. With the same W in every finger the mirror gives less output current than before, and the output common mode moved down by about 9 mV at every corner. On the gm56 bench the row output_cm went from 1.132 to 1.179 V before the change to 1.123 to 1.170 V after it (limits 1.10 and 1.20 V, `signoff sim signoff/vga.toml gm56`). The cmloop bench's worst phase margin went from 61.9 to 64.7 degrees on the schematic. With the error amplifier and the bank extracted it is 61.6 degrees at ss_cold. It was 59.3 degrees while the amplifier's m2 tracks ran the whole width of each row, where X and VCMFB carried 40 and 37 fF of wiring and 8.8 fF between them. The tracks now end at their trunks and a supply track runs between X and VCMFB, which brought the wiring down to 27 fF each and the coupling to 2.1 fF.
