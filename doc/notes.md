@@ -415,4 +415,4 @@ The extracted bank adds 2.961 pF to an output at code 11 and tt against 2.809 pF
 
 ### Output common mode after the mirror's new fingers
 
-The error amplifier's mirror (xm9 and xm10) was one finger of 4 um and one of 9.2 um. It is now 7 and 16 fingers of 0.575 um in one common-centroid chain, a ratio of 2.29 for 2.3. With the same W in every finger the mirror gives less output current than before, and the output common mode moved down by about 9 mV at every corner. On the gm56 bench the row output_cm went from 1.132 to 1.179 V before the change to 1.123 to 1.170 V after it (limits 1.10 and 1.20 V, `signoff sim signoff/vga.toml gm56`). The cmloop bench's worst phase margin went from 61.9 to 64.7 degrees on the schematic. With the error amplifier and the bank extracted it is 61.6 degrees at ss_cold. It was 59.3 degrees while the amplifier's m2 tracks ran the whole width of each row, where X and VCMFB carried 40 and 37 fF of wiring and 8.8 fF between them. The tracks now end at their trunks and a supply track runs between X and VCMFB, which brought the wiring down to 27 fF each and the coupling to 2.1 fF.
+The error amplifier's mirror (xm9 and xm10) was one finger of 4 um and one of 9.2 um. It is now 7 and 16 fingers of 0.575 um in one common-centroid chain, a ratio of 2.29 for 2.3. With the new fingers the output common mode moved down by about 9 mV at every corner. On the gm56 bench the row output_cm went from 1.132 to 1.179 V before the change to 1.123 to 1.170 V after it (limits 1.10 and 1.20 V, `signoff sim signoff/vga.toml gm56`). The cmloop bench's worst phase margin went from 61.9 to 64.7 degrees on the schematic. With the error amplifier and the bank extracted it is 61.6 degrees at ss_cold. It was 59.3 degrees while the amplifier's m2 tracks ran the whole width of each row, where X and VCMFB carried 40 and 37 fF of wiring and 8.8 fF between them. The tracks now end at their trunks and a supply track runs between X and VCMFB, which brought the wiring down to 27 fF each and the coupling to 2.1 fF.
