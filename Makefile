@@ -60,11 +60,12 @@ curves: build/.deps layout
 	$(PYTHON) tools/curves.py run build/curves
 	$(PYTHON) tools/curves.py draw build/curves doc/img doc/curves.md
 
-# vga_core's layout, its extraction with the fingers merged, and its picture in doc/img
-layout: build/extracted/vga_core.merged.spice
+# The whole VGA drawn: every block, the top cell, its LEF and its extraction with the fingers merged;
+# vga_core's own extraction for signoff/core.toml
+layout: build/extracted/vga.merged.spice build/extracted/vga_core.merged.spice build/layout/vga.lef
 
 # Every drawn block: its own script, which imports the drawing primitives
-BLOCKS = vga_gm12 vga_cmfb vga_bias vga_ctrl vga_capbank
+BLOCKS = vga_core vga_gm12 vga_cmfb vga_bias vga_ctrl vga_capbank
 
 build/layout/%.gds: layout/%.py layout/draw.py build/.deps
 	mkdir -p build/layout
@@ -72,24 +73,31 @@ build/layout/%.gds: layout/%.py layout/draw.py build/.deps
 
 blocks: $(BLOCKS:%=build/layout/%.gds)
 
-build/extracted/vga_core.merged.spice: build/layout/vga_core.gds layout/extract.toml netlist/vga_core.spice netlist/vga_gm34.spice \
-		netlist/vga_quad.spice netlist/vga_gm56.spice tools/merge_fingers.py
-	signoff extract layout/extract.toml vga_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/vga_core.spice $@
+# The top script reads the blocks' GDS, and writes vga.em.json beside its own for the em bench
+build/layout/vga.gds: layout/vga.py layout/draw.py $(BLOCKS:%=build/layout/%.gds) $(wildcard netlist/*.spice)
+	$(PYTHON) layout/vga.py build/layout $@
 
-layout-png: build/layout/vga_core.gds
-	$(PYTHON) tools/layout_png.py $< doc/img/vga_core_layout.png
+build/layout/vga.lef: build/layout/vga.gds layout/vga_lef.py
+	$(PYTHON) layout/vga_lef.py $< $@
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/extract.toml $(wildcard netlist/*.spice) tools/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
+
+layout-png: build/layout/vga.gds build/layout/vga_core.gds
+	$(PYTHON) tools/layout_png.py build/layout/vga.gds doc/img/vga_layout.png
+	$(PYTHON) tools/layout_png.py build/layout/vga_core.gds doc/img/vga_core_layout.png
 
 test: unit signoff
 
 unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails; SIGNOFF FAIL of either exits 1,
+# Every configuration runs even when one fails; SIGNOFF FAIL of any exits 1,
 # SIGNOFF OPEN (all failures listed in signoff/pending) exits 0
 signoff: build/.deps layout
 	@status=0; \
-	for config in vga core; do \
+	for config in vga core blocks top; do \
 	  start=$$(date +%s); \
 	  signoff run signoff/$$config.toml || status=1; \
 	  echo "signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
