@@ -402,3 +402,20 @@ The crossings at 100a0ec (`make crossings`, 34.4 minutes) held every row but the
 ## A dirty label on the datasheet curves
 
 The curves of the fourth release carried the label b03b115-dirty, and the first `make curves` of this release again wrote df77eff-dirty, although nothing outside doc/ had changed. tools/curves.py labelled its runs with `git describe --dirty`, which counts the generated files in doc/ that other records had just rewritten, while the Makefile's records ignore doc/. It now takes the label the Makefile's way, with a test that a change in doc/ leaves it clean and a change elsewhere marks it dirty, and the curves were drawn again at 7ccde9a (`make curves`).
+
+## Drawing vga_bias
+
+These came up while layout/vga_bias.py was brought to zero DRC errors in both decks and an LVS match (`signoff run signoff/blocks.toml --only drc,lvs`), and while its extraction was compared with the schematic.
+
+### The VBN diode in narrower fingers
+
+To fit the mirror row's height, xmnn and xmtx first went into 5 um fingers (nf = 12 and 20), and the whole VGA then drew 4.152 mW against 3.904 mW, with a bandwidth ratio of 1.151 at 1, 9 and 16 dB (`signoff sim signoff/vga.toml power --corner tt`, and the same for bw). Both missed their rows, power_target and bw_ratio_flat. Every tail that copies VBN has 10 um fingers, and in the kit's models a 5 um finger has another threshold, so the tails ran about 6% above their design current. xmnn keeps nf = 6 (the power came back to 3.895 mW with that alone), and xmnn and xmtx now share a chain of 10 um fingers in a taller row of their own. At tt the power is then 3.907 mW and the ratio 1.136, against 3.904 mW and 1.136 on the unchanged netlist.
+
+### End resistance of split resistors
+
+With xrc drawn as three units of 21.15 um and xrq as two of 19.385 um (the netlist's lengths, split), VQ on the extraction was 13 mV above the schematic at tt (1.4528 against 1.4398 V, `signoff sim signoff/blocks.toml bias --corner tt`, then with `--schematic`). In the kit each res_high_po unit at w = 1.41 um carries about 0.28 kohm of end resistance besides its 0.230 kohm/um of body, so every extra unit added 0.28 kohm. The units are now 20.5 um (xrc, 15.0 kohm as with w = 1 and l = 45) and 18.78 um (xrq, 9.21 kohm as before), and the netlist names each unit, so the schematic simulates what is drawn. VQ is now 1.4769 V at tt on both, and 1.4770 V on the unchanged netlist. At the other four corners the extraction still differs by up to 3 mV. The kit's corner shifts scale with each instance's own width, so Magic's single fingers differ a little from the schematic's multi-finger devices (0.7 mV of Vgs for xmqr at ss_cold).
+
+### DRC
+
+- **Implant between islands (KLayout nsdm.1).** The capacitor beside the cascodes' end dummy started 0.7 um away, which left 0.25 um between their implants. Gaps under 0.86 um now get the implant across them.
+- **Off-grid trunks (KLayout via2.1a_a, Magic via2.1a + 2 * via2.4).** A trunk placed at an island's centre fell between grid points, and its via2 came out 0.195 um wide. Trunks now snap to the 5 nm grid.
