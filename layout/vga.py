@@ -145,14 +145,18 @@ def build(folder, path):
 
     # right column: the control converter and the error amplifier over the channel, the bank
     # beside the core with its pins either side of the core's output pins
-    tracks = {net: core[2] + 1.0 + k * PITCH for k, net in enumerate(("VCTRLP", "VCTRLM", "VSENSE", "VCMFB", "OUTP", "OUTM"))}
+    # tracks in the order of the pins that they turn into, so that no two jogs cross
+    ctrl_pins, cmfb_pins = block_pins(layout, "vga_ctrl"), block_pins(layout, "vga_cmfb")
+    order = sorted(("VCTRLP", "VCTRLM"), key=lambda net: ctrl_pins[net][0][1].center().x)
+    order += sorted(("VSENSE", "VCMFB"), key=lambda net: cmfb_pins[net][0][1].center().x)
+    tracks = {net: core[2] + 1.0 + k * PITCH for k, net in enumerate(order + ["OUTP", "OUTM"])}
     column = max(tracks.values()) + 1.0
     ctrl = top.place("vga_ctrl", column, bias[3] + CHANNEL + 1.0)
     cmfb = top.place("vga_cmfb", column, ctrl[3] + 5.0)
     outputs = (top.pin("vga_core", "OUTP", "m4")[2] + top.pin("vga_core", "OUTM", "m4")[2]) / 2
     bank_pins = block_pins(layout, "vga_capbank")
     bank_mid = sum(box.center().y for net in ("OUTP", "OUTM") for metal, box in bank_pins[net]) / 2
-    bank = top.place("vga_capbank", column + 6.0, outputs - (bank_mid - layout.cell("vga_capbank").dbbox().bottom))
+    bank = top.place("vga_capbank", column + 9.0, outputs - (bank_mid - layout.cell("vga_capbank").dbbox().bottom))
     assert bank[1] > cmfb[3] + 5.0, "the bank overlaps the error amplifier"
 
     # inputs: side by side on the left edge at the core's pins, down the left channel to Gm12
@@ -177,11 +181,11 @@ def build(folder, path):
         top.wire("m4", [(box.left, py), (x, py)])
         top.up(x, py)
     jog = {}
-    for k, net in enumerate(("VCTRLP", "VCTRLM")):
+    for k, net in enumerate(order[:2]):
         _, px, py, box = top.pin("vga_ctrl", net)
         y = ctrl[3] + 1.0 + k
         top.wire("m3", [(tracks[net], top.pin("vga_core", net, "m4")[2]), (tracks[net], y), (px, y), (px, box.bottom)])
-    for k, net in enumerate(("VSENSE", "VCMFB")):
+    for k, net in enumerate(order[2:]):
         _, px, py, box = top.pin("vga_cmfb", net)
         y = cmfb[3] + 1.0 + k
         top.wire("m3", [(tracks[net], top.pin("vga_core", net, "m4")[2]), (tracks[net], y), (px, y), (px, box.bottom)])
@@ -230,8 +234,11 @@ def build(folder, path):
         _, px, py, box = top.pin("vga_cmfb", net)
         riser(net, px, py)
         top.up(px, py)
+    # VQ rises beside the converter's VC and VCM and steps over on m4 above the converter's top edge
     _, px, py, box = top.pin("vga_ctrl", "VQ")
-    riser("VQ", px, py)
+    step = px - 2.0
+    riser("VQ", step, ctrl[3] + 0.5)
+    top.wire("m4", [(step, ctrl[3] + 0.5), (px, ctrl[3] + 0.5), (px, py)])
     top.up(px, py)
     _, px, py, box = top.pin("vga_ctrl", "VCM")
     riser("VCM", px, py)
