@@ -8,11 +8,13 @@ CROSSINGS = build/crossings
 MONTECARLO = build/montecarlo
 MONTECARLO_CORNERS = tt,ff_hot
 MONTECARLO_SAMPLES = 100
+VIEWS = build/views
+VIEWS_JOBS = 4
 
 # The design a record was made from; its own generated files in doc/ don't make it dirty
 DESCRIBE = { git describe --always; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
 
-.PHONY: blocks all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo clean
+.PHONY: blocks all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo views clean
 
 all: sweep
 
@@ -94,12 +96,16 @@ unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails; SIGNOFF FAIL of any exits 1,
-# SIGNOFF OPEN (all failures listed in signoff/pending) exits 0
+# SIGNOFF OPEN (all failures listed in signoff/pending) exits 0.
+# The design label goes into each run's folder after the run, because signoff empties the folder first
+# and refuses one that it did not make.
 signoff: build/.deps layout
 	@status=0; \
 	for config in vga core blocks top; do \
 	  start=$$(date +%s); \
+	  design=$$($(DESCRIBE)); \
 	  signoff run signoff/$$config.toml || status=1; \
+	  if [ -f build/signoff/$$config/.signoff ]; then echo "$$design" >build/signoff/$$config/design.txt; fi; \
 	  echo "signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "Open items (signoff/pending):"; \
@@ -134,6 +140,22 @@ montecarlo: build/.deps layout
 	date +%s >$(MONTECARLO)/ended.txt
 	$(PYTHON) tools/montecarlo.py $(MONTECARLO) doc/montecarlo.md doc/img/montecarlo.png \
 		--corners $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES)
+
+# Every row on the schematics beside the last make signoff run on the extraction, in doc/views.md, outside CI.
+# signoff run exits 1 on SIGNOFF FAIL, which the record reports, so its status is kept rather than stopping make.
+VIEWS_RUN = signoff run $(VIEWS)/vga_schematic.toml -j $(VIEWS_JOBS) --out $(VIEWS)/run
+
+views: build/.deps
+	rm -rf $(VIEWS)
+	mkdir -p $(VIEWS)
+	$(DESCRIBE) >$(VIEWS)/design.txt
+	echo '$(VIEWS_RUN)' >$(VIEWS)/command.txt
+	$(PYTHON) tools/views.py config signoff/vga.toml $(VIEWS)
+	signoff validate $(VIEWS)/vga_schematic.toml
+	date +%s >$(VIEWS)/started.txt
+	$(VIEWS_RUN) >$(VIEWS)/sim.log 2>&1; echo $$? >$(VIEWS)/status.txt
+	date +%s >$(VIEWS)/ended.txt
+	$(PYTHON) tools/views.py record $(VIEWS) build/signoff/vga doc/views.md
 
 clean:
 	rm -rf build

@@ -136,6 +136,7 @@ Both build the layout first (`make layout`: the GDS in build/layout, Magic's ext
     make intermod    # two-tone IM3 against gain from the model and at 9 dB on the transistors, doc/intermod.md
     make montecarlo  # the gain bench over 100 mismatch samples at tt and ff_hot, record in doc/montecarlo.md
     make crossings   # every block bench and row bench at the twelve crossings, record in doc/crossings.md
+    make views       # every row on the schematics beside the last make signoff on the extraction, doc/views.md
     make layout-png  # redraws doc/img/vga_core_layout.png from the GDS
 
 The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module (installed by `make`), and `signoff`, the project's sign-off command. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints after the runs.
@@ -150,7 +151,7 @@ The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROO
 | benches/blocks/ | One bench a leaf cell, loaded by its real neighbours, the output node's and the held-output transfer benches for the model, and the VC points that they share with it |
 | model/ | The behavioural model and the fits that take its parameters from the block benches |
 | measure/ | THD, two-tone, bandwidth, settling, recovery and net capacitance extractors |
-| tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction and the crossings generator |
+| tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction, and the generators of the crossings and of the schematic view |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | Tests of the extractors, tools and bench scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review table, design notes, the records of the long sweeps and the crossings, and plots |
