@@ -115,7 +115,7 @@ def test_generated_configuration(tmp_path):
 
     benches = (tmp_path / "benches.txt").read_text().split()
     assert benches == ["function", "gain", "bw", "thd", "margins", "noise", "settle", "power", "cmloop", "startup", "pd",
-                       "model", "p1db", "rejection", "overload", "steps", "gm12", "gm34", "quad", "gm56", "cmfb", "bias", "ctrl", "capbank"]
+                       "model", "p1db", "em", "rejection", "overload", "steps", "gm12", "gm34", "quad", "gm56", "cmfb", "bias", "ctrl", "capbank"]
     assert (tmp_path / "corners.txt").read_text().split() == list(EXPECTED)
 
 
