@@ -10,7 +10,7 @@ from draw import HEAD, OUTSIDE, RING, Sheet, drop, dummy, half_row, mirror_names
 SIZES = {
     "m12": dict(w=154, l=0.5, nf=16),     # xm1, xm2
     "mt12": dict(w=380, l=2, nf=36),      # xmt1, xmt2
-    "r12": dict(w=2.85, l=7.41),          # xr12
+    "r12": dict(w=2.85, l=7.92),          # xr12
 }
 
 # 380 / 36 is off the 5 nm grid, so the tails are drawn at 379.98 um

@@ -5,8 +5,9 @@
 xm1 OUTM INP S1 VSS sky130_fd_pr__nfet_01v8 w=154 l=0.5 nf=16 ad=22.33 as=44.66 pd=158.6 ps=317.3
 xm2 OUTP INM S2 VSS sky130_fd_pr__nfet_01v8 w=154 l=0.5 nf=16 ad=22.33 as=44.66 pd=158.6 ps=317.3
 
-* degeneration, 1.04 kohm sets G12 with the pair's gm (w = 2, l = 5.2 moved to the kit's 2.85 um width)
-xr12 S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=7.41
+* degeneration, 1.03 kohm sets G12 with the pair's gm. At the kit's 2.85 um width the length keeps
+* the resistance of the first w = 2, l = 5.2 (the heads' share falls with width, so l/w alone does not)
+xr12 S1 S2 VSS sky130_fd_pr__res_high_po w=2.85 l=7.92
 
 * split tails, 380 uA each at 1 uA/um; L = 2 um keeps their flicker noise off the output.
 * 36 fingers, not 38, so that each of the two drawn rows holds nine two-finger units of each tail.
