@@ -76,7 +76,7 @@ def build(path):
     pair_y = tails_box[3] + band
     pair_box = pairs(top, pair, axis - (pair.ring_x[1] - pair.ring_x[0]) / 2, pair_y, "p")
 
-    # R12 between two dummy bodies, all tied to the ring but R12
+    # R12 between two dummy bodies, whose heads are tied to the ring
     half = r12["l"] / 2
     ring(top, axis - half - 3.3, tails_box[3], axis + half + 3.3, pair_y, "p")
     x = axis - half

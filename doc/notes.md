@@ -402,3 +402,20 @@ The crossings at 100a0ec (`make crossings`, 34.4 minutes) held every row but the
 ## A dirty label on the datasheet curves
 
 The curves of the fourth release carried the label b03b115-dirty, and the first `make curves` of this release again wrote df77eff-dirty, although nothing outside doc/ had changed. tools/curves.py labelled its runs with `git describe --dirty`, which counts the generated files in doc/ that other records had just rewritten, while the Makefile's records ignore doc/. It now takes the label the Makefile's way, with a test that a change in doc/ leaves it clean and a change elsewhere marks it dirty, and the curves were drawn again at 7ccde9a (`make curves`).
+
+## Drawing vga_gm12 and vga_ctrl
+
+### R12 at the kit width
+
+R12 was moved from w = 2, l = 5.2 um to the kit's 2.85 um width at the same l/w (l = 7.41 um). G12 rose from 1.304 to 1.362 mS at tt (gm12 block bench, `signoff sim signoff/blocks.toml gm12 --corner tt --schematic`), the lowest gain from -4.76 to -2.27 dB (function bench) and the bandwidth ratio at 1, 9 and 16 dB from 1.136 to 1.152, past the row's 1.15 (`signoff sim signoff/vga.toml bw --corner tt`, at 53f2eb7). The kit's res_high_po adds a head resistance of 345.8 ohm um / (w + 0.156 um) to the body's 317.4 ohm a square, and that share falls with width, so the same l/w gave 968 instead of 1025 ohm. R12 is now l = 7.92 um, which gives 1023.7 ohm against 1024.2 ohm for the first size in a plain .op of both, and the bandwidth ratio is back at 1.136 and G12 at 1.303 mS (the same runs at 61523dc).
+
+The converter's loads and degeneration are strings of equal units in series, and each unit brings its own pair of heads. The units are shortened to keep the resistance of one body: two 13.375 um units give 6570.2 ohm for the loads' 6569.9 ohm at 27.98 um, and four 10.63 um units give 10670.8 ohm for the degeneration's 10667.9 ohm at 46.2 um (the same .op).
+
+### Converter tails and VQ
+
+The converter's tails had 5 fingers, which no common-centroid row holds. With 4 fingers of 6.25 um the kit's model gave the tails about 2% more current, and because the VQ source takes up what the converter does not draw, VQ fell. The quad's gate at VC = 0.75 V went from 1.465 to 1.438 V at tt and M3's lowest margin from 0.144 to 0.125 V at ff_hot (`signoff sim signoff/vga.toml ctrl --corner tt,ff_hot --schematic` and the margins bench over the five corners). At 6 fingers of 4.17 um the gate sits at 1.484 V, M3 keeps at least 0.160 V (ff_hot) and the quad at least 0.289 V (ss_hot), against 0.144 and 0.306 V before, and the VC-side tail keeps 0.086 V at VC = 0.75 V (ss_cold). The tails are now drawn as single-finger drain chains SC1 SC2 SC1 SC2 either side of the pair, one the mirror of the other.
+
+### DRC
+
+- **Resistor implants (Magic poly.9 and rpm.7).** The rpm and psdm boxes that join R12's three bodies were first grown along the heads' direction on the wrong axis and reached into the tails. They now enclose the bodies by 0.2 and 0.11 um across the stack.
+- **Overlapping vias (KLayout via.1a_b and via.2).** The via1 array under the converter's VSS strap fell on the via that half_row puts where the VSS track meets the ring. The array now leaves 0.45 um clear either side of that track.
