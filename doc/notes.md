@@ -417,5 +417,5 @@ The converter's tails had 5 fingers, which no common-centroid row holds. With 4 
 
 ### DRC
 
-- **Resistor implants (Magic poly.9 and rpm.7).** The rpm and psdm boxes that join R12's three bodies were first grown along the heads' direction on the wrong axis and reached into the tails. They now enclose the bodies by 0.2 and 0.11 um across the stack.
+- **Resistor implants (Magic poly.9 and rpm.7).** The rpm and psdm boxes that join R12's three horizontal bodies were first extended by a head's length across the stack instead of along it, and reached into the tails. They now enclose the stack by 0.2 and 0.11 um.
 - **Overlapping vias (KLayout via.1a_b and via.2).** The via1 array under the converter's VSS strap fell on the via that half_row puts where the VSS track meets the ring. The array now leaves 0.45 um clear either side of that track.
