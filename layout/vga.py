@@ -109,11 +109,12 @@ def supply_stack(top, x, strap, strap_layer):
     via counts."""
     x0, y0, x1, y1 = strap
     left, right = max(x0, x - STRIPE / 2), min(x1, x + STRIPE / 2)
+    middle = snap((y0 + y1) / 2)
     if y1 - y0 > 3.0 and x1 - x0 < STRIPE:
         y0, y1 = (y0 + y1) / 2 - 1.5, (y0 + y1) / 2 + 1.5
     rows = max(1, int((y1 - y0 - 0.38 + 0.8) / 1.6))
     for k in range(rows):
-        y = (y0 + y1) / 2 + (k - (rows - 1) / 2) * 1.6
+        y = middle + (k - (rows - 1) / 2) * 1.6
         top.via("via4", x, y, count=2)
     counts = {"via4": 2 * rows}
     if strap_layer == "m3":
@@ -121,8 +122,8 @@ def supply_stack(top, x, strap, strap_layer):
         rows3 = max(1, int((y1 - y0 - 0.18 + 0.2) / 0.4))
         columns = max(1, int((min(right - left - 0.12, STRIPE - 0.2 - 0.13) + 0.2) / 0.4))
         for k in range(rows3):
-            y = (y0 + y1) / 2 + (k - (rows3 - 1) / 2) * 0.4
-            top.via("via3", (left + right) / 2, y, count=columns)
+            y = middle + (k - (rows3 - 1) / 2) * 0.4
+            top.via("via3", snap((left + right) / 2), y, count=columns)
         counts["via3"] = columns * rows3
     return counts
 
@@ -264,23 +265,29 @@ def build(folder, path):
 
     # supplies: m5 stripes over the whole height, down to every strap of their net that they cross
     height = max(box[3] for box in top.boxes.values())
-    stripes = [("VSS", 25.0), ("VDD", 33.0), ("VSS", 62.0), ("VDD", 70.0), ("VDD", column + 28.0),
-               ("VSS", ctrl[2] - 0.5)]
+    stripes = [("VSS", 25.0), ("VDD", 33.0), ("VSS", 62.0), ("VDD", 70.0), ("VSS", column + 20.0),
+               ("VDD", column + 28.0), ("VSS", ctrl[2] - 0.5)]
     ctrl_bar = [b for block, net, layer, b in supply_straps(top) if block == "vga_ctrl" and net == "VSS"]
     assert ctrl_bar, "the converter has no VSS strap"
     straps = supply_straps(top)
-    stacks = []
+    stacks, placed = [], set()
     for net, x in stripes:
         top.box("m5", x - STRIPE / 2, 0, x + STRIPE / 2, height)
         for block, strap_net, layer, (x0, y0, x1, y1) in straps:
             across = x0 <= x - STRIPE / 2 and x + STRIPE / 2 <= x1
             along = y1 - y0 > 3.0 and x0 - 0.01 <= x <= x1 + 0.01
-            if strap_net == net and (across or along):
+            # a strap along the stripe gets one stack, however many pieces it has
+            if strap_net == net and (across or (along and (net, x, block) not in placed)):
                 stacks.append((net, x, block, (y0 + y1) / 2, supply_stack(top, x, (x0, y0, x1, y1), layer)))
+                if along and not across:
+                    placed.add((net, x, block))
     for net in ("VSS", "VDD"):
         x = next(x for name, x in stripes if name == net)
         top.label("m5", net, x - STRIPE / 2, height - 1.0, x + STRIPE / 2, height)
         top.label("m5", net, x - STRIPE / 2, 0, x + STRIPE / 2, 1.0)
+    if "--stacks" in sys.argv:
+        for stack in stacks:
+            print(stack)
     write_em(folder, path, top, stripes, stacks, height)
 
     bound = top.cell.dbbox()

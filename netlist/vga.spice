@@ -13,9 +13,4 @@ xcmfb VSENSE VCM VCMFB VBN VBP HOLD PDB VDD VSS vga_cmfb
 xbias IREF VCM PD PDB HOLD VBN VBP VQ VDD VSS vga_bias
 xctrl VC VCM VCTRLP VCTRLM VQ VBN VSS vga_ctrl
 xbank OUTP OUTM B0 B1 HOLD VSS vga_capbank
-
-* wire loads
-cwbn VBN VSS 20f
-cwbp VBP VSS 20f
-cwq VQ VSS 5f
 .ends vga
