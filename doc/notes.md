@@ -411,7 +411,32 @@ The bank's twelve half units sit in a cross-quad, and each side's upper or lower
 
 ### Extracted bank above the schematic
 
-The extracted bank adds 2.961 pF to an output at code 11 and tt against 2.809 pF on the schematic, and 0.142 pF at code 00 against 0.026 pF (`signoff sim signoff/blocks.toml capbank`, with and without `--schematic`). The codes keep their steps (0.943, 0.949 and 0.927 pF at tt). About 21 fF of each half unit's excess is a capacitor between the top plate and the bottom plate. Magic counts the met4 over the top plate as coupled to the met3 bottom plate, although the capm plate between them belongs to the top plate's net. Covering only about two thirds of each unit with met4 took that capacitor from 86.5 to 67.5 fF for the four N1P units, so it follows the met4 area. The kit's own MIM drawing has met4 over the whole plate, and so has ours. The rest of code 00's excess is the floating bottom plates' capacitance to the substrate and the lanes, in series with the units. With the bank and the error amplifier extracted in the whole VGA, the bandwidth at tt falls from 27.6, 31.4 and 28.9 MHz to 25.9, 29.5 and 27.1 MHz at 1, 9 and 16 dB (`signoff sim` of the bw bench at tt on a copy of signoff/vga.toml that gives both blocks their layout).
+The extracted bank adds 2.961 pF to an output at code 11 and tt against 2.809 pF on the schematic, and 0.142 pF at code 00 against 0.026 pF (`signoff sim signoff/blocks.toml capbank`, with and without `--schematic`). The codes keep their steps (0.943, 0.949 and 0.927 pF at tt). About 21 fF of each half unit's excess is a capacitor between the top plate and the bottom plate. Magic counts the met4 over the top plate as coupled to the met3 bottom plate, although the capm plate between them belongs to the top plate's net. Covering only about two thirds of each unit with met4 took that capacitor from 86.5 to 67.5 fF for the four N1P units, so it follows the met4 area. The kit's own MIM drawing has met4 over the whole plate, and so did the first drawing of the bank. The rest of code 00's excess is the floating bottom plates' capacitance to the substrate and the lanes, in series with the units. With the bank and the error amplifier extracted in the whole VGA, the bandwidth at tt falls from 27.6, 31.4 and 28.9 MHz to 25.9, 29.5 and 27.1 MHz at 1, 9 and 16 dB (`signoff sim` of the bw bench at tt on a copy of signoff/vga.toml that gives both blocks their layout).
+
+### The bank's load at code 00
+
+With the whole VGA extracted, the lowest bandwidth at ss_hot came to 20.9 MHz against the specification's 20 MHz, and the drawn bank added 0.142 pF to each output at code 00 against 0.026 pF on the schematic. At code 00 every bottom plate floats behind an open switch, so whatever the plate sees to ground reaches the output almost in full through the 0.95 and 1.9 pF units. In the first drawing that was about 85 fF on N0P and 146 fF on N1P: the met2 lanes round the array to the switch rows, the VSS shields beside them, and lanes of the two sides running side by side, which counts twice because the two sides swing in opposite phase. Magic also books metal4 over a top plate as coupled to the substrate, directly on the output. On a drawing of one half unit alone (`signoff extract`, not kept) a full metal4 plate gave 2.1 fF to the substrate and 19.8 fF to the bottom plate, and a 0.5 um strip 0.7 and 2.5 fF.
+
+The bank is now drawn so that no bottom-plate net has a long line of its own and no line of one side runs along a line of the other:
+
+- Each column holds, from the bottom, one bottom plate under two top plates (N1), one half unit (N0), then the other side's N0 and N1 the same way mirrored. Column B is column A mirrored with the sides exchanged, so every code's half units still share the array's centre.
+- The switch rows sit right under the lower half units, side P under column A and side M under column B. N1's plate drops straight onto its drains, and N0's plate reaches them over a 0.3 um metal3 link beside its own side's N1 plate. A link 1.2 um from a plate of its own side cost 0.31 fF over 15 um in that test drawing, against 1.31 fF alone, because Magic books most of its fringe to the plate.
+- The halves meet in one crossing at the centre. Side P stays on its own layers and side M bridges under it on metal2. VSS shields on metal3 in the channel sit between the two sides' N1 links.
+- Each column's top plates are joined by one 0.34 um metal4 strip instead of a full plate.
+- The main switches are 4 and 8 um wide instead of 10 and 20 um, in 2 um fingers, and the plate holds have their drain between two fingers. On the schematic, where only the devices load the plates, code 00 came to 26.3 fF before and 13.0 fF now. The on resistance is at most 272 ohm (B0) and 136 ohm (B1), at ss_hot, so each unit's series pole stays above 600 MHz.
+
+The cell is 45.0 by 111.1 um (it was 49.7 by 137.0 um). Figures from `signoff sim signoff/blocks.toml capbank --corner tt -j 1`, with and without `--schematic`:
+
+| Code | Extracted before | Extracted now | Schematic now |
+|---|---|---|---|
+| 00 | 0.142 pF | 0.058 pF | 0.013 pF |
+| 01 | 1.086 pF | 0.987 pF | 0.945 pF |
+| 10 | 2.034 pF | 1.911 pF | 1.877 pF |
+| 11 | 2.961 pF | 2.831 pF | 2.809 pF |
+
+The steps from code to code are now 0.929, 0.923 and 0.921 pF against 0.943, 0.949 and 0.927 pF, within 3%. The capacitance at codes 01 and 10 is 9% and 6% lower than before, most of it the lower load at code 00. Summed with net_capacitance on the extraction, the two sides' nets are 21.8 against 21.9 fF (OUTP, OUTM), 26.5 against 26.3 fF (N0P, N0M) and 36.2 against 36.4 fF (N1P, N1M), all within 0.9%.
+
+On a copy of the project at f78d22f with this bank, `make layout` and then `signoff sim signoff/vga.toml bw --corner ss_hot,tt -j 1` give 21.9, 24.8 and 22.3 MHz at 1, 9 and 16 dB at ss_hot, against 20.7, 23.5 and 21.1 MHz with the previous bank on the same copy, and the code ratios 0.66, 0.50 and 0.40 at ss_hot. `signoff sim signoff/top.toml symmetry` on that copy gives 342.6 against 341.6 fF on OUTP and OUTM over the whole VGA (512.2 against 508.6 fF before), and `signoff run signoff/top.toml --only drc,lvs` passes there. The cmloop, pd and bw benches on the schematic (`--schematic`, five corners) move by little with the smaller switches: the worst phase margin is 69.1 degrees and the code change after power-down 1.3 to 1.9 mV (3.7 to 4.1 mV before). Two rows miss on the schematic with either bank, by the same amount: pd_excursion at ff_cold (-0.020 V) and bw_ratio_pins at ss_cold (1.257).
 
 ### Output common mode after the mirror's new fingers
 
