@@ -30,11 +30,12 @@ FIELDS = ["gain_db", "vc_v", "level_mvpp", "input_mv", "output_mvpp", "thd_pct",
 
 
 def without_core(text):
-    """The listed cells less the extracted vga_core and its heading comments."""
+    """The listed cells less an extracted vga_core and its heading comments. Once the whole VGA is
+    listed there is no vga_core among them, and the schematic VGA is built under its own name."""
     block = re.compile(r"(^\*[^\n]*vga_core[^\n]*\n)*^\s*\.subckt\s+vga_core\s.*?^\s*\.ends\b[^\n]*\n?", re.I | re.M | re.S)
     stripped, count = block.subn("", text)
-    if count != 1:
-        raise SimulationError(f"the listed cells define vga_core {count} times, expected once")
+    if count > 1:
+        raise SimulationError(f"the listed cells define vga_core {count} times, expected at most once")
     return stripped
 
 
@@ -50,8 +51,8 @@ def listed_cells(path):
 
 
 def noise_spectrum():
-    # The bench lists the extracted core for the THD runs. The noise run drops it and builds the core
-    # from its children's schematics, because the specification takes noise from the schematic.
+    # The bench lists the extraction for the THD runs. The noise run builds the VGA from its
+    # schematics, because the specification takes noise from the schematic.
     cells = folder() / "cells_schematic_core.spice"
     cells.write_text(without_core(Path(environment("SIGNOFF_NETLIST")).read_text()))
     with listed_cells(cells):

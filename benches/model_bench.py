@@ -10,7 +10,7 @@ import noise_post
 import p1db
 from bw import response
 from curves import listed_cells, without_core
-from vgasim import (ROOT, VC_HIGH, VC_LOW, SimulationError, command, environment, folder, gain_curve, listed,
+from vgasim import (ROOT, VC_HIGH, VC_LOW, VCM, SimulationError, command, environment, folder, gain_curve, listed,
                     read_wrdata, run, testbench, vc_for_gain, without_includes)
 
 from measure.bandwidth import bandwidth
@@ -236,6 +236,8 @@ def parameters():
     print(f"steering_misfit = {misfit:.5f}")
 
     (drawn_pf,) = need(gm56, "gm56", ["cout_drawn_pf"])
+    if listed("vga"):
+        drawn_pf = drawn_output_capacitance()
     bank_pf = need(bank, "capbank", [f"c{code}_pf" for code in CODES])
 
     # output node across VC; the bench's floating source carries its current into one output and
@@ -328,6 +330,19 @@ def worst(differences, targets, name):
     if missing:
         raise SimulationError(f"{name} has no difference at {', '.join(missing)} dB")
     return max(abs(differences[target]) for target in targets)
+
+
+def drawn_output_capacitance():
+    """Capacitance of one output node of the whole drawn VGA in pF, 1 pF load included, code 00 at
+    VC = VCM, from an AC current between the outputs. Once the VGA is drawn, the block benches' copy of
+    the core leaves out the other blocks' drains and every wire between the blocks."""
+    body = testbench(VCM) + "iinj outm outp dc 0 ac 1\n"
+    control = "ac lin 1 1meg 1meg\nlet cout = imag(2/(v(outp)-v(outm)))/(2*pi*1e6)*1e12\necho \"cout_pf = $&cout\""
+    found = re.findall(r"^cout_pf = (\S+)$", run("drawn_cout", body, control), re.M)
+    if len(found) != 1 or not float(found[0]) > 0:
+        raise SimulationError("the whole VGA's output capacitance was not printed or is not positive")
+    print(f"cout_whole_pf = {float(found[0]):.4f}")
+    return float(found[0])
 
 
 def transistor_bandwidth(vc, code="00"):

@@ -17,9 +17,9 @@ PIN_LAYERS = {(70, 16): "m3", (71, 16): "m4"}
 WIDE = 0.5          # m3 and m4 signal width
 PITCH = 1.0         # signal pitch in the channels
 LEFT = 3.5          # left channel: the inputs and VBN to Gm12
-CHANNEL = 7.0       # horizontal channel over the bias
+CHANNEL = 6.6       # horizontal channel over the bias
 STRIPE = 3.2        # m5 supply stripe width
-GAP = 3.0           # between blocks
+GAP = 2.0           # between blocks
 
 
 def snap(value):
@@ -152,12 +152,17 @@ def build(folder, path):
     order += sorted(("VSENSE", "VCMFB"), key=lambda net: cmfb_pins[net][0][1].center().x)
     tracks = {net: core[2] + 1.0 + k * PITCH for k, net in enumerate(order + ["OUTP", "OUTM"])}
     column = max(tracks.values()) + 1.0
-    ctrl = top.place("vga_ctrl", column, bias[3] + CHANNEL + 1.0)
+    ctrl = top.place("vga_ctrl", column, bias[3] + CHANNEL + 0.5)
     cmfb = top.place("vga_cmfb", column, ctrl[3] + 5.0)
     outputs = (top.pin("vga_core", "OUTP", "m4")[2] + top.pin("vga_core", "OUTM", "m4")[2]) / 2
     bank_pins = block_pins(layout, "vga_capbank")
     bank_mid = sum(box.center().y for net in ("OUTP", "OUTM") for metal, box in bank_pins[net]) / 2
-    bank = top.place("vga_capbank", column + 9.0, outputs - (bank_mid - layout.cell("vga_capbank").dbbox().bottom))
+    # the bank's bottom pins rise over the error amplifier, one m4 pitch right of its bottom pins
+    bank_left = min(box.left for net in ("B0", "B1", "HOLD") for metal, box in bank_pins[net]) - \
+        layout.cell("vga_capbank").dbbox().left
+    cmfb_right = max(box.right for net in ("PDB", "VBN", "VBP", "VCM") for metal, box in cmfb_pins[net]) - \
+        layout.cell("vga_cmfb").dbbox().left
+    bank = top.place("vga_capbank", column + cmfb_right + 0.3 - bank_left, outputs - (bank_mid - layout.cell("vga_capbank").dbbox().bottom))
     assert bank[1] > cmfb[3] + 5.0, "the bank overlaps the error amplifier"
 
     # inputs: side by side on the left edge at the core's pins, down the left channel to Gm12
@@ -274,7 +279,7 @@ def build(folder, path):
     for net, x in stripes:
         top.box("m5", x - STRIPE / 2, 0, x + STRIPE / 2, height)
         for block, strap_net, layer, (x0, y0, x1, y1) in straps:
-            across = x0 <= x - STRIPE / 2 and x + STRIPE / 2 <= x1
+            across = x0 <= x - STRIPE / 2 and x + STRIPE / 2 <= x1 and y1 - y0 >= 1.15
             along = y1 - y0 > 3.0 and x0 - 0.01 <= x <= x1 + 0.01
             # a strap along the stripe gets one stack, however many pieces it has
             if strap_net == net and (across or (along and (net, x, block) not in placed)):

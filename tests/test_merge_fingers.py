@@ -84,25 +84,13 @@ def test_command_line(tmp_path):
     assert missing.returncode != 0
 
 
-def test_child_nets_take_the_schematic_path():
-    text = (".subckt core A B VSS\n"
+def test_child_nets_keep_their_extracted_names():
+    text = (".subckt vga A B VSS\n"
             "X8 xgm56_s5 A VSS sky130_fd_pr__res_high_po_2p85 l=23.16\n"
-            "X9 xgm56_s5 B xgm34_s3 VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.5\n"
-            "C1 xgm34_s3 VSS 1.5f\n"
+            "X9 xcore_xgm56_s5 B xgm34_s3 VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.5\n"
+            "C1 xcore_xgm34_s3 xbias_x 1.5f\n"
             ".ends\n")
     lines = merge(text).splitlines()
-    assert lines[1] == "X8 xgm56.s5 A VSS sky130_fd_pr__res_high_po_2p85 l=23.16"
-    assert lines[2] == "C1 xgm34.s3 VSS 1.5f"
-    assert lines[3].split()[1:5] == ["xgm56.s5", "B", "xgm34.s3", "VSS"]
-    # top-level nets and model names are left alone
-    assert "sky130_fd_pr__nfet_01v8" in lines[3] and " A " in lines[1]
-
-
-def test_nets_two_levels_down_take_the_schematic_path():
-    text = (".subckt vga A\n"
-            "C1 xcore_xgm34_s3 xbias_x 1f\n"
-            "C2 net_7 x_2 1f\n"
-            ".ends\n")
-    lines = merge(text).splitlines()
-    assert lines[1] == "C1 xcore.xgm34.s3 xbias.x 1f"
-    assert lines[2] == "C2 net_7 x_2 1f"
+    assert lines[1] == "X8 xgm56_s5 A VSS sky130_fd_pr__res_high_po_2p85 l=23.16"
+    assert lines[2] == "C1 xcore_xgm34_s3 xbias_x 1.5f"
+    assert lines[3].split()[1:5] == ["xcore_xgm56_s5", "B", "xgm34_s3", "VSS"]

@@ -5,9 +5,8 @@ Magic extracts every gate finger as a device of its own, which makes the whole-V
 about 20 times slower than the schematic. Fingers of one model, length and finger width whose
 terminals join the same nets (drain and source either way round) become one device with the
 summed width, nf and junction geometry, as a schematic writes it. Every other line is kept.
-A net inside a child cell comes back as CHILD_net (CHILD_GRANDCHILD_net two levels down) and is
-renamed CHILD.net (CHILD.GRANDCHILD.net), so that a bench probes v(xdut.xcore.xgm34.s3) on the
-extraction as on the schematic.
+A net inside a child cell keeps its extracted name, CHILD_net (CHILD_GRANDCHILD_net two levels
+down), onto which signoff maps a deck's probe v(xdut.xcore.xgm34.s3) of the listed cell.
 
     python3 tools/merge_fingers.py build/extracted/vga_core.spice build/extracted/vga_core.merged.spice
 """
@@ -21,7 +20,6 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|t|g|k|m|u|n|p|f|a)?$", re.I)
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
-CHILD_NET = re.compile(r"^((?:x[a-z0-9]+_)+)(\w+)$", re.I)
 
 
 class NetlistError(ValueError):
@@ -90,10 +88,7 @@ def merge(text):
 
     for line_number, line in logical_lines(text):
         where = f"line {line_number}"
-        tokens = [CHILD_NET.sub(lambda match: match.group(1).replace("_", ".") + match.group(2), token)
-                  for token in line.split()]
-        if tokens and not tokens[0].startswith("*"):
-            line = " ".join(tokens)
+        tokens = line.split()
         if tokens and tokens[0].lower() == ".ends":
             flush()
         device = finger(tokens, where) if tokens else None

@@ -475,3 +475,15 @@ The converter's tails had 5 fingers, which no common-centroid row holds. With 4 
 
 - **Resistor implants (Magic poly.9 and rpm.7).** The rpm and psdm boxes that join R12's three horizontal bodies were first extended by a head's length across the stack instead of along it, and reached into the tails. They now enclose the stack by 0.2 and 0.11 um.
 - **Overlapping vias (KLayout via.1a_b and via.2).** The via1 array under the converter's VSS strap fell on the via that half_row puts where the VSS track meets the ring. The array now leaves 0.45 um clear either side of that track.
+
+## Area of the whole VGA
+
+The target is 0.04 mm2. The blocks alone take about 38,600 um2 (vga_core 16,239, vga_gm12 6,530, vga_bias 6,625, vga_capbank 4,998, vga_cmfb 2,021, vga_ctrl 1,725, from `signoff run signoff/blocks.toml` and `signoff/core.toml`), so the target leaves no room for channels. Three floorplans were drawn with layout/vga.py. The first, with the bias along the bottom, Gm12 under the core on its axis and the converter, error amplifier and bank in a column on the right, gave 158.3 x 302.1 um (47,814 um2). The second narrowed the channel over the bias to 6.6 um and the gap under the core to 2 um, and moved the bank left to one m4 pitch clear of the error amplifier's pins: 47,582 um2. The third took the redrawn bank (45 x 111 um instead of 49.7 x 137 um), which left the box unchanged because the bias (157.7 um wide) sets the width and the core, Gm12 and bias (300.7 um) set the height. A rotated bias as a column of its own gives about 52,000 um2 on paper. The row stays open in the pending list with 47,582 um2 (`make layout`).
+
+## Whole VGA extracted: bandwidth and the model
+
+With every block drawn, the output node grew from about 1.88 to 2.06 pF a side (model bench, cout_whole_pf at tt). The redrawn core's full-length drain metal and longer output trunks added 81 fF of wiring (190 to 271 fF, Magic's extraction of vga_core), and the pin stubs of OUTP and OUTM, first drawn 0.4 um apart, coupled 18.7 fF between the outputs until they were moved 4 um apart (15.2 fF). The first drawn bank added 0.142 pF at code 00 through its bottom-plate lanes, and its redraw cut that to 0.058 pF (see the bank's note). The lowest bandwidth at ss_hot is 21.9 MHz with the redrawn bank (`signoff sim signoff/vga.toml bw --corner ss_hot`). The model took Cout from the block benches' copy of the core and was 37% fast against the extracted VGA; it now takes Cout from an AC run of the whole extraction, and its bandwidth agrees within 0.5% at tt (`signoff sim signoff/vga.toml model --corner tt`).
+
+## Probes of the extracted whole
+
+The pd bench lost every figure on the first whole-VGA run: signoff maps a deck's v(xdut.xgm12.s1) to the extraction's xgm12_s1, while tools/merge_fingers.py had renamed such nets to xgm12.s1. The merge now keeps the extracted names, and the pd bench runs on the extraction (`signoff sim signoff/vga.toml pd --corner tt`: power-down current 0.042 uA, excursion margin 0.113 V, code change 3.6 mV).
