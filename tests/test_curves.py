@@ -291,8 +291,15 @@ def test_without_core():
 
 
 def test_without_core_when_not_listed():
-    with pytest.raises(SimulationError, match="define vga_core 0 times"):
-        bench.without_core((CASES / "curves_cells_schematic.spice").read_text())
+    # the whole VGA is listed once it is drawn, and there is no core to drop
+    text = (CASES / "curves_cells_schematic.spice").read_text()
+    assert bench.without_core(text) == text
+
+
+def test_without_core_listed_twice():
+    text = (CASES / "curves_cells_schematic.spice").read_text() + ".subckt vga_core A\n.ends\n" * 2
+    with pytest.raises(SimulationError, match="define vga_core 2 times"):
+        bench.without_core(text)
 
 
 def test_thd_point_records_a_failure(monkeypatch):
