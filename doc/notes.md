@@ -399,9 +399,9 @@ Against the run at 6e01f78 the worst supply rejection at 0 dB rose from 37.1 to 
 
 The crossings at 100a0ec (`make crossings`, 34.4 minutes) held every row but the stretch row on swing, which missed at ss with low passives and -20 C at 1.71 and 1.89 V and at ff with low passives, 1.71 V and -20 C: 587, 598.5 and 599.7 mVpp at 0 dB against 600 mVpp. At the locked corners its lowest is 613 mVpp (ff_cold). The cause is the bleed. The quad carries 200 uA a side and cuts off once Gm34's signal current passes that, and at 0 dB the input is as large as the output. Raising the quad's current by a tenth would bring the swing back over 600 mVpp but raise its drain conductance by the same tenth, which takes the tt ratio at 1, 9 and 16 dB from 1.136 to about 1.15, the project's row. The swing row at 400 mVpp held at every crossing (587 mVpp at worst), the stretch row gates nothing, and the case is listed here and in the README rather than mended.
 
-## A dirty label on the datasheet curves
+## An uncommitted-design label on the datasheet curves
 
-The curves of the fourth release carried the label b03b115-dirty, and the first `make curves` of this release again wrote df77eff-dirty, although nothing outside doc/ had changed. tools/curves.py labelled its runs with `git describe --dirty`, which counts the generated files in doc/ that other records had just rewritten, while the Makefile's records ignore doc/. It now takes the label the Makefile's way, with a test that a change in doc/ leaves it clean and a change elsewhere marks it dirty, and the curves were drawn again at 7ccde9a (`make curves`).
+The curves of the fourth release were labelled as made from uncommitted changes on top of b03b115, and the first `make curves` of the fifth release labelled df77eff the same way, although nothing outside doc/ had changed. tools/curves.py labelled its runs with `git describe --dirty`, which counts the generated files in doc/ that other records had just rewritten, while the Makefile's records ignore doc/. It now takes the label the Makefile's way, with a test that a change in doc/ leaves it clean and a change elsewhere marks it dirty, and the curves were drawn again at 7ccde9a (`make curves`).
 
 ## Drawing the bank and the error amplifier
 
