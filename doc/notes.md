@@ -487,3 +487,11 @@ With every block drawn, the output node grew from about 1.88 to 2.06 pF a side (
 ## Probes of the extracted whole
 
 The pd bench lost every figure on the first whole-VGA run: signoff maps a deck's v(xdut.xgm12.s1) to the extraction's xgm12_s1, while tools/merge_fingers.py had renamed such nets to xgm12.s1. The merge now keeps the extracted names, and the pd bench runs on the extraction (`signoff sim signoff/vga.toml pd --corner tt`: power-down current 0.042 uA, excursion margin 0.113 V, code change 3.6 mV).
+
+## Drawing the core and the top cell: grid, spacing and shorts
+
+- The first row of R34 and R56 units extracted two units as sky130_fd_pr__res_high_po at w = 2.855 instead of the fixed-width model, and LVS split the chains. Each unit's x was computed from the pitch and rounded edge by edge to the 5 nm grid. The units' corners are now snapped before drawing (`signoff extract layout/extract.toml vga_core` matches).
+- The same row broke rpm.2 (0.84 um rpm spacing) with 0.48 um between the units' implant windows. One rpm window now covers the whole row (`signoff run signoff/core.toml --only drc`).
+- The top cell's via arrays failed via3.2, via4.2 and m4 enclosure at a few stacks. Centres at odd 2.5 nm positions were rounded each way by Python's round-half-even, so neighbouring cuts came out 5 nm too close, and a 0.6 um piece of the bank's VSS strap got a via4 that its m4 pad could not enclose. Stack centres and placements are now snapped first, and a strap piece under 1.15 um gets no stack (`signoff run signoff/top.toml --only drc`).
+- The first LVS of the whole VGA found VC, VCM and VQ shorted: VQ rose on m4 between the converter's VC and VCM pins. VQ now rises 2 um to one side and steps over above the converter, and the right channel's tracks are ordered as the pins they turn into, so that no two jogs cross (`signoff extract layout/extract.toml vga`).
+- With the whole VGA extracted, the faults that edit a block's netlist (Gm12's drains, the bias's VBP pull-up twice) or the top level's (bank bits, converter outputs) no longer reached the rows, which simulate the drawn layout. They now plant in signoff/blocks.toml and signoff/top.toml and are caught by LVS, as the quad's netlist fault already was in signoff/core.toml. A design-level version that keeps LVS matched (the pull-up's gate on VDD in both the netlist and layout/vga_bias.py) broke the bias script's trunk counts and was not finished.
