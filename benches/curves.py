@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -77,9 +76,6 @@ def thd_point(vc, gain_db, level_mvpp):
         thd, swing = distortion(vc, amplitude)
     except (SimulationError, ValueError) as error:
         row["status"] = f"failed: {error}"
-        return row
-    except subprocess.TimeoutExpired as error:
-        row["status"] = f"failed: ngspice ran past {error.timeout:g} s"
         return row
     row["output_mvpp"] = round(swing * 1e3, 2)
     row["thd_pct"] = round(thd * 100, 5)

@@ -133,7 +133,9 @@ def run(name, body, control=None):
     log = folder() / f"{name}.log"
     control = "" if control is None else f".control\n{control}\n.endc\n"
     deck.write_text(f"* {name}\n{body}\n{control}.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True, timeout=600)
+    # no wall-clock limit here: under a full sign-off's load a long sweep can pass any fixed one, and
+    # signoff's own bench time-out ends a run that hangs
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
         lines = [line for line in (done.stdout + done.stderr).splitlines() if ERRORS.search(line)]

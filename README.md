@@ -4,7 +4,7 @@ This is a variable-gain amplifier for the low-IF receiver of a wearable health-p
 
     Av = (G12 - Aii * G34) / Gout        f-3dB = Gout / (2 pi Cout)
 
-where Gout is G56 plus the output conductance of the loads and of the quad. The quad's share, Gquad (1 - Aii^2), is largest when it splits its current evenly, so the bandwidth peaks at mid gain. Two PMOS sources bleed 160 uA of Gm34's 360 uA from VDD, so the quad carries half of Gm34's current at half its width, and its share of Gout is half what it was. The bandwidth is 27.5, 31.2 and 28.7 MHz at 1, 9 and 16 dB at tt, a ratio of 1.14, at 3.90 mW. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and the steering core is drawn. A pin PD powers the VGA down between receive slots. A Python model, fitted to the block benches, predicts gain, bandwidth at each code, noise against frequency and compression against VC. The [datasheet](doc/datasheet.md) gives the pins, the characteristics, the curves and how to set the VGA up.
+where Gout is G56 plus the output conductance of the loads and of the quad. The quad's share, Gquad (1 - Aii^2), is largest when it splits its current evenly, so the bandwidth peaks at mid gain. Two PMOS sources bleed 160 uA of Gm34's 360 uA from VDD, so the quad carries half of Gm34's current at half its width, and its share of Gout is half what it was. With the whole VGA drawn and extracted, the bandwidth is 24.6, 27.9 and 25.6 MHz at 1, 9 and 16 dB at tt, a ratio of 1.14, at 3.90 mW. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1, and every block and the top cell are drawn. A pin PD powers the VGA down between receive slots. A Python model, fitted to the block benches, predicts gain, bandwidth at each code, noise against frequency and compression against VC. The [datasheet](doc/datasheet.md) gives the pins, the characteristics, the curves and how to set the VGA up.
 
 ```
             VDD ──┬──────────────┬──────────────┐
@@ -18,71 +18,51 @@ where Gout is G56 plus the output conductance of the loads and of the quad. The 
 
 ## Results
 
-The figures below come from `signoff run signoff/vga.toml` (14 min 2 s) and `signoff run signoff/core.toml` (13 s) at commit 100a0ec. Both ended SIGNOFF PASS. vga_core (Gm34 with its bleed, the quad, Gm56 and its loads) is drawn and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). The other blocks are not drawn yet and run as schematics, so signoff labels the rows "met on the schematic". The noise row and the saturation margins are taken with the core built from its schematics, because the specification takes noise from .noise on the schematic and the margins need device probes (a capacitance-only extraction leaves the operating point unchanged). The typical corner is tt, 1.8 V, 27 C. The worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot (1.71 to 1.89 V, -20 to 85 C, with the passives' corners), and mismatch is 10 fixed-seed samples at tt.
-
-| Row | Limit | tt | Worst corner | Core | Bench |
-|---|---|---|---|---|---|
-| Gain span, lowest to highest VC, 1 MHz transient | at least 15 dB | 22.9 dB | 22.1 dB (ff_hot) | extracted | function |
-| Lowest gain at 1 MHz | at most 1 dB | -4.8 dB | -4.4 dB (ff_hot), -3.9 dB over mismatch | extracted | gain |
-| Highest gain at 1 MHz | at least 16 dB | 18.2 dB | 17.8 dB (ff_hot), 18.1 dB over mismatch | extracted | gain |
-| -3 dB bandwidth at 1 dB gain, code 00 | at least 20 MHz | 27.5 MHz | 24.2 MHz (ss_hot) | extracted | bw |
-| -3 dB bandwidth at 9 dB gain, code 00 | at least 20 MHz | 31.2 MHz | 27.5 MHz (ss_hot) | extracted | bw |
-| -3 dB bandwidth at 16 dB gain, code 00 | at least 20 MHz | 28.7 MHz | 24.8 MHz (ss_hot) | extracted | bw |
-| Highest over lowest bandwidth (tt only) | at most 1.5 | 1.14 | | extracted | bw |
-| Swing at 1% THD, 0 dB | at least 400 mVpp | 708 mVpp | 613 mVpp (ff_cold), 659 mVpp over mismatch | extracted | thd |
-| Swing at 1% THD, 9 dB | at least 400 mVpp | 1212 mVpp | 764 mVpp (ss_hot), 1142 mVpp over mismatch | extracted | thd |
-| Swing at 1% THD, 16 dB | at least 400 mVpp | 1215 mVpp | 758 mVpp (ss_hot), 1148 mVpp over mismatch | extracted | thd |
-| Input noise at 2 MHz, highest gain (tt only) | at most 25 nV/rtHz | 14.0 nV/rtHz | | schematic | noise |
-| Settling to 1% after a gain step | at most 60 ns | 32.4 ns | 36.4 ns (ss_hot) | extracted | settle |
-| Power (tt only) | at most 6 mW | 3.90 mW | | extracted | power |
-| Common-mode loop phase margin, worst code | at least 55 deg | 65.1 deg | 61.9 deg (ss_cold) | extracted | cmloop |
-| Start-up after the supply ramp | at most 5 us | 0.29 us | 0.47 us (ss_hot) | extracted | startup |
-| Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 708 mVpp | 613 mVpp (ff_cold) | extracted | thd |
-| Bandwidth at VC = VCM, code 00 (drawn core's row) | at least 20 MHz | 31.6 MHz | 27.7 MHz (ss_hot) | extracted | core |
-| Model's gain error against the transistors, VC from 0.75 to 1.55 V (tt only) | at most 0.5 dB | 0.076 dB | | model and extracted | model |
-| Output 1 dB compression spread across 1 to 16 dB (stretch) | at most 2 dB | 0.25 dB | 1.60 dB (ss_hot) | model | model |
-
-The project adds rows of its own, all met in the same run:
+The figures below come from `make test` in a fresh clone of commit cb75956 (`.ci/run`), which ran `signoff run` on signoff/vga.toml (22.8 min), signoff/core.toml, signoff/blocks.toml and signoff/top.toml. The whole VGA is drawn, and every whole-VGA bench simulates its extraction (capacitance only, parallel fingers merged). Block benches, noise, the saturation margins and the electromigration bench run on the schematics, because the specification takes noise from the schematic and the others need device names; signoff labels every row of signoff/vga.toml "on the schematic", and the run folder's cells.spice shows what was simulated. The typical corner is tt, 1.8 V, 27 C, the worst corner the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, and mismatch is 10 fixed-seed samples at tt. signoff/vga.toml ended SIGNOFF FAIL on one row, model_p1db, now listed in signoff/pending (see below); the per-view record (`make views`) was not run, so the schematic view's corners are not given here.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Gain rises monotonically with VC from 0.65 to 1.65 V | 1 | 1 | 1 | gain |
-| Lowest gain inside the pin range | at most -1.5 dB | -4.8 dB | -4.4 dB (ff_hot) | gain |
-| Highest gain inside the pin range | at least 17 dB | 18.2 dB | 17.8 dB (ff_hot) | gain |
-| 0 dB reached inside the pin range, 10 mismatch samples at ff_hot | 1 | | 1 in every sample | gain |
-| Highest over lowest bandwidth at 1, 9 and 16 dB, code 00 | at most 1.15 at tt, 1.20 at every corner | 1.136 | 1.155 (ss_cold) | bw |
-| Highest over lowest code-00 bandwidth at nine VC levels over the pin range (tt only) | at most 1.25 | 1.222 (25.9 to 31.6 MHz) | | bw |
+| Gain span, lowest to highest VC, 1 MHz transient | at least 15 dB | 23.1 dB | 22.3 dB (ff_hot) | function |
+| Lowest gain at 1 MHz | at most 1 dB | -4.9 dB | -4.3 dB (ff_cold), -3.9 dB over mismatch | gain |
+| Highest gain at 1 MHz | at least 16 dB | 18.2 dB | 17.8 dB (ss_hot), 18.1 dB over mismatch | gain |
+| -3 dB bandwidth at 1 / 9 / 16 dB gain, code 00 | at least 20 MHz | 24.6 / 27.9 / 25.6 MHz | 22.0 / 24.9 / 22.3 MHz (ss_hot) | bw |
+| Highest over lowest bandwidth (tt only) | at most 1.5 | 1.14 | | bw |
+| Swing at 1% THD, 0 / 9 / 16 dB | at least 400 mVpp | 659 / 1138 / 1142 mVpp | 589 (ff_cold) / 777 / 775 mVpp (ss_hot); 650 mVpp over mismatch | thd |
+| Input noise at 2 MHz, highest gain (tt only, schematic) | at most 25 nV/rtHz | 14.0 nV/rtHz | | noise |
+| Settling to 1% after a gain step | at most 60 ns | 36.3 ns | 40.6 ns (ss_hot) | settle |
+| Power (tt only) | at most 6 mW | 3.90 mW | | power |
+| Common-mode loop phase margin, worst code | at least 55 deg | 71.9 deg | 69.2 deg (ss_cold) | cmloop |
+| Start-up after the supply ramp | at most 5 us | 0.59 us | 0.86 us (ss_hot) | startup |
+| Model's gain error over VC (tt only) | at most 0.5 dB | 0.12 dB | | model |
+| Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 659 mVpp | 589 mVpp (ff_cold), missed | thd |
+| Output 1 dB compression spread from the model (stretch) | at most 2 dB | 0.38 dB | not measured at ff_cold: the model bench's transfer sweep ran past the 600 s limit that benches/vgasim.py then set, which has since been removed | model |
+
+The project's own rows in the same run:
+
+| Row | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Highest over lowest bandwidth at 1, 9, 16 dB | at most 1.15 at tt, 1.20 at every corner | 1.137 | 1.156 (ss_cold) | bw |
+| The same over nine VC levels (tt only) | at most 1.25 | 1.227 | | bw |
 | Power (tt only) | at most 4.0 mW | 3.90 mW | | power |
-| Saturation margin of M3 and M4 at 0, 9 and 16 dB | at least 0.1 V | 0.21 V | 0.14 V (ff_hot) | margins |
-| Saturation margin of the quad at 0, 9 and 16 dB | at least 0.1 V | 0.35 V | 0.31 V (ss_hot) | margins |
-| Margin of the VQ current source | at least 0.05 V | 0.23 V | 0.067 V (ss_hot) | bias |
-| Margin of the converter's VC-side tail at VC = 0.75 V | at least 0.05 V | 0.11 V | 0.078 V (ss_hot) | ctrl |
-| Output common mode at 1.71 and 1.89 V | 1.10 to 1.20 V | 1.151 to 1.161 V | 1.132 to 1.179 V | gm56 |
-| Bandwidth of codes 01, 10 and 11 over code 00 (planned 0.69, 0.50, 0.41, within 20%) | 0.55 to 0.83, 0.40 to 0.60, 0.33 to 0.49 | 0.66, 0.50, 0.40 | 0.64, 0.47, 0.37 (ss_cold) | bw |
-| Supply current in power-down, reference excluded | at most 1 uA at tt, 10 uA at every corner | 0.030 uA | 0.081 uA (ff_hot) | pd |
-| Differential output in power-down | within 10 mV | below 1e-5 mV | below 1e-5 mV | pd |
-| Wake-up from PD falling to 1% of the final output | at most 2 us | 0.69 us | 0.71 us (ss_hot) | pd |
-| Gain at VC = VCM after a power-down cycle, as a ratio | 2.24 to 3.98 | 3.57 | 3.65 (ff_cold) | pd |
-| Node excursions at power-down entry and exit, codes 00 and 11, 1 ns and 1 us PD edges: junctions within 0.3 V of the supplies and of their wells, gates at most 1.95 V, outputs at most VDD - 0.2 V | margin at least 0 V | 0.117 V | 0.032 V (ff_cold) | pd |
-| Output common-mode step at the first code change after a power-down cycle (00 to 11) | at most 50 mV | 3.5 mV | 3.6 mV (ff_cold) | pd |
-| Recovery to 1% after 200 ns of 0.5 V and of 1.0 V overload, highest gain | at most 60 ns | 37.2 and 32.0 ns | 42.6 and 39.0 ns (ss_hot) | overload |
-| Gain steps from 0.75 and 1.55 V to VCM, and back | at most 60 ns | 30.1 to 35.4 ns | 39.9 ns (ss_hot, 1.55 V to VCM) | steps |
-| Supply rejection at 1 MHz, 0 dB and highest gain, 10 mismatch samples | at least 35 dB | | 51.3 and 72.5 dB | rejection |
-| CMRR at 1 MHz, 0 dB and highest gain, 10 mismatch samples | at least 35 dB | | 44.4 and 62.8 dB | rejection |
-| Supply rejection of the output common mode at 1 MHz | at least 15 dB | 23.6 dB | 20.5 dB (ff_hot) | rejection |
-| Output 1 dB compression spread across 1, 9 and 16 dB, on the transistors | at most 2 dB | 0.38 dB | 1.17 dB (ff_cold) | p1db |
-| Model's 1 dB compression against the p1db bench at 1, 9 and 16 dB (tt only) | at most 0.5 dB | 0.40 dB | | model |
-| Model's noise against .noise at 1 and 9 dB, 2 MHz (tt only) | at most 0.5 dB | 0.043 dB | | model |
-| Model's noise against .noise at 1, 9 and 16 dB, at 1 MHz and at 10 MHz (tt only) | at most 0.5 dB | 0.059 and 0.077 dB | | model |
-| Model's bandwidth at code 11 and 9 dB against the transistors (tt only) | at most 5% | 0.37% | | model |
-| Extracted capacitance of OUTP against OUTM, over 5% of their mean or 2 fF | at most 1 | 0.024 (190.4 and 190.1 fF) | | symmetry |
-| Extracted capacitance of SA against SB, the same | at most 1 | 0.022 (163.7 and 163.5 fF) | | symmetry |
+| Saturation margin of M3 and M4, of the quad | at least 0.1 V | 0.23 V, 0.32 V | 0.16 V (ff_hot), 0.28 V (ss_hot) | margins |
+| Margin of the VQ source, of the converter's VC-side tail | at least 0.05 V | 0.21 V, 0.12 V | 0.052 V (ss_hot), 0.085 V (ss_cold) | bias, ctrl |
+| Output common mode at 1.71 and 1.89 V | 1.10 to 1.20 V | | 1.121 to 1.169 V | gm56 |
+| Bandwidth of codes 01, 10, 11 over code 00 | 0.55 to 0.83, 0.40 to 0.60, 0.33 to 0.49 | 0.69, 0.52, 0.42 | 0.66, 0.50, 0.40 | bw |
+| Power-down current, tt and every corner | at most 1 uA, 10 uA | 0.042 uA | 0.090 uA (ff_hot) | pd |
+| Wake-up to 1%, gain after a power-down cycle | at most 2 us, 2.24 to 3.98 | 1.02 us, 3.56 | 1.02 us, 3.68 (ff_cold) | pd |
+| Node excursions at PD entry and exit (margin) | at least 0 V | 0.113 V | 0.026 V (ff_cold) | pd |
+| Common-mode step at the first code change after power-down | at most 50 mV | 1.8 mV | 1.8 mV (ff_hot) | pd |
+| Recovery after 0.5 and 1.0 V of overload | at most 60 ns | 41.2, 35.8 ns | 47.1, 43.0 ns (ss_hot) | overload |
+| Gain steps to and from VCM | at most 60 ns | 34.0 to 38.9 ns | 43.7 ns (ss_hot) | steps |
+| Supply rejection and CMRR at 1 MHz, 10 samples | at least 35 dB | | 51.1 and 47.3 dB | rejection |
+| Output 1 dB compression spread on the transistors | at most 2 dB | 0.39 dB | 1.24 dB (ff_cold) | p1db |
+| Model's compression against the transistors (tt only) | at most 0.5 dB | 0.636 dB, missed | | model |
+| Model's noise at 2, 1 and 10 MHz (tt only) | at most 0.5 dB | 0.051, 0.061, 0.079 dB | | model |
+| Model's bandwidth at code 11 (tt only) | at most 5% | 0.09% | | model |
+| Electromigration: worst current over the kit's limit at 90 C | at most 1 | 0.374 | 0.378 (ff_cold) | em |
+| IR drop to the core's farthest source | at most 5 mV | 1.62 mV | 1.63 mV (ff_cold) | em |
 
-The figure of merit, gain range in dB times the lowest of the three bandwidths in MHz over the power in mW, is 22.9 dB x 27.5 MHz / 3.90 mW = 161 at tt (the same run). The designs of the reference papers give 151 ("Novel voltage-controlled amplifiers for multistandard integrated radio receivers", the first VGA in Section V and its Table 1: 18 dB, 31 MHz, 3.7 mW) and 198 ("Compact variable gain amplifier for a multistandard WLAN/WiMAX/LTE receiver", abstract: 25 dB, 60 MHz, 4.2 mA at 1.8 V).
-
-The output offset at the highest gain over the same 10 samples lies between 2.6 and 10.8 mV (sigma 6.0 mV, 0.74 mV at the input). Over 30 samples at every corner the worst supply rejection is 42.0 dB and the worst CMRR 39.6 dB at 0 dB, and the offset sigma is at most 7.6 mV (`signoff sim signoff/vga.toml rejection --samples 30` at 100a0ec, recorded in the datasheet). The block benches and the benches of these rows were also run once at the twelve crossings of supply, temperature, process and passives that are not locked corners (`make crossings` at commit 100a0ec, 34.4 minutes). Every row held at every crossing except the stretch row on swing, which missed at ss with low passives and -20 C at both supply ends and at ff with low passives, 1.71 V and -20 C (587, 598.5 and 599.7 mVpp against 600 mVpp). There the quad's 200 uA clips the 0 dB swing, and more quad current would take back the flatness that the rows bw_ratio_flat and bw_ratio_pins hold. The specification's swing row at 400 mVpp held everywhere. doc/crossings.md records every figure.
-
-Seven planted faults are caught: a swapped bandwidth code and crossed Gm12 drains by the rows bank_code01 and function_tt, the converter's outputs crossed where the top level connects the core by the model's row model_gain, the VBP pull-up driven from PD instead of ENABLE by pd_wake_gain, the VBP pull-up left out by pd_current_tt, and an uncrossed quad in the schematic and a quad finger on the wrong control line in the layout by LVS. Nothing is open, so signoff/pending is empty. Not part of this run: the crossings and the long sweeps, which keep their own records below. Mismatch in this table is the 10 samples of the rows that ask for it, and the gain range alone was run over 100 samples.
+signoff/core.toml (the drawn core's bandwidth row, its symmetry rows and two LVS faults) and signoff/blocks.toml (each block's DRC, LVS and one row, and four LVS faults) ran in the same `.ci/run`; signoff/top.toml gives DRC, LVS, the LEF check, the top cell's output and input symmetry (0.14 and 0.53 against 1) and two LVS faults. The top cell's area, 47,582 um2 against the 0.04 mm2 target, and the model's compression row are the items in signoff/pending. Not part of this release's runs: `make views`, `make crossings`, `make montecarlo`, `make curves`, `make linearity` and `make intermod`. Their records and the plots below still come from release 5 (commit 100a0ec or 7ccde9a), with only vga_core drawn, and the datasheet has not been brought up to this release.
 
 The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit 7ccde9a, the design of 100a0ec). They are generated files, drawn by tools/report.py.
 
@@ -96,18 +76,13 @@ model/vga.py follows the equation above. Aii comes from the EKV form of a pair w
 
 ## Layout
 
-vga_core is drawn by layout/vga_core.py with klayout.db alone and measures 90.3 by 165.9 um (14,985 um2). It has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS (`signoff run signoff/core.toml` at commit 100a0ec).
+Every block is drawn by a klayout.db script of its own in layout/ (vga_core.py, vga_gm12.py, vga_cmfb.py, vga_bias.py, vga_ctrl.py, vga_capbank.py, with the shared primitives in draw.py), and layout/vga.py places them and draws the wiring. The whole VGA is 158.2 by 300.7 um (47,582 um2, `make layout`). The bias runs along the bottom with a routing channel over it, Gm12 sits under the core on the same axis so that both reach the output trunks the same way, and the converter, the error amplifier and the bank stand in a column on the right, with the bank's pins either side of the core's outputs. Supplies are m5 stripes over the whole height with via stacks onto every block's m3 or m4 straps. `make layout` builds the GDS (build/layout/vga.gds), the LEF (layout/vga_lef.py, build/layout/vga.lef) and the merged extraction (build/extracted/vga.merged.spice).
+
+vga_core (91.5 by 177.4 um) holds the tails of Gm34 and Gm56 at the bottom, R34 and R56 as one row of 17 equal units with dummies, the quad row with Gm34's pair on either side and a Gm56 half either side of it, and the PMOS loads and the bleed on top, with m4 supply straps over every pair of rows. Every pair of rows mirrors its first row with the paired nets exchanged, the quad's dummy gates sit on its own diffusion with each device once at an end, and every drain that carries current has metal 1 over its whole finger.
 
 ![vga_core layout](doc/img/vga_core_layout.png)
 
-From the bottom, the cell holds the tails of Gm34 and Gm56, R34 and the two halves of R56, then the row with Gm34's pair on either side of the quad next to Gm56's pair, and the PMOS loads and the bleed on top in one n-well. Every block is a pair of rows in which the second row is the first mirrored with the paired nets exchanged (OUTP and OUTM, SA and SB, S3 and S4, S5 and S6, INP and INM), which makes a two-dimensional common centroid and gives both sides of each pair the same wiring. The matching it uses:
-
-- The quad's four devices run a1 a2 b1 b2 to the middle of its row and then mirror, so the two SA devices, the two SB devices and the crossed pairs each share a centroid.
-- M3 and M4 are split into ABA and BAB groups either side of the quad, M5 and M6 alternate two fingers at a time, and the tails of each pair alternate in their chains.
-- The fixed loads are interdigitated in four rows with one finger of each common-mode load in the middle of each row, and the two R56 halves lie side by side under one rpm box with VSENSE between them.
-- Gm34's bleed sits at the right end of each load row, four fingers a row in the order SA SB SB SA between dummies, and its drain tracks join the SA and SB trunks over the quad.
-- Every group ends in dummies tied to its rail, each pair of rows has its own guard ring (p+ to VSS round the nfets, n+ to VDD in the n-well), and VSS is the only net that taps the substrate.
-- The wires between blocks run on metal 3 in mirrored pairs of equal length, and a VDD shield track sits between the output tracks of the loads.
+The picture above is of release 5's core; `make layout-png` draws the whole VGA and the new core and was not run for this release.
 
 ## Pins
 
@@ -127,7 +102,7 @@ From the bottom, the cell holds the tails of Gm34 and Gm56, R34 and the two halv
 Two commands set up and check everything on a fresh machine:
 
     make          # the VGA at tt over VC: gain, bandwidth and THD, table in build/sweep_tt.md, plots in doc/img
-    make test     # the tests, then signoff run on signoff/vga.toml and signoff/core.toml
+    make test     # the tests, then signoff run on signoff/vga.toml, core.toml, blocks.toml and top.toml
 
 Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). These targets stay outside CI, and each records its run, failures included:
 
@@ -137,7 +112,7 @@ Both build the layout first (`make layout`: the GDS in build/layout, Magic's ext
     make montecarlo  # the gain bench over 100 mismatch samples at tt and ff_hot, record in doc/montecarlo.md
     make crossings   # every block bench and row bench at the twelve crossings, record in doc/crossings.md
     make views       # every row on the schematics beside the last make signoff on the extraction, doc/views.md
-    make layout-png  # redraws doc/img/vga_core_layout.png from the GDS
+    make layout-png  # redraws doc/img/vga_layout.png and doc/img/vga_core_layout.png from the GDS
 
 The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module (installed by `make`), and `signoff`, the project's sign-off command. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints after the runs.
 
