@@ -186,7 +186,6 @@ def build(folder, path):
         _, px, py, box = top.pin("vga_core", net, "m4")
         top.wire("m4", [(box.left, py), (x, py)])
         top.up(x, py)
-    jog = {}
     for k, net in enumerate(order[:2]):
         _, px, py, box = top.pin("vga_ctrl", net)
         y = ctrl[3] + 1.0 + k
@@ -207,7 +206,6 @@ def build(folder, path):
         top.up(tracks[net], level)
         top.wire("m4", [(tracks[net], level), (right - WIDE / 2, level)])
         top.label("m4", net, right - 0.5, level - WIDE / 2, right, level + WIDE / 2)
-    jog["right"] = right
 
     # the channel over the bias: one m3 track a net, risers on m4
     channel = {net: bias[3] + 1.0 + k * PITCH for k, net in enumerate(("VBN", "VBP", "HOLD", "PDB", "VQ", "VCM"))}
@@ -272,8 +270,6 @@ def build(folder, path):
     height = max(box[3] for box in top.boxes.values())
     stripes = [("VSS", 25.0), ("VDD", 33.0), ("VSS", 62.0), ("VDD", 70.0), ("VSS", column + 20.0),
                ("VDD", column + 28.0), ("VSS", ctrl[2] - 0.5)]
-    ctrl_bar = [b for block, net, layer, b in supply_straps(top) if block == "vga_ctrl" and net == "VSS"]
-    assert ctrl_bar, "the converter has no VSS strap"
     straps = supply_straps(top)
     stacks, placed = [], set()
     for net, x in stripes:
@@ -290,9 +286,9 @@ def build(folder, path):
         x = next(x for name, x in stripes if name == net)
         top.label("m5", net, x - STRIPE / 2, height - 1.0, x + STRIPE / 2, height)
         top.label("m5", net, x - STRIPE / 2, 0, x + STRIPE / 2, 1.0)
-    if "--stacks" in sys.argv:
-        for stack in stacks:
-            print(stack)
+    # a block's supply reached through the substrate alone is an LVS failure, so say which one here
+    unfed = {(block, net) for block, net, *_ in straps} - {(block, net) for net, x, block, *_ in stacks}
+    assert not unfed, f"no supply stripe reaches {sorted(unfed)}"
     write_em(folder, path, top, stripes, stacks, height)
 
     bound = top.cell.dbbox()
