@@ -495,3 +495,7 @@ The pd bench lost every figure on the first whole-VGA run: signoff maps a deck's
 - The top cell's via arrays failed via3.2, via4.2 and m4 enclosure at a few stacks. Centres at odd 2.5 nm positions were rounded each way by Python's round-half-even, so neighbouring cuts came out 5 nm too close, and a 0.6 um piece of the bank's VSS strap got a via4 that its m4 pad could not enclose. Stack centres and placements are now snapped first, and a strap piece under 1.15 um gets no stack (`signoff run signoff/top.toml --only drc`).
 - The first LVS of the whole VGA found VC, VCM and VQ shorted: VQ rose on m4 between the converter's VC and VCM pins. VQ now rises 2 um to one side and steps over above the converter, and the right channel's tracks are ordered as the pins they turn into, so that no two jogs cross (`signoff extract layout/extract.toml vga`).
 - With the whole VGA extracted, the faults that edit a block's netlist (Gm12's drains, the bias's VBP pull-up twice) or the top level's (bank bits, converter outputs) no longer reached the rows, which simulate the drawn layout. They now plant in signoff/blocks.toml and signoff/top.toml and are caught by LVS, as the quad's netlist fault already was in signoff/core.toml. A design-level version that keeps LVS matched (the pull-up's gate on VDD in both the netlist and layout/vga_bias.py) broke the bias script's trunk counts and was not finished.
+
+## The model's compression against the extracted whole
+
+With the whole VGA extracted, model_p1db reads 0.636 dB at tt against its 0.5 dB row (0.40 dB with only the core drawn), in the `.ci/run` of cb75956. The model's compression comes from the block benches, which run on the schematics, while the p1db bench now drives the extraction, so the compression at 1 dB of gain, where the quad clips first, moved apart. No attempt has been made on it yet, and the row is open in the pending list. In the same run the model bench's transfer sweep at ff_cold passed the 600 s limit that benches/vgasim.py set on every ngspice run, under the load of the whole sign-off (the same deck takes 49 s alone), so the stretch row on the model's compression spread went unmeasured there. The fixed limit is gone, and signoff's bench time-out bounds a run that hangs.
