@@ -98,9 +98,9 @@ dBV is the rms of one tone's differential voltage. Every row bench and block ben
 
 ## Power-down
 
-PD high switches the VGA off for the receiver's idle slots. One inverter in vga_bias makes PDB. An nfet shunts IREF to VSS and another holds VBN there, so every tail is off, and pfets pull the bias lines of the VQ source and of the VBN turnaround to VDD. The loads' bias line VBP is pulled to VDD while a node ENABLE is low. PD clears ENABLE at once, and at wake-up a 0.6 uA copy of the turnaround's current charges it, so the loads come on about 0.3 us after PD falls, once VBN has settled. The VBN pull-down is weak, so at entry the tails follow the loads off and the outputs fall rather than rise.
+PD high switches the VGA off for the receiver's idle slots. One inverter in vga_bias makes PDB. An nfet shunts IREF to VSS and another holds VBN there, so every tail is off, and pfets pull the bias lines of the VQ source and of the VBN turnaround to VDD. The loads' bias line VBP is pulled to VDD while a node ENABLE is low. PD clears ENABLE at once, and at wake-up a 0.6 uA copy of the turnaround's current charges it, so the loads come on once VBN has settled (about 0.3 us after PD fell in the fifth release). The VBN pull-down is weak, so at entry the tails follow the loads off and the outputs fall rather than rise.
 
-A second node, HOLD, is high while ENABLE is low and is then discharged by a copy of the tail current, about 1 us after PD falls. HOLD drives the two output pull-downs in vga_capbank, so neither output floats, and four nfets that hold the bank's bottom plates at VSS. An open bank switch would otherwise leave its plate to follow the output below VSS at entry and back up at wake-up, and the first code change would then kick the outputs by about 550 mV. With the plates held until the outputs have settled, they sit at VSS as after start-up. In the fifth release's capbank bench each output pull-down added 0.5 fF to its output, and the plate holds added 1.8 and 3.3 fF through the B0 and B1 capacitors at code 00.
+A second node, HOLD, is high while ENABLE is low and is then discharged by a copy of the tail current (about 1 us after PD fell in the fifth release). HOLD drives the two output pull-downs in vga_capbank, so neither output floats, and four nfets that hold the bank's bottom plates at VSS. An open bank switch would otherwise leave its plate to follow the output below VSS at entry and back up at wake-up, and the first code change would then kick the outputs by about 550 mV. With the plates held through power-down and the start of wake-up, they sit at VSS as after start-up. In the fifth release's capbank bench each output pull-down added 0.5 fF to its output, and the plate holds added 1.8 and 3.3 fF through the B0 and B1 capacitors at code 00.
 
 The error amplifier's pair has a well node of its own. A pfet ties it to VDD while PDB is low, a pfet switch joins it to the pair's tail once HOLD has fallen, and 0.1 pF to VSS holds it near VDD between the two. In power-down the tail floats a threshold above VSENSE, near VSS, while VCMFB rests a threshold below VDD, so a well on the tail would leave VCMFB's drain forward biased. Five more nfets hold the bias cascode nodes (C0 to C3 and CN) at VSS, because the fall of the cascodes' gates at entry otherwise kicks them below VSS, where they float.
 
@@ -203,7 +203,7 @@ Differential output after the gain step from VC = 0.75 V to 1.55 V with 25 mV at
 
 **B1 and B0.** They select the bandwidth, with 00 the widest. Codes 01, 10 and 11 add one, two and three 0.95 pF MIM units to each output and give 0.69, 0.52 and 0.42 of the code 00 bandwidth at tt. They drive the bank switches directly and must be static during reception.
 
-**PD.** Hold PD low to receive. PD high turns every current off, pulls both outputs to VSS and shunts IREF to VSS, so the reference source may stay on. The supply current is measured 3 us after PD rises. After PD falls the output is back within 1% of its final value in about 1 us (1.02 us at tt), and the bank's plates are released about 1 us after PD falls. A code change 7 us after PD falls moves the output common mode by less than 2 mV. PD drives one transistor-level inverter and the switches directly. Apart from that inverter the VGA contains no logic, so there is no logic bench, flow or logic fault.
+**PD.** Hold PD low to receive. PD high turns every current off, pulls both outputs to VSS and shunts IREF to VSS, so the reference source may stay on. The supply current is measured 3 us after PD rises. After PD falls the output is back within 1% of its final value in about 1 us (1.02 us at tt), and the bank's plates are released once HOLD has fallen. A code change 7 us after PD falls moves the output common mode by less than 2 mV. PD drives one transistor-level inverter and the switches directly. Apart from that inverter the VGA contains no logic, so there is no logic bench, flow or logic fault.
 
 ## The model
 
