@@ -18,7 +18,7 @@ where Gout is G56 plus the output conductance of the loads and of the quad. The 
 
 ## Results
 
-The figures below come from `make test` in a fresh clone of commit cb75956 (`.ci/run`), which ran `signoff run` on signoff/vga.toml (22.8 min), signoff/core.toml, signoff/blocks.toml and signoff/top.toml. `signoff run signoff/vga.toml` at cc2a054, which changes no design file, gave every figure of the tables again (17.2 min) and also finished the model bench at ff_cold. The datasheet's figures come from that run. The whole VGA is drawn, and every whole-VGA bench but the common-mode loop's simulates its extraction (capacitance only, parallel fingers merged). The loop bench breaks the loop at the error amplifier's VSENSE gate inside the top level, so it builds the VGA from its block schematics with estimated wire loads, and its phase margin does not include the drawn wiring. Block benches, noise, the saturation margins and the electromigration bench run on the schematics, because the specification takes noise from the schematic and the others need device names; signoff labels every row of signoff/vga.toml "on the schematic", and the run folder's cells.spice shows what was simulated. The typical corner is tt, 1.8 V, 27 C, the worst corner the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, and mismatch is 10 fixed-seed samples at tt. signoff/vga.toml ended SIGNOFF FAIL on one row, model_p1db, now listed in signoff/pending (see below); the per-view record (`make views`) was not run, so the schematic view's corners are not given here.
+The figures below, and the datasheet's, come from `make test` in a fresh clone of commit ecf42d2 (`.ci/run`, 19.1 min), which ran `signoff run` on signoff/vga.toml (15.6 min), signoff/core.toml, signoff/blocks.toml and signoff/top.toml. The whole VGA is drawn, and every whole-VGA bench but the common-mode loop's simulates its extraction (capacitance only, parallel fingers merged). The loop bench breaks the loop at the error amplifier's VSENSE gate inside the top level, so it builds the VGA from its block schematics with estimated wire loads, and its phase margin does not include the drawn wiring. Block benches, noise, the saturation margins and the electromigration bench run on the schematics, because the specification takes noise from the schematic and the others need device names; signoff labels every row of signoff/vga.toml "on the schematic", and the run folder's cells.spice shows what was simulated. The typical corner is tt, 1.8 V, 27 C, the worst corner the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, and mismatch is 10 fixed-seed samples at tt. signoff/vga.toml ended SIGNOFF OPEN on one row, model_p1db, which signoff/pending lists (see below); the per-view record (`make views`) was not run, so the schematic view's corners are not given here.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from `make test` in a fresh clone of commit cb75956 (`.ci
 | Start-up after the supply ramp | at most 5 us | 0.59 us | 0.86 us (ss_hot) | startup |
 | Model's gain error over VC (tt only) | at most 0.5 dB | 0.12 dB | | model |
 | Swing at 1% THD, lowest of 0, 9, 16 dB (stretch) | at least 600 mVpp | 659 mVpp | 589 mVpp (ff_cold), missed | thd |
-| Output 1 dB compression spread from the model (stretch) | at most 2 dB | 0.38 dB | 1.13 dB (ss_hot), run at cc2a054 | model |
+| Output 1 dB compression spread from the model (stretch) | at most 2 dB | 0.38 dB | 1.13 dB (ss_hot) | model |
 
 The project's own rows in the same run:
 
@@ -62,7 +62,7 @@ The project's own rows in the same run:
 | Electromigration: worst current over the kit's limit at 90 C | at most 1 | 0.374 | 0.378 (ff_cold) | em |
 | IR drop to the core's farthest source | at most 5 mV | 1.62 mV | 1.63 mV (ff_cold) | em |
 
-signoff/core.toml (the drawn core's bandwidth row, its symmetry rows and two LVS faults) and signoff/blocks.toml (each block's DRC, LVS and one row, and four LVS faults) ran in the same `.ci/run`; signoff/top.toml gives DRC, LVS, the LEF check, the top cell's output and input symmetry (0.14 and 0.53 against 1) and two LVS faults. The top cell's area, 47,582 um2 against the 0.04 mm2 target, and the model's compression row are the items in signoff/pending. Not part of this release's runs: `make views`, `make crossings`, `make montecarlo`, `make curves`, `make linearity` and `make intermod`. Their records and the plots below still come from release 5 (commit 100a0ec or 7ccde9a), with only vga_core drawn, and the datasheet says so beside each figure that it takes from them.
+signoff/core.toml (the drawn core's bandwidth row, its symmetry rows and two LVS faults) and signoff/blocks.toml (each block's DRC, LVS and one row, and four LVS faults) ran in the same `.ci/run`; signoff/top.toml gives DRC, LVS, the LEF check, the top cell's output and input symmetry (0.14 and 0.53 against 1) and two LVS faults. The items in signoff/pending are the top cell's area, 47,582 um2 against the 0.04 mm2 target, the model's compression row, and the figure of merit, 146 at tt (23.1 dB x 24.6 MHz / 3.90 mW) against the budget of 155 that the fifth release met with only vga_core drawn. Not part of this release's runs: `make views`, `make crossings`, `make montecarlo`, `make curves`, `make linearity` and `make intermod`. Their records and the plots below still come from release 5 (commit 100a0ec or 7ccde9a), with only vga_core drawn, and the datasheet says so beside each figure that it takes from them.
 
 The curves below come from `make` (the sweep bench at tt, with the core extracted, at commit 7ccde9a, the design of 100a0ec). They are generated files, drawn by tools/report.py.
 
@@ -72,7 +72,7 @@ The frequency response at 1, 9 and 16 dB, the settling after the gain step, the 
 
 ## The model
 
-model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers at the frequency asked for. The densities come from the output bench's .noise sweeps of 100 kHz to 20 MHz and are read between points on log-log axes, which follows the flicker noise that is still present at a few MHz. The quad's partition noise is taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. It also compares the noise at 1 and 10 MHz at 1, 9 and 16 dB. At tt these are within 0.03 dB in gain, 0.5% in bandwidth, 0.07 dB in noise at 2 MHz and 0.06 and 0.08 dB at 1 and 10 MHz, and 0.09% at code 11. In compression the model is 0.64 dB late at 1 dB, where the quad's clipping makes the gain rise before it falls, which misses the project's 0.5 dB row (`signoff run signoff/vga.toml` at commit cc2a054).
+model/vga.py follows the equation above. Aii comes from the EKV form of a pair with a fixed tail, which becomes tanh(VCTRL / 2 n UT) in weak inversion, Gout = Gfix + Gquad (1 - Aii^2) holds the quad's drain-induced conductance, and Cout at each bandwidth code adds the capbank bench's step to the output node at code 00. Noise adds each block's current density at the output as powers at the frequency asked for. The densities come from the output bench's .noise sweeps of 100 kHz to 20 MHz and are read between points on log-log axes, which follows the flicker noise that is still present at a few MHz. The quad's partition noise is taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12, and Gm34 through the quad at five VC points, driving held outputs (benches/blocks/transfer.sp), solved against the output node's curves. The model bench (benches/model_bench.py) runs the block benches at the corner, fits the parameters, compares the model's gain with the whole VGA's over the pin range, and prints its differences from the transistors in gain, bandwidth, noise and 1 dB compression at 1, 9 and 16 dB, and in bandwidth at code 11 and 9 dB. It also compares the noise at 1 and 10 MHz at 1, 9 and 16 dB. The datasheet (The model against the transistors) gives these differences at tt. All are within their rows but the compression at 1 dB of gain, where the quad's clipping makes the gain rise before it falls and the model is 0.64 dB late.
 
 ## Layout
 

@@ -48,7 +48,7 @@ Every row of the specification is held at the five corners tt (1.8 V, 27 C), ss_
 
 The source column says what was simulated. Extracted means the whole drawn VGA, every block and the top cell's wiring, extracted by Magic from its layout, capacitance only, with parallel fingers merged. Schematic means every block from its schematic, with junction areas and estimated wire loads. Model means the Python model of model/vga.py, with its parameters fitted to the block benches at that corner.
 
-Unless another run is named, the figures come from `signoff run signoff/vga.toml` and `signoff run signoff/core.toml` at commit cc2a054. A few figures come from records of the fifth release, in which only vga_core was drawn and the other blocks were simulated from their schematics, and each of them says so.
+Unless another run is named, the figures come from `signoff run` on signoff/vga.toml and signoff/core.toml in `make test` on a fresh clone of commit ecf42d2. A few figures come from records of the fifth release, in which only vga_core was drawn and the other blocks were simulated from their schematics, and each of them says so.
 
 | Parameter | Conditions | Limit | Typical | Worst corner | Mismatch | Source |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ At 0 dB the quad clips before either cell compresses. There the input is as larg
 
 The figure of merit, gain range in dB times the lowest of the three bandwidths in MHz over the power in mW, is 23.1 dB x 24.6 MHz / 3.90 mW = 146 at tt. That is below the designs of the reference papers, which give 151 ("Novel voltage-controlled amplifiers for multistandard integrated radio receivers", the first VGA in Section V and its Table 1: 18 dB, 31 MHz, 3.7 mW) and 198 ("Compact variable gain amplifier for a multistandard WLAN/WiMAX/LTE receiver", abstract: 25 dB, 60 MHz, 4.2 mA at 1.8 V).
 
-The design adds these characteristics, also from the run at cc2a054 unless a run is named. Each one with a limit is one of the project's own rows, held at every corner unless it says otherwise.
+The design adds these characteristics, also from the run at ecf42d2 unless a run is named. Each one with a limit is one of the project's own rows, held at every corner unless it says otherwise.
 
 | Parameter | Conditions | Limit | Typical | Worst corner or spread | Source |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The error amplifier's pair has a well node of its own. A pfet ties it to VDD whi
 
 At entry and exit every junction then stays within 0.3 V of the supplies and of its well, no gate rises above 1.95 V and neither output rises above VDD - 0.2 V. The smallest margin is at ff_cold, where the 1 ns PD edge at entry lifts a gate 34 mV above VDD (26 mV under 1.95 V). The lowest junction falls to -0.20 V at ff_cold and -0.19 V at ss_cold in power-down, and the error amplifier's drains rise at most 1 mV above their well.
 
-The pd bench holds PD high for 4 us and then drops it, with 25 mV at the input and VC = VCM. It runs four times, at codes 00 and 11 with 1 ns and 1 us PD edges, and the code-00 runs step the code to 11 at 12 us, 7 us after PD falls. The wake-up and the levels in power-down come from the code-00 run with 1 ns edges. Figures are from `signoff run signoff/vga.toml` at commit cc2a054, at the five corners, on the extraction of the whole VGA.
+The pd bench holds PD high for 4 us and then drops it, with 25 mV at the input and VC = VCM. It runs four times, at codes 00 and 11 with 1 ns and 1 us PD edges, and the code-00 runs step the code to 11 at 12 us, 7 us after PD falls. The wake-up and the levels in power-down come from the code-00 run with 1 ns edges. Figures are from `signoff run signoff/vga.toml` at commit ecf42d2, at the five corners, on the extraction of the whole VGA.
 
 | Parameter | Conditions | Limit | Typical | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -132,8 +132,6 @@ The overload bench sets the highest gain (VC = 1.55 V) with 20 mV of differentia
 | Gain step to mid gain | VC from 0.75 / 1.55 V to VCM | at most 60 ns | 38.7 / 38.9 ns | 43.7 / 43.5 ns (ss_hot) | extracted |
 | Gain step from mid gain | VC from VCM to 0.75 / 1.55 V | at most 60 ns | 34.0 / 34.3 ns | 38.8 / 38.2 ns (ss_hot) | extracted |
 
-The figures are from `signoff run signoff/vga.toml` at commit cc2a054.
-
 While one half of Gm56 is cut off during an overload, the sense point no longer lies between the outputs, so the output common mode falls by up to about 200 mV below VCM. It returns with the differential output. What remains of the recovery time is the output pole: from six times its final value, the output needs about 6.3 time constants to come within 1%.
 
 ## Rejection and offset
@@ -148,11 +146,11 @@ The rejection bench runs at 1 MHz at 0 dB (VC from the gain curve, 0.97 V at tt)
 | Output offset | highest gain, inputs at VCM | | 0.2 to 11.6 mV, sigma 6.2 mV | sigma 7.6 mV, largest 20.1 mV (ss_cold) | extracted |
 | Input-referred offset | the same, over the gain | | sigma 0.76 mV | sigma 0.94 mV (ss_cold) | extracted |
 
-The 10-sample column and the corners without mismatch come from `signoff run signoff/vga.toml` at cc2a054, on the extraction of the whole VGA. The 30-sample column was run once, outside CI, in the fifth release with only vga_core drawn (`signoff sim signoff/vga.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2` at 100a0ec, 12 min 4 s), and has not been run on the drawn VGA. Its supply-to-common-mode figure is the lowest of that release's nominal run and its 30 samples. In that run the worst of the 30 draws sat 8 to 10 dB under the worst of its own 10 at tt, and none came near 35 dB. The design notes (What sets the supply to output common mode) explain the common-mode figure and what 10 dB more would cost.
+The 10-sample column and the corners without mismatch come from `signoff run signoff/vga.toml` at ecf42d2, on the extraction of the whole VGA. The 30-sample column was run once, outside CI, in the fifth release with only vga_core drawn (`signoff sim signoff/vga.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 2` at 100a0ec, 12 min 4 s), and has not been run on the drawn VGA. Its supply-to-common-mode figure is the lowest of that release's nominal run and its 30 samples. In that run the worst of the 30 draws sat 8 to 10 dB under the worst of its own 10 at tt, and none came near 35 dB. The design notes (What sets the supply to output common mode) explain the common-mode figure and what 10 dB more would cost.
 
 ## The model against the transistors
 
-The model bench fits the model at each corner and compares it with the whole VGA at 1, 9 and 16 dB of gain, each at its own VC. The transistors' noise is .noise with every block from its schematic, their compression is the p1db bench's staircase on the extraction, and their bandwidth is an AC run on the extraction. At tt (`signoff run signoff/vga.toml` at cc2a054):
+The model bench fits the model at each corner and compares it with the whole VGA at 1, 9 and 16 dB of gain, each at its own VC. The transistors' noise is .noise with every block from its schematic, their compression is the p1db bench's staircase on the extraction, and their bandwidth is an AC run on the extraction. At tt (`signoff run signoff/vga.toml` at ecf42d2):
 
 | Figure | Limit | 1 dB | 9 dB | 16 dB |
 |---|---|---|---|---|
@@ -207,7 +205,7 @@ Differential output after the gain step from VC = 0.75 V to 1.55 V with 25 mV at
 
 ## The model
 
-model/vga.py holds the behavioural model. Its equations are those above, with Aii from the EKV form of a pair with a fixed tail (tanh(VCTRL / 2 n UT) in weak inversion) and Gout = Gfix + Gquad (1 - Aii^2) for the quad's drain-induced conductance. Noise is added as powers from each block's current density at the output node at the frequency asked for, read between the points of the output bench's .noise sweep (100 kHz to 20 MHz) on log-log axes, with the quad's share taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12's curve with its drains on the output node, from Gm34's through the quad at each gain's own VC, and from the output node's curves, all read against held outputs. Cout at code 00 comes from an AC run on the extraction of the whole VGA, and each other code adds the capbank bench's step. The model bench (benches/model_bench.py) runs the block benches at the same corner, fits these parameters, writes them to model_parameters.json in its run folder, and compares the model with the whole VGA as the table above shows. The VC points that the block decks and the model share are written once, in benches/blocks/conditions.spice. At tt the fit gives n = 1.26, IC = 1.41, G12 = 1.30 mS and G34 = 1.13 mS (run at cc2a054).
+model/vga.py holds the behavioural model. Its equations are those above, with Aii from the EKV form of a pair with a fixed tail (tanh(VCTRL / 2 n UT) in weak inversion) and Gout = Gfix + Gquad (1 - Aii^2) for the quad's drain-induced conductance. Noise is added as powers from each block's current density at the output node at the frequency asked for, read between the points of the output bench's .noise sweep (100 kHz to 20 MHz) on log-log axes, with the quad's share taken at VCM and scaled with 1 - Aii^2. Compression comes from Gm12's curve with its drains on the output node, from Gm34's through the quad at each gain's own VC, and from the output node's curves, all read against held outputs. Cout at code 00 comes from an AC run on the extraction of the whole VGA, and each other code adds the capbank bench's step. The model bench (benches/model_bench.py) runs the block benches at the same corner, fits these parameters, writes them to model_parameters.json in its run folder, and compares the model with the whole VGA as the table above shows. The VC points that the block decks and the model share are written once, in benches/blocks/conditions.spice. At tt the fit gives n = 1.26, IC = 1.41, G12 = 1.30 mS and G34 = 1.13 mS (run at ecf42d2).
 
 The model's compression spread is the stretch row's figure. At ff_cold it is 0.28 dB against the transistors' 1.24 dB, because the model places the 1 dB point at 1 dB of gain 1.26 dB late there.
 

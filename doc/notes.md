@@ -482,7 +482,7 @@ The target is 0.04 mm2. The blocks alone take about 38,600 um2 (vga_core 16,239,
 
 ## Whole VGA extracted: bandwidth and the model
 
-With every block drawn, the output node grew from about 1.88 to 2.06 pF a side (model bench, cout_whole_pf at tt). The redrawn core's full-length drain metal and longer output trunks added 81 fF of wiring (190 to 271 fF, Magic's extraction of vga_core), and the pin stubs of OUTP and OUTM, first drawn 0.4 um apart, coupled 18.7 fF between the outputs until they were moved 4 um apart (15.2 fF). The first drawn bank added 0.142 pF at code 00 through its bottom-plate lanes, and its redraw cut that to 0.058 pF (see the bank's note). The lowest bandwidth at ss_hot is 21.9 MHz with the redrawn bank (`signoff sim signoff/vga.toml bw --corner ss_hot`). The model took Cout from the block benches' copy of the core and was 37% fast against the extracted VGA; it now takes Cout from an AC run of the whole extraction, and its bandwidth agrees within 0.5% at tt (`signoff sim signoff/vga.toml model --corner tt`).
+With every block drawn, the output node grew from about 1.88 to 2.06 pF a side (model bench, cout_whole_pf at tt). The redrawn core's full-length drain metal and longer output trunks added 81 fF of wiring (190 to 271 fF, Magic's extraction of vga_core), and the pin stubs of OUTP and OUTM, first drawn 0.4 um apart, coupled 18.7 fF between the outputs until they were moved 4 um apart (15.2 fF). The first drawn bank added 0.142 pF at code 00 through its bottom-plate lanes, and its redraw cut that to 0.058 pF (see the bank's note). The lowest bandwidth at ss_hot is 21.9 MHz with the redrawn bank (`signoff sim signoff/vga.toml bw --corner ss_hot`). The model took Cout from the block benches' copy of the core and was 37% fast against the extracted VGA; it now takes Cout from an AC run of the whole extraction, and its bandwidth agrees within 0.5% at tt (`signoff sim signoff/vga.toml model --corner tt`). The lower bandwidth takes the figure of merit at tt from 161 to 146 (23.1 dB x 24.6 MHz / 3.90 mW, `.ci/run` of ecf42d2), under the fifth release's budget of 155. No attempt has been made on it yet, and it is open in the pending list.
 
 ## Probes of the extracted whole
 
@@ -498,4 +498,4 @@ The pd bench lost every figure on the first whole-VGA run: signoff maps a deck's
 
 ## The model's compression against the extracted whole
 
-With the whole VGA extracted, model_p1db reads 0.636 dB at tt against its 0.5 dB row (0.40 dB with only the core drawn), in the `.ci/run` of cb75956. The model's compression comes from the block benches, which run on the schematics, while the p1db bench now drives the extraction, so the compression at 1 dB of gain, where the quad clips first, moved apart. No attempt has been made on it yet, and the row is open in the pending list. In the same run the model bench's transfer sweep at ff_cold passed the 600 s limit that benches/vgasim.py set on every ngspice run, under the load of the whole sign-off (the same deck takes 49 s alone), so the stretch row on the model's compression spread went unmeasured there. The fixed limit is gone, and signoff's bench time-out bounds a run that hangs.
+With the whole VGA extracted, model_p1db reads 0.636 dB at tt against its 0.5 dB row (0.40 dB with only the core drawn), in the `.ci/run` of cb75956. The model's compression comes from the block benches, which run on the schematics, while the p1db bench now drives the extraction, so the compression at 1 dB of gain, where the quad clips first, moved apart. No attempt has been made on it yet, and the row is open in the pending list. In the same run the model bench's transfer sweep at ff_cold passed the 600 s limit that benches/vgasim.py set on every ngspice run, under the load of the whole sign-off (the same deck takes 49 s alone), so the stretch row on the model's compression spread went unmeasured there. The fixed limit is gone, and signoff's bench time-out bounds a run that hangs. The model bench now finishes at ff_cold, where the model's spread is 0.28 dB against the transistors' 1.24 dB (`.ci/run` of ecf42d2).
