@@ -14,7 +14,7 @@ VIEWS_JOBS = 4
 # The design a record was made from; its own generated files in doc/ don't make it dirty
 DESCRIBE = { git describe --always; git diff --quiet HEAD -- . ':(exclude)doc' || echo dirty; } | paste -sd-
 
-.PHONY: blocks all sweep twotone model-runs linearity intermod curves test unit signoff layout layout-png crossings montecarlo views clean
+.PHONY: blocks all sweep twotone model-runs linearity intermod curves test unit rules signoff layout layout-png crossings montecarlo views clean
 
 all: sweep
 
@@ -90,7 +90,11 @@ layout-png: build/layout/vga.gds build/layout/vga_core.gds
 	$(PYTHON) tools/layout_png.py build/layout/vga.gds doc/img/vga_layout.png
 	$(PYTHON) tools/layout_png.py build/layout/vga_core.gds doc/img/vga_core_layout.png
 
-test: unit signoff
+test: unit rules signoff
+
+# The kit's layout rules that the sign-off's DRC deck leaves out, on every drawn cell; exits 1 on a miss
+rules: build/.deps blocks build/layout/vga.gds
+	$(PYTHON) tools/kit_rules.py $(BLOCKS:%=build/layout/%.gds) build/layout/vga.gds
 
 unit: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,6 @@
 # Drawing primitives of the VGA's layout scripts in SKY130: MOS islands, guard rings, resistors, rows
+import math
+
 import klayout.db as db
 
 LAYERS = {
@@ -54,7 +56,8 @@ class Sheet:
         spans = ((x0, x1), (y0, y1))
         count = [max(1, int((high - low + space) / (size + space) + 1e-6)) for low, high in spans]
         start = [low + ((high - low) - n * size - (n - 1) * space) / 2 for (low, high), n in zip(spans, count)]
-        start = [int(value * 200 + 1e-6) / 200 for value in start]
+        # down to the 5 nm grid, towards -inf so that a cut never leaves the box on either side of 0
+        start = [math.floor(value * 200 + 1e-6) / 200 for value in start]
         for i in range(count[0]):
             for j in range(count[1]):
                 x, y = start[0] + i * (size + space), start[1] + j * (size + space)

@@ -499,3 +499,7 @@ The pd bench lost every figure on the first whole-VGA run: signoff maps a deck's
 ## The model's compression against the extracted whole
 
 With the whole VGA extracted, model_p1db reads 0.636 dB at tt against its 0.5 dB row (0.40 dB with only the core drawn), in the `.ci/run` of cb75956. The model's compression comes from the block benches, which run on the schematics, while the p1db bench now drives the extraction, so the compression at 1 dB of gain, where the quad clips first, moved apart. No attempt has been made on it yet, and the row is open in the pending list. In the same run the model bench's transfer sweep at ff_cold passed the 600 s limit that benches/vgasim.py set on every ngspice run, under the load of the whole sign-off (the same deck takes 49 s alone), so the stretch row on the model's compression spread went unmeasured there. The fixed limit is gone, and signoff's bench time-out bounds a run that hangs. The model bench now finishes at ff_cold, where the model's spread is 0.28 dB against the transistors' 1.24 dB (`.ci/run` of ecf42d2).
+
+## Poly contacts and npc (licon.15)
+
+The kit's rule licon.15 (npc encloses a poly contact by 0.1 um), which the sign-off's KLayout deck leaves out, failed on every block and the top cell: 3,714 of the top cell's 4,173 poly contacts had 0.095 um of npc on one side. draw.py's cut placer rounded each array's start to the 5 nm grid with int(), which rounds towards zero, so below a cell's origin (the gate bars under a row) the contacts moved 5 nm up, towards the bar's npc edge. The placer now rounds down, which keeps every cut inside the box it is given on either side of the origin. tools/kit_rules.py (`make rules`) checks the rule on the six blocks and the top cell and finds no miss, and the GDS still passes the sign-off's DRC and LVS (`signoff run` on signoff/core.toml, blocks.toml and top.toml). The extraction's capacitances moved by at most 5e-5 of their value.
