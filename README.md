@@ -78,11 +78,17 @@ model/vga.py follows the equation above. Aii comes from the EKV form of a pair w
 
 Every block is drawn by a klayout.db script of its own in layout/ (vga_core.py, vga_gm12.py, vga_cmfb.py, vga_bias.py, vga_ctrl.py, vga_capbank.py, with the shared primitives in draw.py), and layout/vga.py places them and draws the wiring. The whole VGA is 158.2 by 300.7 um (47,582 um2, `make layout`). The bias runs along the bottom with a routing channel over it, Gm12 sits under the core on the same axis so that both reach the output trunks the same way, and the converter, the error amplifier and the bank stand in a column on the right, with the bank's pins either side of the core's outputs. Supplies are m5 stripes over the whole height with via stacks onto every block's m3 or m4 straps. `make layout` builds the GDS (build/layout/vga.gds), the LEF (layout/vga_lef.py, build/layout/vga.lef) and the merged extraction (build/extracted/vga.merged.spice).
 
+The sign-off runs the kit's KLayout deck sky130A_mr.drc and Magic's full rules on every drawn cell. The kit's rule licon.15 (npc encloses every poly contact by 0.1 um) is in the kit's full KLayout deck, sky130A.lydrc, but not in sky130A_mr.drc, so `make rules` (tools/kit_rules.py, part of `make test`) checks it on the six blocks and the top cell, and exits 1 on a miss. A miss of a kit rule that stands goes under Known issues below, by its cell and rule, and not in signoff/pending.
+
 vga_core (91.5 by 177.4 um) holds the tails of Gm34 and Gm56 at the bottom, R34 and R56 as one row of 17 equal units with dummies, the quad row with Gm34's pair on either side and a Gm56 half either side of it, and the PMOS loads and the bleed on top, with m4 supply straps over every pair of rows. Every pair of rows mirrors its first row with the paired nets exchanged, the quad's dummy gates sit on its own diffusion with each device once at an end, and every drain that carries current has metal 1 over its whole finger.
 
 ![vga_core layout](doc/img/vga_core_layout.png)
 
 The picture above is of release 5's core; `make layout-png` draws the whole VGA and the new core and was not run for this release.
+
+## Known issues
+
+No kit rule that `make rules` checks is missed: it finds no licon.15 miss in any drawn cell (0 of 4,173 poly contacts in the top cell, `make rules` in a fresh clone of 26d742a). The figures not yet met are the open items of signoff/pending, under Results.
 
 ## Pins
 
@@ -102,7 +108,8 @@ The picture above is of release 5's core; `make layout-png` draws the whole VGA 
 Two commands set up and check everything on a fresh machine:
 
     make          # the VGA at tt over VC: gain, bandwidth and THD, table in build/sweep_tt.md, plots in doc/img
-    make test     # the tests, then signoff run on signoff/vga.toml, core.toml, blocks.toml and top.toml
+    make test     # the tests, the kit's rules that the sign-off's deck leaves out, then signoff run on
+                  # signoff/vga.toml, core.toml, blocks.toml and top.toml
 
 Both build the layout first (`make layout`: the GDS in build/layout, Magic's extraction through signoff, and the merged netlist in build/extracted). These targets stay outside CI, and each records its run, failures included:
 
@@ -126,7 +133,7 @@ The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under PDK_ROO
 | benches/blocks/ | One bench a leaf cell, loaded by its real neighbours, the output node's and the held-output transfer benches for the model, and the VC points that they share with it |
 | model/ | The behavioural model and the fits that take its parameters from the block benches |
 | measure/ | THD, two-tone, bandwidth, settling, recovery and net capacitance extractors |
-| tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction, and the generators of the crossings and of the schematic view |
+| tools/ | Plots of the sweep, the datasheet curves, the records of the long sweeps, the layout picture, the finger merge of the extraction, the check of the kit's rules that the sign-off's deck leaves out, and the generators of the crossings and of the schematic view |
 | signoff/ | The two configurations, the locked limits and the pending list |
 | tests/ | Tests of the extractors, tools and bench scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review table, design notes, the records of the long sweeps and the crossings, and plots |
