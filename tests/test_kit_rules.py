@@ -39,7 +39,7 @@ def test_npc_at_the_rule_passes(tmp_path):
 def test_npc_short_of_the_rule_is_a_miss(tmp_path):
     name, contacts, misses, where = rule_licon_15(contact(tmp_path, 0.095))
     assert (name, contacts) == ("contact", 1)
-    assert misses >= 1
+    assert misses == 1
     assert where
 
 

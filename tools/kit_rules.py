@@ -19,7 +19,7 @@ LICON_15 = 0.1   # um, npc enclosure of a poly contact
 
 
 def rule_licon_15(path):
-    """(cell name, poly contacts, misses, up to three miss locations in um) of one GDS."""
+    """(cell name, poly contacts, contacts that miss, up to three of their centres in um) of one GDS."""
     layout = db.Layout()
     layout.read(str(path))
     tops = layout.top_cells()
@@ -33,10 +33,11 @@ def rule_licon_15(path):
     npc = region(NPC)
     contacts = region(LICON) & region(POLY)
     enclosure = npc.enclosing_check(contacts, int(round(LICON_15 / layout.dbu)), False, db.Metrics.Euclidian)
-    outside = contacts - npc
-    spots = [pair.second.bbox().center() for pair in enclosure.each()] + [poly.bbox().center() for poly in outside.each()]
-    where = [(round(p.x * layout.dbu, 3), round(p.y * layout.dbu, 3)) for p in spots[:3]]
-    return top.name, contacts.count(), enclosure.count() + outside.count(), where
+    # a contact misses once, however many of its edges are short of npc or outside it
+    misses = (contacts.interacting(enclosure.second_edges()) + contacts.not_inside(npc)).merged()
+    where = [polygon.bbox().center() for polygon in list(misses.each())[:3]]
+    where = [(round(p.x * layout.dbu, 3), round(p.y * layout.dbu, 3)) for p in where]
+    return top.name, contacts.count(), misses.count(), where
 
 
 def main(paths):

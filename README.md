@@ -18,7 +18,7 @@ where Gout is G56 plus the output conductance of the loads and of the quad. The 
 
 ## Results
 
-The figures below, and the datasheet's, come from `make test` in a fresh clone of commit ecf42d2 (`.ci/run`, 19.1 min), which ran `signoff run` on signoff/vga.toml (15.6 min), signoff/core.toml, signoff/blocks.toml and signoff/top.toml. The whole VGA is drawn, and every whole-VGA bench but the common-mode loop's simulates its extraction (capacitance only, parallel fingers merged). The loop bench breaks the loop at the error amplifier's VSENSE gate inside the top level, so it builds the VGA from its block schematics with estimated wire loads, and its phase margin does not include the drawn wiring. Block benches, noise, the saturation margins and the electromigration bench run on the schematics, because the specification takes noise from the schematic and the others need device names; signoff labels every row of signoff/vga.toml "on the schematic", and the run folder's cells.spice shows what was simulated. The typical corner is tt, 1.8 V, 27 C, the worst corner the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, and mismatch is 10 fixed-seed samples at tt. signoff/vga.toml ended SIGNOFF OPEN on one row, model_p1db, which signoff/pending lists (see below); the per-view record (`make views`) was not run, so the schematic view's corners are not given here.
+The figures below, and the datasheet's, come from `make test` in a fresh clone of commit ecf42d2 (`.ci/run`, 19.1 min), which ran `signoff run` on signoff/vga.toml (15.6 min), signoff/core.toml, signoff/blocks.toml and signoff/top.toml. `make test` in a fresh clone of 6a6e468, whose layout moves some poly contacts by 5 nm (design notes, "Poly contacts and npc (licon.15)"), gave every figure of the two tables below again, to the digits they give (`.ci/run`, 21.0 min). The whole VGA is drawn, and every whole-VGA bench but the common-mode loop's simulates its extraction (capacitance only, parallel fingers merged). The loop bench breaks the loop at the error amplifier's VSENSE gate inside the top level, so it builds the VGA from its block schematics with estimated wire loads, and its phase margin does not include the drawn wiring. Block benches, noise, the saturation margins and the electromigration bench run on the schematics, because the specification takes noise from the schematic and the others need device names; signoff labels every row of signoff/vga.toml "on the schematic", and the run folder's cells.spice shows what was simulated. The typical corner is tt, 1.8 V, 27 C, the worst corner the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot, and mismatch is 10 fixed-seed samples at tt. signoff/vga.toml ended SIGNOFF OPEN on one row, model_p1db, which signoff/pending lists (see below); the per-view record (`make views`) was not run, so the schematic view's corners are not given here.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
